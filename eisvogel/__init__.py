@@ -1,0 +1,1 @@
+"""Measurement, trim and ngspice helpers for the eisvogel-front LNA."""

@@ -1,0 +1,330 @@
+"""Measurements on ngspice output: noise figure, S-parameters, stability, tones, loop gain and settling."""
+
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+
+
+def _finite(values, name):
+    array = np.asarray(values)
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} has non-finite values")
+    return array
+
+
+def _scale(values, name):
+    array = _finite(values, name).astype(float)
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"{name} needs at least two points")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _same_length(scale, *arrays):
+    for array in arrays:
+        if np.shape(array) != scale.shape:
+            raise ValueError(f"vector of {np.size(array)} points against a scale of {scale.size}")
+
+
+# ngspice wrdata files
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: array}."""
+    text = Path(path).read_text()
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    # ngspice ends every row with a newline, so a missing one means the last number may be cut short
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: no newline at the end (truncated?)")
+
+    names = lines[0].split()
+    for name in names:
+        try:
+            float(name)
+        except ValueError:
+            continue
+        raise ValueError(f"{path}: no header line of vector names")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated column names {names}")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: header but no data")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise ValueError(f"{path}: line {number} has {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"{path}: line {number} is not numeric: {line.strip()[:80]}") from None
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite values")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+# noise figure
+
+def noise_figure_db(inoise, rs=50.0, t0=290.0):
+    """NF from ngspice's input-referred noise density (V/sqrt(Hz) at the source EMF, rs's own noise included)."""
+    density = _finite(inoise, "inoise").astype(float)
+    if np.any(density <= 0):
+        raise ValueError("inoise must be positive")
+    if not (rs > 0 and t0 > 0 and math.isfinite(rs) and math.isfinite(t0)):
+        raise ValueError("rs and t0 must be positive")
+    factor = density**2 / (4 * BOLTZMANN * t0 * rs)
+    result = 10 * np.log10(factor)
+    return float(result) if result.ndim == 0 else result
+
+
+# input match
+
+def s11_from_zin(zin, z0=50.0):
+    impedance = _finite(zin, "zin").astype(complex)
+    if not (z0 > 0 and math.isfinite(z0)):
+        raise ValueError("z0 must be positive")
+    result = (impedance - z0) / (impedance + z0)
+    return complex(result) if result.ndim == 0 else result
+
+
+def s11_max_db(freq, zin, f_lo=2.40e9, f_hi=2.48e9, z0=50.0):
+    """Worst |S11| in dB over f_lo..f_hi, the band edges interpolated from the sweep."""
+    freq = _scale(freq, "freq")
+    s11 = s11_from_zin(zin, z0)
+    _same_length(freq, s11)
+    if not f_lo < f_hi:
+        raise ValueError("f_lo must be below f_hi")
+    if freq[0] > f_lo or freq[-1] < f_hi:
+        raise ValueError(f"sweep {freq[0]:.4g}..{freq[-1]:.4g} Hz does not cover {f_lo:.4g}..{f_hi:.4g} Hz")
+
+    inside = (freq >= f_lo) & (freq <= f_hi)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two sweep points in the band")
+
+    edges = np.interp([f_lo, f_hi], freq, s11.real) + 1j * np.interp([f_lo, f_hi], freq, s11.imag)
+    worst = np.max(np.abs(np.concatenate([edges, s11[inside]])))
+    return float(20 * np.log10(worst))
+
+
+# two-port stability
+
+def read_touchstone(path):
+    """A 2-port Touchstone file as an skrf.Network, refusing short or ragged data lines."""
+    path = Path(path)
+    text = path.read_text()
+    if path.suffix.lower() != ".s2p":
+        raise ValueError(f"{path}: expected a .s2p file")
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: no newline at the end (truncated?)")
+
+    options = [line for line in text.splitlines() if line.strip().startswith("#")]
+    if len(options) != 1:
+        raise ValueError(f"{path}: needs exactly one option line")
+    data = [line.split("!")[0].split() for line in text.splitlines()]
+    data = [words for words in data if words and not words[0].startswith("#")]
+    if len(data) < 2:
+        raise ValueError(f"{path}: fewer than two frequency points")
+    for number, words in enumerate(data, start=1):
+        if len(words) != 9:
+            raise ValueError(f"{path}: data line {number} has {len(words)} values, not 9 (truncated?)")
+        try:
+            [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}: data line {number} is not numeric") from None
+
+    network = skrf.Network(str(path))
+    if network.nports != 2:
+        raise ValueError(f"{path}: {network.nports} ports, not 2")
+    _scale(network.f, "frequency")
+    if not np.all(np.isfinite(network.s)):
+        raise ValueError(f"{path}: non-finite S-parameters")
+    return network
+
+
+def stability(network, f_lo=0.1e9, f_hi=10e9, f_carrier=2.44e9):
+    """(least Rollett K, largest abs(Delta)) over f_lo..f_hi of an amplifier's 2-port."""
+    if network.nports != 2:
+        raise ValueError("stability needs a 2-port")
+    freq = _scale(network.f, "frequency")
+    slack = 1e-9 * f_hi
+    if freq[0] > f_lo + slack or freq[-1] < f_hi - slack:
+        raise ValueError(f"sweep {freq[0]:.4g}..{freq[-1]:.4g} Hz does not cover {f_lo:.4g}..{f_hi:.4g} Hz")
+    if not freq[0] <= f_carrier <= freq[-1]:
+        raise ValueError("carrier outside the sweep")
+
+    s11, s12, s21, s22 = (network.s[:, i, j] for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)))
+    forward = np.interp(f_carrier, freq, np.abs(s21))
+    reverse = np.interp(f_carrier, freq, np.abs(s12))
+    if not forward > reverse:
+        raise ValueError(f"|S21| {forward:.4g} does not exceed |S12| {reverse:.4g} at the carrier (ports swapped?)")
+
+    inside = (freq >= f_lo - slack) & (freq <= f_hi + slack)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two sweep points in the band")
+    s11, s12, s21, s22 = s11[inside], s12[inside], s21[inside], s22[inside]
+
+    delta = np.abs(s11 * s22 - s12 * s21)
+    # A unilateral point (S12 S21 = 0) is unconditionally stable, so its K is infinite.
+    with np.errstate(divide="ignore"):
+        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2 * np.abs(s12 * s21))
+    return float(np.min(k)), float(np.max(delta))
+
+
+# transient spectra
+
+def _window(t, signals, duration):
+    """Signals resampled onto a uniform grid over the last `duration` of the record."""
+    t = _finite(t, "time").astype(float)
+    if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) < 0):
+        raise ValueError("time must be a non-decreasing vector of at least two points")
+    signals = [_finite(signal, "signal").astype(float) for signal in signals]
+    _same_length(t, *signals)
+    if not duration > 0:
+        raise ValueError("window must be positive")
+    if t[-1] - t[0] < duration * (1 - 1e-9):
+        raise ValueError(f"record of {t[-1] - t[0]:.4g} s is shorter than the window of {duration:.4g} s")
+
+    start = t[-1] - duration
+    count = max(4096, 2 * np.count_nonzero(t >= start))
+    grid = start + duration * np.arange(count) / count
+    return grid, [np.interp(grid, t, signal) for signal in signals]
+
+
+def _line(grid, signal, frequency):
+    """Complex amplitude of one line by a one-bin DFT."""
+    return 2 * np.mean(signal * np.exp(-2j * np.pi * frequency * grid))
+
+
+def tone_gain_db(t, vs, vout, f, cycles):
+    """Gain v(out) / (EMF / 2) in dB at f, over the last `cycles` whole periods."""
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError("cycles must be a positive whole number")
+    if not f > 0:
+        raise ValueError("f must be positive")
+    grid, (source, output) = _window(t, [vs, vout], cycles / f)
+    source_amplitude = abs(_line(grid, source, f))
+    if source_amplitude == 0:
+        raise ValueError("no source tone at f")
+    return float(20 * np.log10(abs(_line(grid, output, f)) / (source_amplitude / 2)))
+
+
+def _dbm(power_w):
+    return 10 * math.log10(power_w / 1e-3)
+
+
+class TwoTone(NamedTuple):
+    iip3_dbm: float
+    pin_dbm: float
+    f1_hz: float
+    f2_hz: float
+    iip3_low_dbm: float
+    iip3_high_dbm: float
+
+
+def two_tone(t, vs, vout, window=200e-9, rs=50.0):
+    """Two-tone figures over the last `window` of a record, the IIP3 taken from the worse IM3 side.
+
+    Input power is the available power of one tone, A^2 / (8 rs) for an EMF amplitude A, averaged in
+    dB over the two tones. Each side compares its product with the output line of its nearer tone.
+    """
+    if not rs > 0:
+        raise ValueError("rs must be positive")
+    grid, (source, output) = _window(t, [vs, vout], window)
+    count = grid.size
+    source_spectrum = np.abs(np.fft.rfft(source)) * 2 / count
+    output_spectrum = np.abs(np.fft.rfft(output)) * 2 / count
+    source_spectrum[0] = 0
+
+    # two largest source lines, not neighbours
+    first = int(np.argmax(source_spectrum))
+    rest = source_spectrum.copy()
+    rest[max(first - 1, 0):first + 2] = 0
+    second = int(np.argmax(rest))
+    if source_spectrum[first] == 0 or source_spectrum[second] < 0.1 * source_spectrum[first]:
+        raise ValueError("two tones not found in the source")
+    low, high = sorted((first, second))
+    if 2 * low - high < 1 or 2 * high - low >= source_spectrum.size:
+        raise ValueError("third-order lines fall outside the spectrum")
+
+    # Leakage into the next bins shows tones that are not whole cycles of the window.
+    for tone in (low, high):
+        if max(source_spectrum[tone - 1], source_spectrum[tone + 1]) > 1e-2 * source_spectrum[tone]:
+            raise ValueError("the window does not hold whole cycles of both tones")
+
+    pin_dbm = (_dbm(source_spectrum[low] ** 2 / (8 * rs)) + _dbm(source_spectrum[high] ** 2 / (8 * rs))) / 2
+    sides = []
+    for tone, product in ((low, 2 * low - high), (high, 2 * high - low)):
+        if output_spectrum[product] == 0 or output_spectrum[tone] == 0:
+            raise ValueError("no fundamental or third-order line in the output")
+        sides.append(pin_dbm + 10 * math.log10(output_spectrum[tone] / output_spectrum[product]))
+    return TwoTone(min(sides), pin_dbm, low / window, high / window, *sides)
+
+
+def two_tone_iip3_dbm(t, vs, vout, window=200e-9, rs=50.0):
+    return two_tone(t, vs, vout, window, rs).iip3_dbm
+
+
+# loop gain
+
+def phase_margin(freq, lg_re, lg_im):
+    """(phase margin in degrees, unity-gain frequency in Hz) of a loop gain T with the closed loop as 1/(1 + T)."""
+    freq = _scale(freq, "freq")
+    gain = _finite(lg_re, "lg_re").astype(float) + 1j * _finite(lg_im, "lg_im").astype(float)
+    _same_length(freq, gain)
+    if gain[0].real <= 0:
+        raise ValueError("loop gain is not positive at the lowest frequency (probe sign?)")
+
+    magnitude = np.abs(gain)
+    if magnitude[0] < 1:
+        raise ValueError("loop gain starts below 1")
+    falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if falling.size == 0:
+        raise ValueError("loop gain never falls through 1")
+
+    i = falling[0]
+    phase = np.unwrap(np.angle(gain))
+    share = -math.log(magnitude[i]) / math.log(magnitude[i + 1] / magnitude[i])
+    log_ugf = math.log(freq[i]) + share * math.log(freq[i + 1] / freq[i])
+    phase_at_ugf = phase[i] + share * (phase[i + 1] - phase[i])
+    return 180 + math.degrees(phase_at_ugf), math.exp(log_ugf)
+
+
+# settling
+
+def settle_time(t, y, tol=0.01):
+    """Time from t[0] until y stays within tol of its step (final value less first) around the final value."""
+    t = _scale(t, "time")
+    y = _finite(y, "signal").astype(float)
+    _same_length(t, y)
+    if not 0 < tol < 1:
+        raise ValueError("tol must lie between 0 and 1")
+    final = y[-1]
+    band = tol * abs(final - y[0])
+    if band == 0:
+        raise ValueError("signal has no step to settle")
+
+    outside = np.nonzero(np.abs(y - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    i = outside[-1]
+    error_out, error_in = abs(y[i] - final), abs(y[i + 1] - final)
+    settled = t[i] + (t[i + 1] - t[i]) * (error_out - band) / (error_out - error_in)
+    elapsed = settled - t[0]
+    if t[-1] - t[0] < 1.2 * elapsed:
+        raise ValueError(f"record ends at {t[-1] - t[0]:.4g} s, under 1.2 x the settling time {elapsed:.4g} s")
+    return float(elapsed)
+
+
+def peak(y):
+    return float(np.max(_finite(y, "signal")))

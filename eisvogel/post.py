@@ -1,0 +1,73 @@
+"""Post scripts for signoff's deck benches: python3 -m eisvogel.post iip3|loop|startup"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+
+CODES = (0, 8, 15)
+
+
+def _columns(folder, name, wanted):
+    table = measure.read_wrdata(folder / name)
+    missing = [column for column in wanted if column not in table]
+    if missing:
+        raise ValueError(f"{name}: no column {', '.join(missing)} (has {', '.join(table)})")
+    return [table[column] for column in wanted]
+
+
+def iip3(folder):
+    t, vs, vout = _columns(folder, "iip3.dat", ("time", "vs", "vout"))
+    result = measure.two_tone(t, vs, vout)
+    return {"iip3_dbm": result.iip3_dbm, "pin_dbm": result.pin_dbm,
+            "f1_mhz": result.f1_hz / 1e6, "f2_mhz": result.f2_hz / 1e6}
+
+
+def loop(folder):
+    figures = {}
+    for code in CODES:
+        freq, re_part, im_part = _columns(folder, f"loop_c{code}.dat", ("frequency", "lg_re", "lg_im"))
+        margin, ugf = measure.phase_margin(freq, re_part, im_part)
+        figures[f"pm_deg_c{code}"] = margin
+        figures[f"ugf_mhz_c{code}"] = ugf / 1e6
+    figures["pm_deg"] = min(figures[f"pm_deg_c{code}"] for code in CODES)
+    figures["ugf_mhz"] = max(figures[f"ugf_mhz_c{code}"] for code in CODES)
+    return figures
+
+
+def startup(folder):
+    figures = {}
+    for code in CODES:
+        t, idd, vpw = _columns(folder, f"startup_c{code}.dat", ("time", "idd", "vpw"))
+        slowest = max(measure.settle_time(t, idd), measure.settle_time(t, vpw))
+        figures[f"settle_us_c{code}"] = slowest * 1e6
+        figures[f"vpw_peak_v_c{code}"] = measure.peak(vpw)
+    figures["settle_us"] = max(figures[f"settle_us_c{code}"] for code in CODES)
+    figures["vpw_peak_v"] = max(figures[f"vpw_peak_v_c{code}"] for code in CODES)
+    return figures
+
+
+KINDS = {"iip3": iip3, "loop": loop, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print(f"usage: python3 -m eisvogel.post {'|'.join(KINDS)}", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder or not Path(folder).is_dir():
+            raise ValueError(f"SIGNOFF_DIR is unset or not a folder: {folder!r}")
+        figures = KINDS[argv[0]](Path(folder))
+    except (OSError, ValueError) as error:
+        print(f"eisvogel.post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

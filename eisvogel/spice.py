@@ -1,0 +1,202 @@
+"""Running ngspice: batch decks, composed signoff decks and the shared library."""
+
+import ctypes
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+LIBRARY = "/usr/local/lib/libngspice.so"
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(?!=)\s*(.*)$")
+_FAILURE = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|^\s*error:|error on line|simulation\(s\) aborted|aborted|"
+    r"timestep too small|failed!|^\s*\w+\s*=\s*failed\s*$|no such vector|no such variable|"
+    r"is not available or has zero length|not or not yet available|no such command|"
+    r"undefined parameter|unable to open|could not find|cannot open|unknown subckt|unknown model|"
+    r"too (few|many) parameters for subcircuit|is not a valid .* line, ignored",
+    re.I,
+)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def parse_figures(text):
+    """{name: value} of every 'name = number' line; the last value of a name wins."""
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        words = match[2].split()
+        try:
+            value = float(words[0]) if words else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"figure without a number: {line.strip()[:120]}")
+        figures[match[1]] = value
+    return figures
+
+
+def failures(text):
+    """Log lines that show an error, an aborted run or a failed measure."""
+    return [line.strip()[:200] for line in text.splitlines() if _FAILURE.search(line)]
+
+
+def run_deck(deck, cwd, log_name=None, timeout=1800):
+    """Run `ngspice -b deck` in cwd on one thread. Returns (figures, log text)."""
+    cwd = Path(cwd)
+    if not (cwd / deck).is_file():
+        raise SpiceError(f"no deck {cwd / deck}")
+    command = ["ngspice", "-b", str(deck)]
+    # Line buffering keeps stderr messages from landing inside a printed number.
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL"] + command
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+
+    try:
+        done = subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        text = (error.stdout or b"").decode(errors="replace")
+        _write_log(cwd, log_name, text)
+        raise SpiceError(f"{deck}: ngspice timed out after {timeout} s") from None
+    text = done.stdout.decode(errors="replace")
+    _write_log(cwd, log_name, text)
+
+    if done.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {done.returncode}")
+    found = failures(text)
+    if found:
+        raise SpiceError(f"{deck}: " + "; ".join(found[:3]))
+    try:
+        return parse_figures(text), text
+    except ValueError as error:
+        raise SpiceError(f"{deck}: {error}") from None
+
+
+def _write_log(cwd, log_name, text):
+    if log_name:
+        (Path(cwd) / log_name).write_text(text)
+
+
+# decks for command benches
+
+_IP_INCLUDE = re.compile(r"^\s*\.include\s+[\"']?ip/", re.I)
+
+
+def compose(body_path, header, netlist, root, params=None, overrides=None):
+    """Text of a deck that runs a bench body on signoff's header and netlist."""
+    lines = Path(body_path).read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{body_path}: empty deck")
+    root = Path(root).resolve()
+
+    head = [f"* {Path(body_path).stem} on the signoff netlist", f'.include "{header}"']
+    # These follow the header on purpose, because the later .temp or .param wins in ngspice.
+    for name, value in (overrides or {}).items():
+        head.append(f".temp {value}" if name.lower() == "temp" else f".param {name}={value}")
+    head += [f'.include "{netlist}"', f'.include "{root}/ip/ind_q8.spice"', f'.include "{root}/ip/eisvogel.spice"']
+
+    body = [line for line in lines[1:] if not _IP_INCLUDE.match(line)]
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^\s*\.param\s+(.*\b{re.escape(name)}\s*=.*)$", re.I)
+        found = [i for i, line in enumerate(body) if pattern.match(line)]
+        if len(found) != 1:
+            raise ValueError(f"{body_path}: .param {name} appears {len(found)} times, not once")
+        if len(re.findall(r"=", pattern.match(body[found[0]])[1])) != 1:
+            raise ValueError(f"{body_path}: .param {name} shares its line with another parameter")
+        body[found[0]] = f".param {name}={value}"
+    return "\n".join(head + body) + "\n"
+
+
+# shared library
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("vname", ctypes.c_char_p), ("vtype", ctypes.c_int), ("vflags", ctypes.c_short),
+                ("vrealdata", ctypes.POINTER(ctypes.c_double)), ("vcompdata", ctypes.c_void_p),
+                ("vlength", ctypes.c_int)]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+# ngspice keeps the callbacks for the life of the process, so they must never be collected.
+_shared = {}
+
+
+def _library(path):
+    if "lib" in _shared:
+        return _shared["lib"]
+    lib = ctypes.CDLL(path)
+    lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+    lib.ngSpice_Command.restype = ctypes.c_int
+    lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+    lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+
+    lines, exits = [], []
+
+    def on_print(text, ident, user):
+        line = text.decode(errors="replace")
+        lines.append(line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line)
+        return 0
+
+    def on_status(text, ident, user):
+        return 0
+
+    def on_exit(status, unload, quit, ident, user):
+        exits.append(status)
+        return 0
+
+    callbacks = (_PRINT(on_print), _STATUS(on_status), _EXIT(on_exit))
+    if lib.ngSpice_Init(*callbacks, None, None, None, None) != 0:
+        raise SpiceError("ngSpice_Init failed")
+    _shared.update(lib=lib, callbacks=callbacks, lines=lines, exits=exits)
+    return lib
+
+
+class Session:
+    """One ngspice inside this process. The library is global, so only one session is used at a time."""
+
+    def __init__(self, library=LIBRARY):
+        self._lib = _library(library)
+        self._lines = _shared["lines"]
+        self._start = len(self._lines)
+        for line in INIT:
+            self.command(line)
+
+    def command(self, text):
+        mark, exits = len(self._lines), len(_shared["exits"])
+        status = self._lib.ngSpice_Command(text.encode())
+        found = failures("\n".join(self._lines[mark:]))
+        if status != 0 or len(_shared["exits"]) != exits:
+            raise SpiceError(f"{text!r}: ngspice returned {status}")
+        if found:
+            raise SpiceError(f"{text!r}: " + "; ".join(found[:3]))
+
+    def source(self, path):
+        self.command(f"source {Path(path).resolve()}")
+
+    def vector(self, name):
+        mark = len(self._lines)
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        del self._lines[mark:]
+        if not info:
+            raise SpiceError(f"no vector {name}")
+        vector = info.contents
+        if not vector.vrealdata:
+            raise SpiceError(f"vector {name} is complex")
+        return np.ctypeslib.as_array(vector.vrealdata, shape=(vector.vlength,)).copy()
+
+    @property
+    def log(self):
+        return "\n".join(self._lines[self._start:])

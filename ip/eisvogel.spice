@@ -1,0 +1,27 @@
+* eisvogel: 2.4 GHz LNA with forward body bias of the input NMOS
+.subckt eisvogel rfin out iref b3 b2 b1 b0 vdd vss
+
+* gain chain
+XLg rfin gate ind_q8 l=8n
+Xin gate stage1 pw vdd vss lna_in
+Xgm2 stage1 tank ib_gm2 vdd vss lna_gm2
+XLd vdd tank ind_q8 l=9n
+Xbuf tank out ib_buf vdd vss lna_buf
+
+* body-bias path
+Xbias iref ib_gm2 ib_buf ib_dac ib_amp vdd vss lna_bias
+Xdac ib_dac tap b3 b2 b1 b0 vdd vss fbb_dac
+Xamp tap pw pw ib_amp vdd vss fbb_amp
+
+* estimated wire loads of the undrawn leaves, one line a net
+Cw_gate gate vss 15f
+Cw_stage1 stage1 vss 10f
+Cw_tank tank vss 15f
+Cw_out out vss 10f
+Cw_pw pw vss 50f
+Cw_tap tap vss 10f
+Cw_ib_gm2 ib_gm2 vss 5f
+Cw_ib_buf ib_buf vss 5f
+Cw_ib_dac ib_dac vss 5f
+Cw_ib_amp ib_amp vss 5f
+.ends eisvogel

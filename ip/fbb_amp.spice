@@ -1,0 +1,34 @@
+* fbb_amp: two-stage Miller op-amp, used as the p-well follower
+.subckt fbb_amp inp inn out ib vdd vss
+
+* bias: ib into an nfet diode, mirrored to a pfet diode
+XMNB ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMNS pbias ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* L = 0.35, because longer pfets need more V_SG than the 1.14 V supply leaves
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
+
+* tail, 1 uA (one tenth of the pfet diode)
+XMPT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+
+* input pair in its own n-well, tied to the common source
+* Wide for the 0.45 V input at ss_cold, L = 0.25 for gain.
+XMP1 d1 inp tail tail sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+XMP2 d2 inn tail tail sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+
+* mirror load, low-threshold so the pair keeps its V_SD at code 0
+XMN3 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMN4 d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
+* output stage, 10 uA
+* The output nfet carries 20 times the load's current on 30 times its width. The extra width
+* lets it sink the pull-up at code 0, where it runs in triode at 25 mV.
+XMN5 out d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8
+* about 10 uA, seven times the p-well's forward current at ss, 70 C and code 15 (1.4 uA)
+XMPU out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
+
+* compensation
+* Cc of about 2.2 pF puts the unity-gain frequency at 0.45 to 0.75 MHz into the p-well, and
+* Rz of about 5 kohm moves the zero into the left half-plane.
+XRZ d1 nz vss sky130_fd_pr__res_high_po_0p69 l=9.5
+XCC nz out sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+.ends fbb_amp

@@ -1,0 +1,158 @@
+import pytest
+
+from eisvogel import spice
+
+LOG = """
+Circuit: * bench
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 59
+idd                 =  -1.821989e-04 from=  1.000000e-08 to=  2.000000e-08
+gain_db = 12.5
+code = 8
+nf_db = 1.2e-3
+"""
+
+
+def test_parse_figures():
+    assert spice.parse_figures(LOG) == {"idd": -1.821989e-04, "gain_db": 12.5, "code": 8.0, "nf_db": 1.2e-3}
+
+
+def test_parse_figures_last_value_wins():
+    assert spice.parse_figures("code = 4\ncode = 12\n") == {"code": 12.0}
+
+
+@pytest.mark.parametrize("line", ["gain_db = ", "gain_db = failed", "gain_db = nan", "k_min = inf", "x = 1.2.3"])
+def test_parse_figures_no_number(line):
+    with pytest.raises(ValueError):
+        spice.parse_figures(LOG + line + "\n")
+
+
+# batch runs
+
+def _run(tmp_path, control, netlist="V1 a 0 dc 1\nR1 a 0 1k\n"):
+    (tmp_path / "deck.sp").write_text(f"* test deck\n{netlist}.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    return spice.run_deck("deck.sp", tmp_path, log_name="deck.log")
+
+
+def test_run_deck_figures(tmp_path):
+    figures, log = _run(tmp_path, 'op\nlet i = -i(V1)\necho "i_ma = $&i"\nprint i')
+    assert figures["i_ma"] == pytest.approx(1e-3)
+    assert figures["i"] == pytest.approx(1e-3)
+    assert (tmp_path / "deck.log").read_text() == log
+
+
+@pytest.mark.parametrize("control", [
+    "tran 1n 10n\nmeas tran never when v(a)=5 rise=1",
+    "op\nprint v(nosuch)",
+    "op\nlet x = v(nosuch)",
+    'echo "x = $&nothing"',
+    "nosuchcommand",
+    "tran 1n 10n\nquit 3",
+])
+def test_run_deck_failures(tmp_path, control):
+    with pytest.raises(spice.SpiceError):
+        _run(tmp_path, control)
+
+
+def test_run_deck_missing_include(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        _run(tmp_path, "op", '.include "/nonexistent/models.spice"\nV1 a 0 dc 1\nR1 a 0 1k\n')
+
+
+def test_run_deck_missing_deck(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run_deck("none.sp", tmp_path)
+
+
+def test_run_deck_timeout(tmp_path):
+    (tmp_path / "slow.sp").write_text("* slow\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n"
+                                      ".control\nset num_threads=1\ntran 1p 10m\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="timed out"):
+        spice.run_deck("slow.sp", tmp_path, timeout=2)
+
+
+# composed decks
+
+BODY = """* rf bench
+.include ip/lna_in.spice
+.include "ip/eisvogel.spice"
+.param code=8
+.param fc=2.44g
+X1 rfin out iref b3 b2 b1 b0 vdd 0 eisvogel
+.end
+"""
+
+
+def test_compose(tmp_path):
+    body = tmp_path / "rf.sp"
+    body.write_text(BODY)
+    text = spice.compose(body, "/run/header.spice", "/run/cells.spice", tmp_path,
+                         params={"code": 11}, overrides={"temp": 27, "vdd": 1.2})
+    lines = text.splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:4] == ['.include "/run/header.spice"', ".temp 27", ".param vdd=1.2"]
+    assert lines[4:7] == ['.include "/run/cells.spice"', f'.include "{tmp_path.resolve()}/ip/ind_q8.spice"',
+                          f'.include "{tmp_path.resolve()}/ip/eisvogel.spice"']
+    assert lines[7:] == [".param code=11", ".param fc=2.44g", "X1 rfin out iref b3 b2 b1 b0 vdd 0 eisvogel", ".end"]
+    assert "* rf bench" not in text
+
+
+@pytest.mark.parametrize("body, params", [
+    (BODY, {"gain": 1}),
+    (BODY + ".param code=4\n", {"code": 1}),
+    (BODY.replace(".param code=8", ".param code=8 fc2=1g"), {"code": 1}),
+])
+def test_compose_bad_params(tmp_path, body, params):
+    (tmp_path / "rf.sp").write_text(body)
+    with pytest.raises(ValueError):
+        spice.compose(tmp_path / "rf.sp", "/h", "/n", tmp_path, params=params)
+
+
+def test_composed_deck_runs(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "ind_q8.spice").write_text("* stub\n")
+    (tmp_path / "ip" / "eisvogel.spice").write_text("* stub\n")
+    (tmp_path / "header.spice").write_text(".temp 0\n.param vdd=1.0\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    (tmp_path / "body.sp").write_text("* body\n.include ip/ind_q8.spice\n.param rload=1k\nV1 a 0 dc {vdd}\nR1 a 0 {rload}\n"
+                                      ".control\nset num_threads=1\nop\nlet i = -i(V1)\necho \"i_ma = $&i\"\n.endc\n.end\n")
+    text = spice.compose(tmp_path / "body.sp", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                         params={"rload": "2k"}, overrides={"temp": 27, "vdd": 1.2})
+    (tmp_path / "run.sp").write_text(text)
+    figures, _ = spice.run_deck("run.sp", tmp_path)
+    assert figures["i_ma"] == pytest.approx(0.6e-3)
+
+
+# shared library
+
+DIVIDER = "* divider\n.param rtop=1k\nV1 top 0 dc 1\nR1 top mid {rtop}\nR2 mid 0 1k\n.end\n"
+
+
+def test_session_steps_a_parameter(tmp_path):
+    (tmp_path / "divider.sp").write_text(DIVIDER)
+    session = spice.Session()
+    session.source(tmp_path / "divider.sp")
+    session.command("op")
+    assert session.vector("mid")[0] == pytest.approx(0.5)
+
+    session.command("alterparam rtop=3k")
+    session.command("reset")
+    session.command("op")
+    assert session.vector("v(mid)")[0] == pytest.approx(0.25)
+    session.command('echo "ratio = 0.25"')
+    assert spice.parse_figures(session.log)["ratio"] == 0.25
+
+
+def test_session_errors(tmp_path):
+    (tmp_path / "divider.sp").write_text(DIVIDER)
+    session = spice.Session()
+    session.source(tmp_path / "divider.sp")
+    session.command("op")
+    with pytest.raises(spice.SpiceError):
+        session.command("nosuchcommand")
+    with pytest.raises(spice.SpiceError):
+        session.command("print v(nosuch)")
+    with pytest.raises(spice.SpiceError):
+        session.vector("nosuch")
+    with pytest.raises(spice.SpiceError):
+        session.source(tmp_path / "none.sp")

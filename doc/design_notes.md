@@ -1,0 +1,112 @@
+# Design notes
+
+Each failure met while designing eisvogel-front, with its cause and the fix taken. Figures are from
+the schematic (no block is drawn yet) and name the run that gave them.
+
+## First cut at the corners
+
+The first transistor cut was judged by `signoff run signoff/eisvogel.toml` on the schematic, the run
+recorded in the README. The trim runs at 1.2 V and 27 C with the corner's process and passives, and
+every corner row uses that code. The reach is the supply current from code 0 to code 15 at 1.2 V and
+27 C.
+
+| process (trim) | reach, code 0 to 15 | code | trim_reached | IDD after trim | pair current at 27 C |
+|---|---|---|---|---|---|
+| tt | 1.324 to 1.466 mA | 9 | 1 | 1.391 mA | 189 uA |
+| ss | 1.374 to 1.449 mA | 7 | 1 | 1.398 mA | 75 uA |
+| ff | 1.428 to 1.697 mA | 0 | 0 | 1.428 mA | 323 uA |
+
+| corner | pair current | IDD | gain | NF | S11, worst in band |
+|---|---|---|---|---|---|
+| tt | 189 uA | 1.391 mA | 27.9 dB | 6.23 dB | -13.6 dB |
+| ss_cold | 16 uA | 1.209 mA | 18.1 dB | 10.07 dB | -5.97 dB |
+| ff_hot | 1177 uA | 2.426 mA | 32.6 dB | 3.86 dB | -11.4 dB |
+
+What the next work has to close:
+
+- The trim moves the supply current by only about 0.15 mA over its 16 codes, so it meets idd_trim
+  at every process corner but cannot absorb mismatch in the other legs (idd_trim_mismatch reaches
+  1.88 mA in one of 20 samples).
+- At ss the trim settles on code 7, not near 15 as planned. lna_gm2's mirror gives 0.72 mA at ss
+  against 0.61 mA at tt, so a trim of the total current takes the difference out of the pair (the
+  hazard of finding R9). The pair then starves at ss_cold (16 uA), which costs noise figure, gain
+  and match.
+- At ff_hot the pair runs at 1.18 mA and the total at 2.43 mA. The self-biased pair is in weak
+  inversion, so the 60 mV of extra supply and the hot threshold both raise its current
+  exponentially.
+- The noise figure misses 5 dB at tt as well. The first stage gains only about 2 dB into the
+  input capacitance of lna_gm2, so M2 sets about a quarter of the output noise, the pair about a
+  third and the loss of Lg most of the rest.
+
+## Failures and fixes
+
+### lna_in
+- The first pair was sized for 0.30 mA (290 and 580 um wide) and gave a first-stage gain of -1.7 to
+  +1.6 dB and an NF of 9.5 dB. Its own output capacitance is about 0.33 pF, mostly overlap. We
+  shrank the pair to 170 and 340 um (about 0.18 mA), which also gives the input match more voltage
+  step-up.
+- Full-area drain figures (0.29 um times the whole width) overstated the drain capacitance of the
+  many-finger devices. Every multi-finger device now gives shared-diffusion ad, as, pd and ps.
+- MN1 at L = 0.15 had less body-effect reach than at 0.25 (I(0.4 V) / I(0.025 V) of 1.77 against
+  2.10), so MN1 is drawn at L = 0.25.
+
+### lna_gm2 and lna_buf
+- M2 built of 2 um fingers at L = 0.3 loaded the stage1 node and set 53% of the output noise. It is
+  now built of 1 um fingers at L = 0.15 with a cascode, and carries more current.
+- M2's drain at vdd against its diode at 0.79 V broke the mirror ratio. The cascode (gate at vdd)
+  holds M2's drain near 0.44 V, and the real current (about 0.75 of the nominal ratio) is listed.
+  The ratio still moves with process (0.61 mA at tt, 0.72 mA at ss), which is open.
+- The mirror diodes of lna_gm2 (1 by 0.15 um) and lna_buf (2 by 0.5 um) are small, and their
+  threshold mismatch spreads M2's current from 0.45 to 1.06 mA over 20 samples. This is why
+  idd_trim_mismatch fails, and larger diodes are the next fix.
+- The tank peaked at 2.50 GHz with a 12 um MIM square and at 2.38 GHz with 13 um. It is tuned with
+  12.5 um, peaking at 2.448 GHz.
+- The supply current at code 8 was 1.276 mA, which would have sent the typical trim to code 15.
+  M2 went from 80 to 88 fingers and the buffer's sink from 52 to 58, for 1.381 mA.
+
+### lna_bias
+- Long-L pfet mirrors need more than 1.1 V of V_SG at ss_cold, and at L = 0.15 drain-induced
+  barrier lowering moved the output current by 0.8 to 2.7 times. The mirrors are L = 0.35 and wide,
+  with 20 kohm from the reference's drain to its gate so that its V_SD sits near the outputs'.
+- The nfet sink ran at 0.22 V of V_DS against its diode's 0.70 V and lost 3 to 5%. It is L = 4,
+  with 20 kohm in series with the diode's drain.
+- The gain stages' diodes sit at 0.72 to 0.83 V, not 0.5 to 0.6 V, which leaves the output pfets
+  0.31 V of V_SD at ss_cold, and ib_gm2 is 14% low there. Open.
+
+### fbb_amp
+- The first op-amp (pair 200 by 0.15 um, 0.5 uA tail) collapsed the pair's V_SD to 8 mV at ff_hot
+  and code 0, for 89 mV of error, because the pair's V_SG at ff is far below the load's V_GS. The
+  pair is now longer and the load is a wide low-threshold mirror.
+- With the pair at L = 0.18 the first stage gained only about 10, and the systematic offset gave
+  6 to 9 mV of error. The pair went to L = 0.25, load and output to L = 1, with a 1 uA tail.
+- At code 0 (25 mV) the output nfet is in triode with a gain near 1, so the loop gain fell to
+  about 11 and the error to 2.2 mV at ff_hot. The output nfet is 1.5 times wider than a matched
+  ratio, which balances the offset at code 0 against code 15.
+- With the pair at 150 um the tail had 45 mV of V_SD at ss_cold and code 15. The pair is 400 um,
+  which gives 74 mV. That is still below the 0.1 V that keeps the tail saturated (its current falls
+  to about 55%), although the error stays at 0.45 mV. Open.
+- During start-up the pull-up comes up before the loop closes, and the p-well reaches 0.58 to
+  0.62 V for a few microseconds, forward-biasing MN1's body junction. Open, and kept as the row
+  startup_pw_peak.
+- At the crossing ss, 1.14 V, 70 C, res high (run once outside CI on a copy of the ss_cold decks),
+  tap 15 sits at 0.471 V, above the 0.45 V that the body bias should not exceed. Open.
+
+### Benches and measurement
+- In ngspice-45 a resistor given `temp=16.85` makes its noise at 16.85 plus tnom, 317 K, so a
+  matched 3 dB pad read 3.39 dB. The source resistor of rf.sp is set with dtemp, 16.85 C less the
+  run's temperature, and the case stays in the tests as an expected miss.
+- A `save` list dropped inoise_spectrum and the S-parameter vectors. The decks run `delete all`
+  before .noise and .sp.
+- wrs2p stops with "No Rbase vector given" after an .sp analysis. sp.sp sets `let Rbase = 50`.
+- The kit reports cgs and cgd as dQg/dV with a negative sign, so in_op negates them.
+- In the trim, which runs through the shared library, device currents were vectors of length one
+  because a transient saves only nodes and sources by default. trim.sp names them in `.save`.
+- Kit subcircuit lines with braced sizes (`w={wn}`), and our own parameters named rn, ln or wn,
+  broke the kit's `swx_nrds` expressions. Every device line carries literal sizes.
+- The same composed deck gave 1.70 mA instead of 1.28 mA when ngspice ran without signoff's
+  .spiceinit (ngbehavior=hsa). The trim's shared library is started with the same settings, and
+  batch runs inherit signoff's SPICE_USERINIT_DIR.
+- Batch ngspice exits 0 after failed measures, missing vectors or an unknown variable, and the
+  shared library returns 0 for an unknown command. Both runners read the output for these.
+- A Touchstone file cut inside its last number still had nine values on its last line and was read
+  silently. The reader refuses a file that lacks its final newline.
