@@ -46,7 +46,39 @@ The table holds the figures of `signoff run signoff/eisvogel.toml` on the schema
 estimated wire loads). Each corner uses the code that the production trim picks at 1.2 V and 27 C
 for that corner's process and passives. The run is named below the table.
 
-RESULTS_TABLE
+Run: `signoff run signoff/eisvogel.toml` in a clean clone of commit c11cfed, 2026-12-23, verdict
+SIGNOFF OPEN. Every figure below comes from the schematic. The trimmed codes were 9 (tt), 7 (ss) and
+0 (ff, with trim_reached = 0).
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| gain_typ, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 27.9 | 18.1 | 32.6 | met |
+| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 6.23 | 10.07 | 3.86 | missed, pending |
+| nf_typ (stretch) (dB) | <= 4.0 at tt | 6.23 | | | missed |
+| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -13.6 | -5.97 | -11.4 | missed, pending |
+| k_min, 0.1 to 10 GHz | >= 1 | 439 | 953 | 239 | met |
+| delta_max, 0.1 to 10 GHz | <= 1 | 0.643 | 0.644 | 0.643 | met |
+| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.391 | 1.398 | 1.428 | met |
+| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.292 to 1.884 | | | missed (5 of 20), pending |
+| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.381 | 1.402 | 1.544 | shown |
+| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.669 | | | met |
+| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 27.7 | 18.1 | 32.2 | met |
+| opamp_pm, worst of codes 0, 8, 15 (deg) | >= 60 | 74.7 | 76.3 | 72.8 | met |
+| startup, slowest of codes 0, 8, 15 (us) | <= 20 | 5.77 | 6.75 | 5.08 | met |
+| model_gain, trim_yield | | | | | not built, pending |
+| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -25.8 | -18.2 | -30.4 | missed |
+
+The project's own rows for the design review, from the same run:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| in_cin, largest input capacitance of lna_in (pF) | <= 1.0 | 0.570 | 0.504 | 0.747 | met |
+| follower_error, worst abs(v(pw) - v(tap)) (mV) | <= 2 | 0.525 | 0.451 | 0.816 | met |
+| follower_tail (stretch), least tail V_SD (V) | >= 0.1 | 0.241 | 0.074 | 0.453 | missed at ss_cold |
+| opamp_ugf (MHz) | <= 1.5 | 0.611 | 0.484 | 0.754 | met |
+| startup_pw_peak, highest p-well voltage (V) | <= 0.45 | 0.580 | 0.620 | 0.507 | missed, pending |
+| sp_bias_idd, sp_bias_vout (%, mV) | <= 1, <= 1 | 0, 0 | 0, 0 | 0, 0 | met |
+| trim_same_sample, 20 samples (uV) | <= 10 | below 1.4e-6 | | | met |
 
 ## Sign-off
 
