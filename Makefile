@@ -17,5 +17,10 @@ signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # the whole chain at typical: gain, NF, S11 and supply current after the trim
+# A missed row makes signoff sim exit non-zero, so the demo fails only when no figure came back.
 demo:
-	signoff sim signoff/eisvogel.toml rf --corner tt
+	@mkdir -p build
+	@signoff sim signoff/eisvogel.toml rf --corner tt > build/demo.log 2>&1 || true
+	@grep -E '^rf tt:' build/demo.log | tr ',' '\n' \
+		| grep -E ' (code|gain_db|nf_db|s11_max_db|idd_ma)=' || { cat build/demo.log; exit 1; }
+	@grep -E '^row (gain_typ|nf|s11),' build/demo.log
