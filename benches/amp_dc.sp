@@ -17,7 +17,7 @@ Xdut rfin out iref b3 b2 b1 b0 vdd vss eisvogel
 
 .control
 set num_threads=1
-save v(xdut.pw) v(xdut.tap) v(xdut.xamp.tail) v(vdd)
+save v(xdut.pw) v(xdut.xcore.tap) v(xdut.xcore.xamp.tail) v(vdd)
 let err_max = 0
 let tail_min = 10
 let k = 0
@@ -25,8 +25,8 @@ while k < 16
   alterparam code=$&k
   reset
   op
-  let err = 1000*abs(v(xdut.pw)-v(xdut.tap))
-  let tail_vsd = v(vdd)-v(xdut.xamp.tail)
+  let err = 1000*abs(v(xdut.pw)-v(xdut.xcore.tap))
+  let tail_vsd = v(vdd)-v(xdut.xcore.xamp.tail)
   echo "err_mv_c$&k = $&err"
   if err > err_max
     let err_max = err

@@ -23,14 +23,14 @@ Rs src rfin 50 dtemp={rs_dtemp}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(out) v(src) v(rfin) v(xdut.gate) v(xdut.stage1) v(xdut.tank) @m.xdut.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(vdd) v(out) v(src) v(rfin) v(xdut.xcore.gate) v(xdut.xcore.stage1) v(xdut.xcore.tank) @m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * idle point
 tran 10p 4n
 unlet idd vout_dc ipair
 meas tran idd avg i(vdd) from=2n to=4n
 meas tran vout_dc avg v(out) from=2n to=4n
-meas tran ipair avg @m.xdut.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=2n to=4n
+meas tran ipair avg @m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=2n to=4n
 let idd_ma = -idd*1e3
 let vout_dc_v = vout_dc
 let i_pair_ua = ipair*1e6
@@ -45,12 +45,12 @@ let out_re = real(v(out))
 let out_im = imag(v(out))
 let zin_re = real(zin)
 let zin_im = imag(zin)
-let gate_re = real(v(xdut.gate))
-let gate_im = imag(v(xdut.gate))
-let stage1_re = real(v(xdut.stage1))
-let stage1_im = imag(v(xdut.stage1))
-let tank_re = real(v(xdut.tank))
-let tank_im = imag(v(xdut.tank))
+let gate_re = real(v(xdut.xcore.gate))
+let gate_im = imag(v(xdut.xcore.gate))
+let stage1_re = real(v(xdut.xcore.stage1))
+let stage1_im = imag(v(xdut.xcore.stage1))
+let tank_re = real(v(xdut.xcore.tank))
+let tank_im = imag(v(xdut.xcore.tank))
 wrdata rf_ac.dat out_re out_im zin_re zin_im gate_re gate_im stage1_re stage1_im tank_re tank_im
 
 * noise referred to the source EMF, Rs included

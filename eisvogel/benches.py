@@ -27,12 +27,12 @@ CHECK_CYCLES = 10
 
 # branch probes of the schematic, beside the supply current
 BRANCHES = {
-    "i_pair_ma": "@m.xdut.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]",
-    "i_gm2_ma": "@m.xdut.xgm2.xm2.msky130_fd_pr__nfet_01v8[id]",
-    "i_buf_ma": "@m.xdut.xbuf.xmb.msky130_fd_pr__nfet_01v8[id]",
+    "i_pair_ma": "@m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]",
+    "i_gm2_ma": "@m.xdut.xcore.xgm2.xm2.msky130_fd_pr__nfet_01v8[id]",
+    "i_buf_ma": "@m.xdut.xcore.xbuf.xmb.msky130_fd_pr__nfet_01v8[id]",
 }
 # lna_gm2's diode node moves with mismatch and not with the code
-MISMATCH_PROBE = "xdut.ib_gm2"
+MISMATCH_PROBE = "xdut.xcore.ib_gm2"
 
 
 @dataclass

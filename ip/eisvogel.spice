@@ -1,5 +1,7 @@
 * eisvogel: 2.4 GHz LNA with forward body bias of the input NMOS
-.subckt eisvogel rfin out iref b3 b2 b1 b0 vdd vss
+
+* the chain with the follower's feedback open, for the loop bench
+.subckt eisvogel_open rfin out iref b3 b2 b1 b0 pw inn vdd vss
 
 * gain chain
 XLg rfin gate ind_q8 l=8n
@@ -11,7 +13,7 @@ Xbuf tank out ib_buf vdd vss lna_buf
 * body-bias path
 Xbias iref ib_gm2 ib_buf ib_dac ib_amp vdd vss lna_bias
 Xdac ib_dac tap b3 b2 b1 b0 vdd vss fbb_dac
-Xamp tap pw pw ib_amp vdd vss fbb_amp
+Xamp tap inn pw ib_amp vdd vss fbb_amp
 
 * estimated wire loads of the undrawn leaves, one line a net
 Cw_gate gate vss 15f
@@ -24,4 +26,9 @@ Cw_ib_gm2 ib_gm2 vss 5f
 Cw_ib_buf ib_buf vss 5f
 Cw_ib_dac ib_dac vss 5f
 Cw_ib_amp ib_amp vss 5f
+.ends eisvogel_open
+
+* the macro: the follower's output wired back to its inverting input
+.subckt eisvogel rfin out iref b3 b2 b1 b0 vdd vss
+Xcore rfin out iref b3 b2 b1 b0 pw pw vdd vss eisvogel_open
 .ends eisvogel
