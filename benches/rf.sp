@@ -23,7 +23,7 @@ Rs src rfin 50 dtemp={rs_dtemp}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(out) v(src) v(rfin) v(xdut.xcore.gate) v(xdut.xcore.stage1) v(xdut.xcore.tank) @m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(vdd) v(out) v(src) v(rfin) v(xdut.xcore.gate) v(xdut.xcore.stage1) v(xdut.xcore.inter) v(xdut.xcore.tank) @m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * idle point
 tran 10p 4n
@@ -49,17 +49,19 @@ let gate_re = real(v(xdut.xcore.gate))
 let gate_im = imag(v(xdut.xcore.gate))
 let stage1_re = real(v(xdut.xcore.stage1))
 let stage1_im = imag(v(xdut.xcore.stage1))
+let inter_re = real(v(xdut.xcore.inter))
+let inter_im = imag(v(xdut.xcore.inter))
 let tank_re = real(v(xdut.xcore.tank))
 let tank_im = imag(v(xdut.xcore.tank))
-wrdata rf_ac.dat out_re out_im zin_re zin_im gate_re gate_im stage1_re stage1_im tank_re tank_im
+wrdata rf_ac.dat out_re out_im zin_re zin_im gate_re gate_im stage1_re stage1_im inter_re inter_im tank_re tank_im
 
 * noise referred to the source EMF, Rs included
 * The save list above would drop the noise vectors, so clear it first.
 delete all
-noise v(out) Vs lin 3 2.43e9 2.45e9
+* the last argument asks for each device's contribution
+noise v(out) Vs lin 3 2.43e9 2.45e9 1
 setplot noise1
-let inoise = inoise_spectrum
-let onoise = onoise_spectrum
-wrdata rf_noise.dat inoise onoise
+set filetype=ascii
+write rf_noise.raw
 .endc
 .end

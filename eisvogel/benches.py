@@ -149,6 +149,21 @@ def _trimmed_code(corner):
     return result.code
 
 
+# noise budget groups, by device path; the first matching prefix wins
+NOISE_GROUPS = [
+    ("pair", "xdut.xcore.xin.xm"),
+    ("rf", "xdut.xcore.xin.xrf"),
+    ("lg", "xdut.xcore.xlg."),
+    ("l3", "xdut.xcore.xl3."),
+    ("gm2", "xdut.xcore.xgm2."),
+    ("ld", "xdut.xcore.xld."),
+    ("buf", "xdut.xcore.xbuf."),
+    ("bias", "xdut.xcore.x"),
+    ("bench", ""),
+]
+AFTER_PAIR = ("l3", "gm2", "ld", "buf")
+
+
 def bench_rf(corner):
     code = _trimmed_code(corner)
 
@@ -158,23 +173,34 @@ def bench_rf(corner):
     sweep = measure.read_wrdata(corner.folder / "rf_ac.dat")
     freq = sweep["frequency"]
     node = {name: sweep[name + "_re"] + 1j * sweep[name + "_im"]
-            for name in ("out", "zin", "gate", "stage1", "tank")}
+            for name in ("out", "zin", "gate", "stage1", "inter", "tank")}
     carrier = int(np.argmin(abs(freq - F_CARRIER)))
     if abs(freq[carrier] - F_CARRIER) > 1e3:
         raise spice.SpiceError("the .ac sweep misses the carrier")
     at = {name: value[carrier] for name, value in node.items()}
-    noise = measure.read_wrdata(corner.folder / "rf_noise.dat")
+
+    # admittance that Lg sees at the gate node; the source EMF is 1 V
+    gate_admittance = 1 / (50 + at["zin"]) / at["gate"]
+
+    noise = measure.read_raw_ascii(corner.folder / "rf_noise.raw")
     noise_carrier = int(np.argmin(abs(noise["frequency"] - F_CARRIER)))
+    factor, parts = measure.noise_parts(noise, "rs", NOISE_GROUPS, noise_carrier)
+    after_pair = sum(parts[group] for group in AFTER_PAIR)
 
     _say(gain_db=20 * math.log10(abs(at["out"]) / 0.5),
-         nf_db=measure.noise_figure_db(noise["inoise"][noise_carrier]),
+         nf_db=measure.noise_figure_db(noise["inoise_spectrum"][noise_carrier]),
          s11_max_db=measure.s11_max_db(freq, node["zin"]),
          gain_match_db=20 * math.log10(abs(at["gate"]) / 0.5),
-         gain_in_db=20 * math.log10(abs(at["stage1"] / at["gate"])),
-         gain_gm2_db=20 * math.log10(abs(at["tank"] / at["stage1"])),
+         gain_in_db=20 * math.log10(abs(at["inter"] / at["gate"])),
+         gain_drain_db=20 * math.log10(abs(at["stage1"] / at["gate"])),
+         gain_gm2_db=20 * math.log10(abs(at["tank"] / at["inter"])),
          gain_buf_db=20 * math.log10(abs(at["out"] / at["tank"])),
+         rin_ohm=1 / gate_admittance.real,
+         cin_pf=gate_admittance.imag / (2 * math.pi * F_CARRIER) * 1e12,
          idd_ma=ac_figures["idd_ma"], vout_dc_v=ac_figures["vout_dc_v"],
          i_pair_ua=ac_figures["i_pair_ua"])
+    _say(noise_factor=factor, **{"f_" + group: part for group, part in parts.items()},
+         f_after_pair=after_pair, after_pair_ratio=after_pair / parts["pair"])
 
     sp_figures, _ = spice.run_deck(corner.deck("sp", params={"code": code}), corner.folder)
     k_min, delta_max = measure.stability(measure.read_touchstone(corner.folder / "rf.s2p"))

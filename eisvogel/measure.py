@@ -1,6 +1,7 @@
 """Measurements on ngspice output: noise figure, S-parameters, stability, tones, loop gain and settling."""
 
 import math
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -86,6 +87,96 @@ def noise_figure_db(inoise, rs=50.0, t0=290.0):
     factor = density**2 / (4 * BOLTZMANN * t0 * rs)
     result = 10 * np.log10(factor)
     return float(result) if result.ndim == 0 else result
+
+
+# noise contributions
+
+_PART = re.compile(r"(\.(1overf|id|ig[bds]|rb[dps][bds]|r[dgs])|_(thermal|1overf))$")
+
+
+def read_raw_ascii(path):
+    """Real vectors of an ngspice ASCII raw file holding one plot, as {name: array}."""
+    text = Path(path).read_text()
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: no newline at the end (truncated?)")
+    lines = text.splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            start = number + 1
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no Variables section")
+    if "complex" in header.get("Flags", ""):
+        raise ValueError(f"{path}: complex plot")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise ValueError(f"{path}: garbled variable line: {line.strip()[:80]}")
+        names.append(words[1])
+    if lines[start + count:start + count + 1] != ["Values:"]:
+        raise ValueError(f"{path}: no Values section after {count} variables")
+
+    values = [line for line in lines[start + count + 1:] if line.strip()]
+    if len(values) != count * points:
+        raise ValueError(f"{path}: {len(values)} value lines for {count} vectors of {points} points")
+    table = np.empty((points, count))
+    for row in range(points):
+        for column in range(count):
+            words = values[row * count + column].split()
+            if len(words) != (2 if column == 0 else 1) or (column == 0 and words[0] != str(row)):
+                raise ValueError(f"{path}: garbled value line {row * count + column + 1}")
+            try:
+                table[row, column] = float(words[-1])
+            except ValueError:
+                raise ValueError(f"{path}: not a number: {words[-1]}") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite values")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def noise_parts(vectors, source, groups, index=0):
+    """Each group's part of the noise factor F at one point of a noise plot with contributions.
+
+    vectors holds onoise_spectrum and one output density a device (onoise.m.PATH for a MOSFET,
+    onoise_r.PATH or onoise_NAME for a resistor). groups is [(group, prefix), ...] on the device path,
+    the first match winning. The source resistor's part is 1, so F is the sum of every part.
+    """
+    total = vectors.get("onoise_spectrum")
+    if total is None:
+        raise ValueError("no onoise_spectrum")
+    total = float(_finite(total, "onoise_spectrum")[index])
+    if not total > 0:
+        raise ValueError("onoise_spectrum must be positive")
+
+    shares = {}
+    for name, values in vectors.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum" or _PART.search(name):
+            continue
+        path = re.sub(r"^onoise(\.m\.|_r\.|_)", "", name)
+        shares[path] = (float(_finite(values, name)[index]) / total) ** 2
+    if source not in shares:
+        raise ValueError(f"no noise of the source {source}")
+    accounted = sum(shares.values())
+    if abs(accounted - 1) > 0.02:
+        raise ValueError(f"the contributions add up to {accounted:.3f} of the output noise, not 1")
+
+    factor = 1 / shares.pop(source)
+    parts = {group: 0.0 for group, _ in groups}
+    for path, share in shares.items():
+        group = next((group for group, prefix in groups if path.startswith(prefix)), None)
+        if group is None:
+            raise ValueError(f"no group for the noise of {path}")
+        parts[group] += share * factor
+    return factor, parts
 
 
 # input match

@@ -4,9 +4,10 @@
 .subckt eisvogel_open rfin out iref b3 b2 b1 b0 pw inn vdd vss
 
 * gain chain
-XLg rfin gate ind_q8 l=8n
+XLg rfin gate ind_q8 l=10.5n
 Xin gate stage1 pw vdd vss lna_in
-Xgm2 stage1 tank ib_gm2 vdd vss lna_gm2
+XL3 stage1 inter ind_q8 l=35.0n
+Xgm2 inter tank ib_gm2 vdd vss lna_gm2
 XLd vdd tank ind_q8 l=9n
 Xbuf tank out ib_buf vdd vss lna_buf
 
@@ -18,6 +19,7 @@ Xamp tap inn pw ib_amp vdd vss fbb_amp
 * estimated wire loads of the undrawn leaves, one line a net
 Cw_gate gate vss 15f
 Cw_stage1 stage1 vss 10f
+Cw_inter inter vss 10f
 Cw_tank tank vss 15f
 Cw_out out vss 10f
 Cw_pw pw vss 50f

@@ -6,12 +6,12 @@ XCdc in g sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * MN1 sits in the isolated p-well pw over deep n-well at vdd.
 * L = 0.25 gives more weak-inversion current per um and more body-bias reach than 0.15.
-XMN1 out g vss pw sky130_fd_pr__nfet_01v8_lvt w=170 l=0.25 nf=34 ad=24.65 as=26.1 pd=179.9 ps=190.4
+XMN1 out g vss pw sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 * twice MN1's width, near the best current for the gate area; short L keeps |V_T| low
-XMP1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.15 nf=68 ad=49.3 as=50.75 pd=359.7 ps=370.3
+XMP1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
 
 * self-bias at the trip point, about 4.9 kohm, sets Rin with the stage gain
-XRf out g vss sky130_fd_pr__res_high_po_1p41 l=20
+XRf out g vss sky130_fd_pr__res_high_po_1p41 l=28
 
 * p-well decap that the follower drives, about 4 pF
 XCpw pw vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44

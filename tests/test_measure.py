@@ -337,3 +337,76 @@ def test_peak():
     assert measure.peak([0.1, 0.45, -0.7, 0.3]) == 0.45
     with pytest.raises(ValueError):
         measure.peak([])
+
+
+# noise contributions
+
+def _raw(names, rows):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for number, row in enumerate(rows):
+        lines.append(f" {number}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+# Output densities whose squares are 1 (source), 2 (MN1, with its .id part), 0.5 (Rf) and 0.5 (M2), of 4 in all.
+NAMES = ["frequency", "onoise_spectrum", "onoise_rs", "onoise_rs_thermal", "onoise.m.x1.xin.xmn1.mn",
+         "onoise.m.x1.xin.xmn1.mn.id", "onoise_r.x1.xin.xrf.x0.rbody", "onoise.m.x1.xgm2.xm2.mn"]
+ROW = [2.44e9, 2.0, 1.0, 1.0, math.sqrt(2), math.sqrt(2), math.sqrt(0.5), math.sqrt(0.5)]
+GROUPS = [("pair", "x1.xin.xm"), ("rf", "x1.xin.xrf"), ("gm2", "x1.xgm2."), ("rest", "")]
+
+
+def test_raw_round_trip(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(_raw(NAMES, [ROW, [2.45e9] + ROW[1:]]))
+    vectors = measure.read_raw_ascii(path)
+    assert list(vectors) == NAMES
+    assert vectors["frequency"].tolist() == [2.44e9, 2.45e9]
+    assert vectors["onoise_rs"][1] == 1.0
+
+
+def test_noise_parts_known():
+    vectors = {name: np.array([value]) for name, value in zip(NAMES, ROW)}
+    factor, parts = measure.noise_parts(vectors, "rs", GROUPS)
+    assert factor == pytest.approx(4.0)
+    assert parts == pytest.approx({"pair": 2.0, "rf": 0.5, "gm2": 0.5, "rest": 0.0})
+
+
+def test_noise_parts_first_group_wins():
+    vectors = {name: np.array([value]) for name, value in zip(NAMES, ROW)}
+    _, parts = measure.noise_parts(vectors, "rs", [("all", "x1."), ("pair", "x1.xin.xm")])
+    assert parts == pytest.approx({"all": 3.0, "pair": 0.0})
+
+
+def test_noise_parts_missing_contribution_fails():
+    vectors = {name: np.array([value]) for name, value in zip(NAMES, ROW) if "xgm2" not in name}
+    with pytest.raises(ValueError, match="add up"):
+        measure.noise_parts(vectors, "rs", GROUPS)
+
+
+def test_noise_parts_no_source_or_group_fails():
+    vectors = {name: np.array([value]) for name, value in zip(NAMES, ROW)}
+    with pytest.raises(ValueError, match="source"):
+        measure.noise_parts(vectors, "rsource", GROUPS)
+    with pytest.raises(ValueError, match="no group"):
+        measure.noise_parts(vectors, "rs", GROUPS[:2])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.rstrip("\n")[:-4],
+    lambda text: text.replace("Flags: real", "Flags: complex"),
+    lambda text: text.replace("No. Points: 1", "No. Points: 2"),
+    lambda text: text.replace("\t2\tonoise_rs\t", "\t7\tonoise_rs\t"),
+    lambda text: text.replace("Values:\n", ""),
+    lambda text: text.replace("1.000000000000000e+00", "1.0e+0x", 1),
+    lambda text: text.replace("Variables:\n", "Vars:\n"),
+])
+def test_raw_garbled(tmp_path, edit):
+    path = tmp_path / "noise.raw"
+    path.write_text(edit(_raw(NAMES, [ROW])))
+    with pytest.raises(ValueError):
+        measure.read_raw_ascii(path)
