@@ -135,6 +135,7 @@ def bench_trim(corner):
          idd_code15_ma=run.idle[15]["idd_ma"], idd_code4_ma=result.idd_low_ma,
          idd_code12_ma=result.idd_high_ma, gain_check_db=result.gain_db,
          gain_check_pass=int(result.gain_ok))
+    _say(i_pair_code0_ma=run.idle[0]["i_pair_ma"], i_pair_code15_ma=run.idle[15]["i_pair_ma"])
     branches = {figure: trimmed[figure] for figure in BRANCHES}
     branches["i_rest_ma"] = trimmed["idd_ma"] - sum(branches.values())
     _say(**branches)
