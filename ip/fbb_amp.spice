@@ -12,12 +12,31 @@ XMPT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64
 
 * input pair in its own n-well, tied to the common source
 * Wide for the 0.45 V input at ss_cold, L = 0.25 for gain.
-XMP1 d1 inp tail tail sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+XMP1 d1 inf tail tail sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 XMP2 d2 inn tail tail sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 
 * mirror load, low-threshold so the pair keeps its V_SD at code 0
 XMN3 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMN4 d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
+* start-up hold
+* CH lifts hold with the supply ramp. While hold is high, MNP charges d1 so that MN5 is on before
+* the pull-up, and the clamps keep pw and the filtered tap near 0 V. The bleed lets hold fall
+* within a few us, so the loop closes at 0 V and pw only tracks the tap upwards. Without this
+* the pull-up lifted pw to about 0.6 V before MN5 came on.
+XCH hold vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* bleed, one twentieth of MNB
+XMNH hold ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* d1 pre-charge, off once hold falls below d1 plus V_T
+XMNP vdd hold d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamps
+XMCL out hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* L = 1 keeps its leakage through RI far below a millivolt at 70 C
+XMCI inf hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tap low-pass, about 1 us
+XRI inp inf vss sky130_fd_pr__res_high_po_0p35 l=200
+XCI inf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * output stage, 10 uA
 * The output nfet carries 20 times the load's current on 30 times its width. The extra width
