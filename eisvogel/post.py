@@ -43,8 +43,10 @@ def startup(folder):
         slowest = max(measure.settle_time(t, idd), measure.settle_time(t, vpw))
         figures[f"settle_us_c{code}"] = slowest * 1e6
         figures[f"vpw_peak_v_c{code}"] = measure.peak(vpw)
+        figures[f"vpw_overshoot_mv_c{code}"] = (measure.peak(vpw) - vpw[-1]) * 1e3
     figures["settle_us"] = max(figures[f"settle_us_c{code}"] for code in CODES)
     figures["vpw_peak_v"] = max(figures[f"vpw_peak_v_c{code}"] for code in CODES)
+    figures["vpw_overshoot_mv"] = max(figures[f"vpw_overshoot_mv_c{code}"] for code in CODES)
     return figures
 
 

@@ -79,6 +79,38 @@ def test_startup_slowest_and_highest(tmp_path, capsys, slow_signal, slow_code):
     assert figures["vpw_peak_v"] == figures[f"vpw_peak_v_c{high_code}"] == pytest.approx(0.4, abs=1e-3)
 
 
+def test_startup_overshoot_above_final(tmp_path, capsys):
+    # a 30 mV bump at 10 us, long after code 8 has settled at 0.2 V
+    for code in (0, 8, 15):
+        _startup_file(tmp_path, code, TAU, TAU, 0.2)
+    t, idd, vpw = (post.measure.read_wrdata(tmp_path / "startup_c8.dat")[name] for name in ("time", "idd", "vpw"))
+    vpw = vpw + 0.03 * np.exp(-((t - 10 * TAU) / (0.3 * TAU)) ** 2)
+    write_wrdata(tmp_path / "startup_c8.dat", {"time": t, "idd": idd, "vpw": vpw})
+    status, figures, _ = _run(tmp_path, "startup", capsys)
+    assert status == 0
+    assert figures["vpw_overshoot_mv"] == figures["vpw_overshoot_mv_c8"] == pytest.approx(30, abs=0.01)
+    assert figures["vpw_peak_v"] == pytest.approx(0.23, abs=1e-4)
+
+
+def test_startup_without_overshoot(tmp_path, capsys):
+    t = np.linspace(0, 40 * TAU, 4001)
+    for code, final in ((0, 0.025), (8, 0.225), (15, 0.4)):
+        write_wrdata(tmp_path / f"startup_c{code}.dat",
+                     {"time": t, "idd": 1.4e-3 * (1 - np.exp(-t / TAU)), "vpw": final * (1 - np.exp(-t / TAU))})
+    status, figures, _ = _run(tmp_path, "startup", capsys)
+    assert status == 0
+    assert figures["vpw_overshoot_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["vpw_peak_v"] == pytest.approx(0.4)
+
+
+def test_startup_garbled_fails(tmp_path, capsys):
+    for code in (0, 8, 15):
+        _startup_file(tmp_path, code, TAU, TAU, 0.2)
+    (tmp_path / "startup_c15.dat").write_text(" time idd vpw\n 0 1e-3 oops\n")
+    status, figures, err = _run(tmp_path, "startup", capsys)
+    assert status != 0 and figures == {} and "startup_c15.dat" in err
+
+
 def test_startup_unsettled_fails(tmp_path, capsys):
     for code in (0, 8, 15):
         _startup_file(tmp_path, code, TAU, 15 * TAU if code == 0 else TAU, 0.2)
