@@ -11,9 +11,9 @@ XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=40 ad=46.4 as=4
 XMPT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * input pair in its own n-well, tied to the common source
-* Wide for the 0.45 V input at ss_cold, L = 0.25 for gain.
-XMP1 d1 inf tail tail sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad=116 as=116 pd=846.4 ps=846.4
-XMP2 d2 inn tail tail sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+* 800 um wide, so that the tail keeps 0.1 V of V_SD under the top tap at ss_cold. L = 0.25 for gain.
+XMP1 d1 inf tail tail sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98
+XMP2 d2 inn tail tail sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98
 
 * mirror load, low-threshold so the pair keeps its V_SD at code 0
 XMN3 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
