@@ -3,7 +3,7 @@
 
 * reference diode and sinks
 * L = 8 for matching (about 0.26% of current a device) and small DIBL. Rn drops the diode's
-* V_DS to near the sinks' (0.2 to 0.4 V).
+* V_DS to near the sinks' (0.2 to 0.5 V).
 XRn iref nref vss sky130_fd_pr__res_high_po_0p35 l=19.1
 XMNR nref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 10 uA for the small pfet mirror

@@ -5,8 +5,8 @@
 XCc in g2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * mirror diode for the 90 uA from ib, 17 fingers of M2's 1 um finger (sigma V_T about 2 mV)
-* Its drain sits at xd, held by a replica of the cascode at M2's drain voltage, so the ratio
-* keeps to the finger count at every process corner.
+* Its drain sits at xd, held by a replica of the cascode near M2's drain voltage, so the ratio
+* stays within 1% over the process corners.
 XMD xd ib vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 nf=17 ad=2.61 as=2.61 pd=23.22 ps=23.22
 * replica of the cascode at M2's current density, gate on vdd like it
 XMDC ib vdd xd vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
