@@ -24,3 +24,18 @@ demo:
 	@grep -E '^rf tt:' build/demo.log | tr ',' '\n' \
 		| grep -E ' (code|gain_db|nf_db|s11_max_db|idd_ma)=' || { cat build/demo.log; exit 1; }
 	@grep -E '^row (gain_typ|nf|s11),' build/demo.log
+
+# each block's shortest bench once at the crossings of the ranges, outside CI; logs in build/crossings
+CROSSING_CONFIG := signoff/crossings/eisvogel.toml
+CROSSING_CORNERS := ss_cold_hi ff_hot_lo ss_cold_rclow ff_hot_rchigh ss_hot_lo
+CROSSING_BENCHES := in_op amp_dc loop startup trim rf quiet
+
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSING_CORNERS); do \
+	      signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    done ) & \
+	done; wait
+	@signoff sim signoff/eisvogel.toml trim --corner ff_hot --samples 20 > build/crossings/trim.ff_samples.log 2>&1 || true
+	@for log in build/crossings/*.log; do echo "== $$log"; grep -E '^(row|[a-z_0-9]+ [a-z_0-9]+.*: )' $$log | cut -c1-400; done

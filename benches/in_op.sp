@@ -18,7 +18,7 @@ Vpw pwsrc 0 {(code+1)*25m}
 Rpw pwsrc pw 1k
 
 * interstage and next stage as the load, lna_gm2 fed by a bench 10 uA
-XL3 stage1 inter ind_q8 l=25n
+XL3 stage1 inter ind_q8 l=23n
 Xgm2 inter tank ibg vdd vss lna_gm2
 Ig vdd ibg 10u
 XLd vdd tank ind_q8 l=9n
