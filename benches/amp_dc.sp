@@ -20,6 +20,8 @@ set num_threads=1
 save v(xdut.pw) v(xdut.xcore.tap) v(xdut.xcore.xamp.tail) v(vdd)
 let err_max = 0
 let tail_min = 10
+let step_min = 1000
+let tap_last = 0
 let k = 0
 while k < 16
   alterparam code=$&k
@@ -28,6 +30,14 @@ while k < 16
   let err = 1000*abs(v(xdut.pw)-v(xdut.xcore.tap))
   let tail_vsd = v(vdd)-v(xdut.xcore.xamp.tail)
   echo "err_mv_c$&k = $&err"
+  let tap_now = v(xdut.xcore.tap)
+  if k > 0
+    let step = 1000*(tap_now - tap_last)
+    if step < step_min
+      let step_min = step
+    end
+  end
+  let tap_last = tap_now
   if err > err_max
     let err_max = err
   end
@@ -38,5 +48,6 @@ while k < 16
 end
 echo "err_max_mv = $&err_max"
 echo "tail_vsd_min_v = $&tail_min"
+echo "step_min_mv = $&step_min"
 .endc
 .end
