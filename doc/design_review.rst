@@ -134,3 +134,86 @@ Findings of the second review
      - The pass gates are nfet_01v8_lvt, sized for code 15 at ss_cold, and start-up is run at codes
        0, 8 and 15 with the slowest reported.
      - ``startup`` at codes 0, 8 and 15 at every corner (locked row ``startup`` on the slowest).
+
+Findings on the revision after the first cut
+--------------------------------------------
+
+The first transistor cut missed the noise figure because the pair's drain drove a mostly capacitive
+node, so stage 1 had almost no gain and M2 set much of the noise. The revision was reviewed in the same
+way, by hand from the kit's model cards and the first cut's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - test or run
+   * - V1
+     - A resonant load on the pair's drain multiplies Cgd by the stage-1 gain. At tt the 0.65 pF that
+       Lg can match then allows a stage-1 gain of only about 1.8, which leaves NF near 5.4 dB.
+     - serious
+     - A third lumped inductor L3 (23 nH, Q of 8) runs from the pair's drain to lna_gm2's coupling
+       capacitor, just below its series resonance with Cc and M2's gate. The drain then sees a low,
+       slightly capacitive load (drain gain -8 dB at tt) while M2's gate swings, and the stage-1 gain
+       to lna_gm2's input is about +5 dB at tt.
+     - ``rf`` prints nf_db, the stage gains and the noise budget by block at every corner; own row
+       ``in_cin`` bounds the gate capacitance at the trimmed code at 0.65 pF.
+   * - V2
+     - With a resonant drain load the stage-1 gain follows gm over the corners, so C_in and Rin spread
+       too far for one Lg and S11 lands near -5 to -7 dB at both ends.
+     - serious
+     - The drain stays at a low impedance, so C_in spreads only from 0.37 pF (ss_cold) to 0.44 pF
+       (ff_hot). Lg (10.8 nH) is centred between them.
+     - ``rf`` prints s11_max_db, rin_ohm and cin_pf at every corner (locked row ``s11``).
+   * - V3
+     - Below its resonance an inductive drain load turns Cgd into a negative input conductance, so K
+       can fall below 1 just under the band.
+     - serious
+     - L3 is kept below the series resonance of its branch, so the drain load is capacitive and the
+       input conductance from Cgd is positive at every corner. Longer L3 values that gave more noise
+       margin were refused for this reason (Rin turned negative at ff_hot with L3 of 35 nH or more).
+     - ``rf`` prints k_min from 0.1 to 10 GHz at every corner; own row ``quiet``: a transient with no
+       input after a 50 ps kick, whose output must ring down below 1 mV, at codes 0, 8 and 15.
+   * - V4
+     - At ff, 27 C and code 0 the first cut met the current window only because its mirrors fell 8%.
+       With flat mirrors the pair's spread between its end codes uses most of the 0.28 mA window.
+     - serious
+     - Every mirror now holds within 1% over the process corners (replica cascodes on the diode side).
+       The smaller pair (120 and 240 um) cuts the end-code spread to 0.14 mA (ff at code 0 less ss at
+       code 15), and M2's share is set so that tt trims near mid-scale.
+     - ``trim`` prints i_pair_code0_ma and i_pair_code15_ma at every process corner; the 20 mismatch
+       samples are run once at the ff process with the crossings.
+   * - V5
+     - At ss_cold the noise figure is set by M2, Ld and lna_buf seen through a stage-1 loss, not by
+       the pair's threshold excess.
+     - moderate
+     - The rf bench prints each block's part of F. The remaining miss at ss_cold is analysed from the
+       transimpedance that Q = 8 inductors allow at the pair's current there (design notes).
+     - ``rf`` at ss_cold; own row ``noise_after_pair`` (noise after the pair below the pair's own).
+   * - V6
+     - An open top with only inn as a new port leaves the p-well local, so inn floats and the pull-up
+       drives MN1's body junction.
+     - moderate
+     - ``eisvogel_open`` has both pw and inn as ports, and ``eisvogel`` joins them. No bench copies the
+       top.
+     - ``amp_dc`` and ``startup`` through ``eisvogel``, ``loop`` through ``eisvogel_open``.
+   * - V7
+     - The current-fed string puts code 15 at about 0.46 V at res high and 0 C and 0.48 V at res high
+       and 70 C, above the 0.45 V ceiling of the first cut's own start-up row.
+     - moderate
+     - Code 15 stays 0.40 V at typical. fbb_amp's input pair is 800 um wide for the higher taps, and a
+       start-up hold keeps pw at 0 V until the loop has closed. The own row ``startup_pw_peak`` (a
+       0.45 V ceiling that the specification's own range exceeds) is replaced by
+       ``startup_pw_overshoot``, the rise of pw above its final value, at most 25 mV, because what
+       matters is that the body junction never sees more than the code asks for.
+     - ``amp_dc`` at ss_cold and at the ss, res high, 70 C crossing; ``startup`` at codes 0, 8 and
+       15 at every corner.
+   * - V8
+     - Small mirror diodes spread M2's current by up to 0.6 mA over 20 samples, beyond the trim's reach.
+     - moderate
+     - Diode legs of 90 uA (lna_gm2: 17 fingers of 1 um at L = 0.15, lna_buf: 20/1) fed from one
+       large pfet mirror in lna_bias. The non-pair current now spreads -1.7% to +2.7% over 20 samples.
+     - ``trim`` with 20 samples (locked row ``idd_trim_mismatch``).
