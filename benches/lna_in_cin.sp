@@ -1,0 +1,29 @@
+* lna_in alone: input capacitance at the gate node at 2.44 GHz
+.include ip/ind_q8.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* 50 ohm source and the gate inductor of the top
+Vs src 0 dc 0 ac 1
+Rs src rfin 50
+XLg rfin gate ind_q8 l=8n
+Vmeas gate gin dc 0
+Xin gin stage1 pw vdd vss lna_in
+
+* p-well at code 8's DAC tap, 0.225 V
+Vpw pwsrc 0 0.225
+Rpw pwsrc pw 1k
+
+* lna_gm2's input: Cc of 0.8 pF in series with M2's gate of about 0.2 pF
+Cload stage1 vss 160f
+
+.control
+set num_threads=1
+ac lin 1 2.44e9 2.44e9
+let cin = real(imag(i(vmeas)/v(xin.g))/(2*pi*2.44e9)*1e12)
+let gain = mag(v(stage1)/v(xin.g))
+echo "cin_pf = $&cin"
+echo "stage_gain = $&gain"
+.endc
+.end

@@ -1,0 +1,194 @@
+# lna_in layout: current-reuse input pair with shunt feedback, MN1 in its own p-well over deep n-well
+
+# sizes, as in the schematic (total gate width in um)
+set mn1_w 170
+set mn1_l 0.25
+set mn1_nf 34
+set mp1_w 340
+set mp1_l 0.15
+set mp1_nf 68
+set rf_l 20
+set cdc_side 22.5
+set cdc_units 4
+set cpw_side 22
+set cpw_units 4
+
+# helpers
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# A via of the kit's own drawing routine, centred on x y.
+proc via {kind x y {w 0.4} {h 0.4}} {
+    box values [um [expr {$x - $w/2}]] [um [expr {$y - $h/2}]] [um [expr {$x + $w/2}]] [um [expr {$y + $h/2}]]
+    sky130::${kind}_draw
+}
+
+proc place {name device x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    move to [um $x] [um $y]
+    select cell $name
+    set bbox [lmap v [box values] {magic::i2u $v}]
+    select clear
+    return $bbox
+}
+
+# Finger pitch as the generator draws it (it widens the gate slot below 0.185 um).
+proc pitch {l} {
+    set half [expr {round(max($l, 0.185) / 2.0 * 200) / 200.0}]
+    return [expr {2 * $half + 2 * 0.145}]
+}
+
+# A cap column's m4 terminals, extended down to a via stack onto m2 at height y.
+proc cap_drop {x0 x1 ytop y} {
+    set x [expr {($x0 + $x1) / 2}]
+    rect m4 $x0 [expr {$y + 0.4}] $x1 $ytop
+    via via3 $x [expr {$y + 0.7}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 1.0}]
+    via via2 $x $y
+}
+
+# Gate bars above and below a multi-finger device, lifted to m2 and run left to x_gate.
+# Source columns (even) go to an m2 bar below the centre, drains (odd) to one above.
+proc strap {bbox w l nf x_gate x_sd} {
+    lassign $bbox x0 y0 x1 y1
+    set xc [expr {($x0 + $x1) / 2}]
+    set yc [expr {($y0 + $y1) / 2}]
+    set p [pitch $l]
+    set xa [expr {$xc - $nf * $p / 2}]
+    set xb [expr {$xc + $nf * $p / 2}]
+    set f [expr {$w / 2.0}]
+    foreach side {1 -1} {
+        set ya [expr {$yc + $side * ($f + 0.16)}]
+        set yb [expr {$yc + $side * ($f + 0.45)}]
+        rect m1 $xa [expr {min($ya, $yb)}] $xb [expr {max($ya, $yb)}]
+        box values [um $xa] [um [expr {min($ya, $yb) + 0.02}]] [um $xb] [um [expr {max($ya, $yb) - 0.01}]]
+        sky130::via1_draw
+        rect m2 $x_gate [expr {min($ya, $yb) - 0.03}] $xb [expr {max($ya, $yb) + 0.04}]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$xa + $k * $p}]
+        set side [expr {$k % 2 ? 1 : -1}]
+        box values [um [expr {$x - 0.13}]] [um [expr {$yc + $side * 0.25}]] [um [expr {$x + 0.13}]] [um [expr {$yc + $side * ($f - 0.25)}]]
+        if {$side < 0} { box values [um [expr {$x - 0.13}]] [um [expr {$yc - $f + 0.25}]] [um [expr {$x + 0.13}]] [um [expr {$yc - 0.25}]] }
+        sky130::via1_draw
+    }
+    rect m2 $xa [expr {$yc + 0.2}] [lindex $x_sd 0] [expr {$yc + $f - 0.2}]
+    rect m2 $xa [expr {$yc - $f + 0.2}] [lindex $x_sd 1] [expr {$yc - 0.2}]
+    return [list $yc $f]
+}
+
+drc off
+load lna_in
+cellname delete (UNNAMED)
+
+# MIM columns
+set cdc [place XCdc sky130_fd_pr__cap_mim_m3_1 0 0 w $cdc_side l $cdc_side nx 1 ny $cdc_units]
+set cpw [place XCpw sky130_fd_pr__cap_mim_m3_1 [expr {[lindex $cdc 2] + 2.6}] 0 w $cpw_side l $cpw_side nx 1 ny $cpw_units]
+
+# feedback resistor
+set rf [place XRf sky130_fd_pr__res_high_po_1p41 [expr {[lindex $cpw 2] + 3}] 0 l $rf_l viagb 100]
+
+# input pair: MN1 in deep n-well, MP1 above it
+set xl [expr {[lindex $rf 2] + 7}]
+set mn1 [place XMN1 sky130_fd_pr__nfet_01v8_lvt $xl 4 w [expr {$mn1_w / double($mn1_nf)}] l $mn1_l nf $mn1_nf guard 1 viagl 100 viagr 100]
+lassign $mn1 n0 n1 n2 n3
+set dnw [list [expr {$n0 - 2.5}] [expr {$n1 - 2.5}] [expr {$n2 + 2.5}] [expr {$n3 + 2.5}]]
+set mp1 [place XMP1 sky130_fd_pr__pfet_01v8 $xl [expr {[lindex $dnw 3] + 5.5}] w [expr {$mp1_w / double($mp1_nf)}] l $mp1_l nf $mp1_nf guard 1 viagl 100 viagr 100]
+
+# p-well and deep n-well ring
+rect pwell {*}$dnw
+box values {*}[lmap v $dnw {um $v}]
+sky130::deep_nwell_draw
+
+# trunks on m3 right of the pair
+set xr [expr {max([lindex $dnw 2] + 1, [lindex $mp1 2]) + 1.5}]
+set x_out $xr
+set x_vss [expr {$xr + 2.5}]
+set x_vdd [expr {$xr + 5}]
+set x_gate [expr {$xl - 1.45}]
+set y_gate -3
+set y_pw -6
+set y_vss -9
+set y_top [expr {max([lindex $mp1 3], [lindex $rf 3]) + 1.5}]
+
+# source and drain straps, gates to the left
+lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vss + 0.5}]]] ycn fn
+lassign [strap $mp1 [expr {$mp1_w / double($mp1_nf)}] $mp1_l $mp1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vdd + 0.5}]]] ycp fp
+
+# out
+rect m3 [expr {$x_out - 0.5}] [expr {$ycn + 0.2}] [expr {$x_out + 0.5}] [expr {$y_top + 0.5}]
+via via2 $x_out [expr {$ycn + $fn / 2}] 0.6 [expr {$fn - 0.8}]
+via via2 $x_out [expr {$ycp + $fp / 2}] 0.6 [expr {$fp - 0.8}]
+set x_rf [expr {([lindex $rf 0] + [lindex $rf 2]) / 2}]
+set y_rf_top [expr {[lindex $rf 3] - 1.91}]
+set y_rf_bot [expr {[lindex $rf 1] + 1.91}]
+rect m3 [expr {$x_rf - 0.5}] [expr {$y_top - 0.5}] [expr {$x_out + 0.5}] [expr {$y_top + 0.5}]
+rect m3 [expr {$x_rf - 0.5}] [expr {$y_rf_top + 0.1}] [expr {$x_rf + 0.5}] [expr {$y_top + 0.5}]
+via via2 $x_rf [expr {$y_rf_top + 0.4}]
+via via1 $x_rf [expr {$y_rf_top - 0.4}]
+rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_top - 0.7}] [expr {$x_rf + 0.3}] [expr {$y_rf_top + 0.7}]
+
+# gate
+rect m2 [expr {$x_gate - 0.25}] [expr {$y_gate - 0.3}] [expr {$x_gate + 0.25}] [expr {$ycp + $fp + 0.53}]
+rect m2 [expr {[lindex $cdc 2] - 0.52}] [expr {$y_gate - 0.3}] [expr {$x_gate + 0.25}] [expr {$y_gate + 0.3}]
+cap_drop [expr {[lindex $cdc 2] - 0.52}] [lindex $cdc 2] [lindex $cdc 1] $y_gate
+via via1 $x_rf $y_rf_bot
+rect m2 [expr {$x_rf - 0.3}] [expr {$y_gate - 0.3}] [expr {$x_rf + 0.3}] $y_rf_bot
+
+# p-well tie ring to Cpw's top plate
+set x_ring [expr {$n2 - 0.265}]
+rect m1 [expr {$x_ring - 0.15}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.15}] [expr {$n1 + 0.38}]
+via via1 $x_ring $y_pw 0.3 0.4
+set x_stub [expr {[lindex $cpw 0] + 0.2 + $cpw_side / 2}]
+rect m2 [expr {$x_stub - 0.3}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.25}] [expr {$y_pw + 0.3}]
+cap_drop [expr {$x_stub - 0.26}] [expr {$x_stub + 0.26}] [lindex $cpw 1] $y_pw
+
+# vss: MN1 source, Cpw bottom plate, substrate ring of Rf
+rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.5}] [expr {$ycn - 0.2}]
+via via2 $x_vss [expr {$ycn - $fn / 2}] 0.6 [expr {$fn - 0.8}]
+via via2 $x_vss $y_vss
+rect m2 [expr {[lindex $cpw 2] - 0.52}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.3}] [expr {$y_vss + 0.3}]
+cap_drop [expr {[lindex $cpw 2] - 0.52}] [lindex $cpw 2] [lindex $cpw 1] $y_vss
+set x_sub [expr {$x_rf + 0.9}]
+rect m1 [expr {$x_sub - 0.15}] [expr {$y_vss - 0.3}] [expr {$x_sub + 0.15}] [expr {[lindex $rf 1] + 0.38}]
+via via1 $x_sub $y_vss 0.3 0.4
+
+# vdd: MP1 source and n-tap ring, deep n-well ring
+rect m3 [expr {$x_vdd - 0.5}] [expr {[lindex $dnw 1] + 0.7}] [expr {$x_vdd + 0.5}] [expr {$ycp - 0.2}]
+via via2 $x_vdd [expr {$ycp - $fp / 2}] 0.6 [expr {$fp - 0.8}]
+via via1 [expr {[lindex $mp1 2] - 0.265}] [expr {$ycp - $fp / 2}] 0.26 [expr {$fp - 0.8}]
+set x_dnw [expr {[lindex $dnw 2] + 0.03}]
+set y_dnw [expr {[lindex $dnw 1] + 1.0}]
+box values [um [expr {$x_dnw - 0.085}]] [um [expr {$y_dnw - 0.3}]] [um [expr {$x_dnw + 0.085}]] [um [expr {$y_dnw + 0.3}]]
+sky130::mcon_draw
+via via1 $x_dnw [expr {$y_dnw + 0.9}] 0.3 0.4
+rect m1 [expr {$x_dnw - 0.15}] [expr {$y_dnw - 0.36}] [expr {$x_dnw + 0.15}] [expr {$y_dnw + 1.1}]
+rect m2 [expr {$x_dnw - 0.25}] [expr {$y_dnw + 0.6}] [expr {$x_vdd + 0.5}] [expr {$y_dnw + 1.2}]
+via via2 $x_vdd [expr {$y_dnw + 0.9}]
+
+# ports
+proc port_label {name layer x y index} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+}
+select top cell
+set ytop_cdc [lindex $cdc 3]
+set x_in [expr {[lindex $cdc 0] + 0.2 + $cdc_side / 2}]
+rect m4 [expr {$x_in - 0.26}] $ytop_cdc [expr {$x_in + 0.26}] [expr {$ytop_cdc + 2}]
+port_label in metal4 $x_in [expr {$ytop_cdc + 1}] 1
+port_label out metal3 $x_out $y_top 2
+port_label pw metal2 [expr {$x_ring - 2}] $y_pw 3
+port_label vdd metal3 $x_vdd [expr {$y_dnw + 3}] 4
+port_label vss metal3 $x_vss [expr {$y_vss + 2}] 5
+
+select top cell
+writeall force
+gds write lna_in
+quit -noprompt
