@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: test pytest signoff demo crossings sweeps layout
+.PHONY: test pytest signoff demo crossings sweeps layout pictures
 
 test: pytest signoff
 	@echo "== signoff/pending"
@@ -12,8 +12,24 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# drawn cells, from their Magic scripts
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := lna_in
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+# Magic waits on its console after a script error, so stdin is closed and the .mag must appear.
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+pictures: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
 # every configuration, whole; exits non-zero on SIGNOFF FAIL or ERROR
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # the whole chain at typical: gain, NF, S11 and supply current after the trim

@@ -1,13 +1,13 @@
 # lna_in layout: current-reuse input pair with shunt feedback, MN1 in its own p-well over deep n-well
 
 # sizes, as in the schematic (total gate width in um)
-set mn1_w 170
+set mn1_w 120
 set mn1_l 0.25
-set mn1_nf 34
-set mp1_w 340
+set mn1_nf 24
+set mp1_w 240
 set mp1_l 0.15
-set mp1_nf 68
-set rf_l 20
+set mp1_nf 48
+set rf_l 80
 set cdc_side 22.5
 set cdc_units 4
 set cpw_side 22
@@ -55,28 +55,24 @@ proc cap_drop {x0 x1 ytop y} {
 
 # Gate bars above and below a multi-finger device, lifted to m2 and run left to x_gate.
 # Source columns (even) go to an m2 bar below the centre, drains (odd) to one above.
-proc strap {bbox w l nf x_gate x_sd} {
+proc strap {bbox finger l nf x_gate x_sd} {
     lassign $bbox x0 y0 x1 y1
     set xc [expr {($x0 + $x1) / 2}]
     set yc [expr {($y0 + $y1) / 2}]
     set p [pitch $l]
     set xa [expr {$xc - $nf * $p / 2}]
     set xb [expr {$xc + $nf * $p / 2}]
-    set f [expr {$w / 2.0}]
+    set f [expr {$finger / 2.0}]
     foreach side {1 -1} {
-        set ya [expr {$yc + $side * ($f + 0.16)}]
-        set yb [expr {$yc + $side * ($f + 0.45)}]
-        rect m1 $xa [expr {min($ya, $yb)}] $xb [expr {max($ya, $yb)}]
-        box values [um $xa] [um [expr {min($ya, $yb) + 0.02}]] [um $xb] [um [expr {max($ya, $yb) - 0.01}]]
-        sky130::via1_draw
-        rect m2 $x_gate [expr {min($ya, $yb) - 0.03}] $xb [expr {max($ya, $yb) + 0.04}]
+        set y [expr {$yc + $side * ($f + 0.305)}]
+        rect m1 $xa [expr {$y - 0.145}] $xb [expr {$y + 0.145}]
+        via via1 [expr {($xa + $xb) / 2}] $y [expr {$xb - $xa}] 0.26
+        rect m2 $x_gate [expr {$y - 0.18}] $xb [expr {$y + 0.18}]
     }
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$xa + $k * $p}]
-        set side [expr {$k % 2 ? 1 : -1}]
-        box values [um [expr {$x - 0.13}]] [um [expr {$yc + $side * 0.25}]] [um [expr {$x + 0.13}]] [um [expr {$yc + $side * ($f - 0.25)}]]
-        if {$side < 0} { box values [um [expr {$x - 0.13}]] [um [expr {$yc - $f + 0.25}]] [um [expr {$x + 0.13}]] [um [expr {$yc - 0.25}]] }
-        sky130::via1_draw
+        set y [expr {$k % 2 ? $yc + $f / 2 : $yc - $f / 2}]
+        via via1 $x $y 0.26 [expr {$f - 0.5}]
     }
     rect m2 $xa [expr {$yc + 0.2}] [lindex $x_sd 0] [expr {$yc + $f - 0.2}]
     rect m2 $xa [expr {$yc - $f + 0.2}] [lindex $x_sd 1] [expr {$yc - 0.2}]
@@ -143,19 +139,29 @@ rect m2 [expr {$x_rf - 0.3}] [expr {$y_gate - 0.3}] [expr {$x_rf + 0.3}] $y_rf_b
 
 # p-well tie ring to Cpw's top plate
 set x_ring [expr {$n2 - 0.265}]
-rect m1 [expr {$x_ring - 0.15}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.15}] [expr {$n1 + 0.38}]
+rect m1 [expr {$x_ring - 0.15}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.15}] [expr {$n1 + 1.0}]
 via via1 $x_ring $y_pw 0.3 0.4
 set x_stub [expr {[lindex $cpw 0] + 0.2 + $cpw_side / 2}]
 rect m2 [expr {$x_stub - 0.3}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.25}] [expr {$y_pw + 0.3}]
 cap_drop [expr {$x_stub - 0.26}] [expr {$x_stub + 0.26}] [lindex $cpw 1] $y_pw
 
-# vss: MN1 source, Cpw bottom plate, substrate ring of Rf
+# vss: MN1 source, Cpw bottom plate, substrate rings around the pair and Rf
+set ring [list [expr {$xl - 4.4}] [expr {[lindex $dnw 1] - 1.9}] $x_vss [expr {[lindex $mp1 3] + 1.5}]]
+box values {*}[lmap v $ring {um $v}]
+sky130::subconn_guard_draw
+set y_ring [expr {[lindex $ring 1] + 1.0}]
+box values [um [expr {$x_vss - 0.085}]] [um [expr {$y_ring - 0.3}]] [um [expr {$x_vss + 0.085}]] [um [expr {$y_ring + 0.3}]]
+sky130::mcon_draw
+rect m1 [expr {$x_vss - 0.15}] [expr {$y_ring - 0.36}] [expr {$x_vss + 0.15}] [expr {$y_ring + 1.1}]
+via via1 $x_vss [expr {$y_ring + 0.9}] 0.3 0.4
+rect m2 [expr {$x_vss - 0.3}] [expr {$y_ring + 0.6}] [expr {$x_vss + 0.3}] [expr {$y_ring + 2.2}]
+via via2 $x_vss [expr {$y_ring + 1.9}]
 rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.5}] [expr {$ycn - 0.2}]
 via via2 $x_vss [expr {$ycn - $fn / 2}] 0.6 [expr {$fn - 0.8}]
 via via2 $x_vss $y_vss
 rect m2 [expr {[lindex $cpw 2] - 0.52}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.3}] [expr {$y_vss + 0.3}]
 cap_drop [expr {[lindex $cpw 2] - 0.52}] [lindex $cpw 2] [lindex $cpw 1] $y_vss
-set x_sub [expr {$x_rf + 0.9}]
+set x_sub [expr {$x_rf + 0.6}]
 rect m1 [expr {$x_sub - 0.15}] [expr {$y_vss - 0.3}] [expr {$x_sub + 0.15}] [expr {[lindex $rf 1] + 0.38}]
 via via1 $x_sub $y_vss 0.3 0.4
 
@@ -187,6 +193,10 @@ port_label out metal3 $x_out $y_top 2
 port_label pw metal2 [expr {$x_ring - 2}] $y_pw 3
 port_label vdd metal3 $x_vdd [expr {$y_dnw + 3}] 4
 port_label vss metal3 $x_vss [expr {$y_vss + 2}] 5
+
+# The gate node is named for the bench's probe.
+box values [um $x_gate] [um [expr {$y_gate + 1}]] [um $x_gate] [um [expr {$y_gate + 1}]]
+label g c metal2
 
 select top cell
 writeall force
