@@ -14,7 +14,7 @@ pytest:
 
 # drawn cells, from their Magic scripts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := lna_in
+LAYOUTS := lna_in lna_gm2
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 

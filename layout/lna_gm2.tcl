@@ -1,0 +1,294 @@
+# lna_gm2 layout: cascoded common-source stage, its mirror interdigitated with the diode
+
+# sizes, as in the schematic (total gate width in um)
+set finger 1.0
+set mirror_l 0.15
+set md_fingers 17
+set m2_fingers 77
+set mdc_w 35
+set mdc_nf 7
+set mc_w 160
+set mc_nf 32
+set cascode_l 0.15
+set rb_l 60
+set cc_side 20
+set ct_side 12.5
+
+# helpers
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# A via of the kit's own drawing routine, centred on x y.
+proc via {kind x y {w 0.4} {h 0.4}} {
+    box values [um [expr {$x - $w/2}]] [um [expr {$y - $h/2}]] [um [expr {$x + $w/2}]] [um [expr {$y + $h/2}]]
+    sky130::${kind}_draw
+}
+
+proc bbox_of {name} {
+    select cell $name
+    set bbox [lmap v [box values] {magic::i2u $v}]
+    select clear
+    return $bbox
+}
+
+proc place {name device x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    move to [um $x] [um $y]
+    return [bbox_of $name]
+}
+
+# A copy of a generated cell with its diffusion centred at y = 0. The gate contact on one side
+# makes the cell taller there, by h - finger - 0.26.
+proc place_row {cell x top_contact finger} {
+    box values [um $x] 0 [um $x] 0
+    set name [getcell $cell]
+    lassign [bbox_of $name] x0 y0 x1 y1
+    set h [expr {$y1 - $y0}]
+    set y [expr {$top_contact ? -0.13 - $finger / 2.0 : 0.13 + $finger / 2.0 - $h}]
+    select cell $name
+    move to [um $x] [um $y]
+    return [expr {$x + ($x1 - $x0) / 2}]
+}
+
+# via1 with its extra enclosure above and below, so that the two columns of a 1 um finger fit
+proc via1_column {x y h} {
+    box values [um [expr {$x - 0.13}]] [um [expr {$y - $h/2}]] [um [expr {$x + 0.13}]] [um [expr {$y + $h/2}]]
+    paint via1
+    box grow n 0.05um
+    box grow s 0.05um
+    paint m1
+    paint m2
+}
+
+# Finger pitch as the generator draws it (it widens the gate slot below 0.185 um).
+proc pitch {l} {
+    set half [expr {round(max($l, 0.185) / 2.0 * 200) / 200.0}]
+    return [expr {2 * $half + 2 * 0.145}]
+}
+
+# A cap's m4 terminal, from inside the cap down to a via stack onto m3 (and m2 with to_m2) at y.
+proc cap_drop {x inside y {to_m2 1}} {
+    if {!$to_m2} {
+        rect m4 [expr {$x - 0.26}] $inside [expr {$x + 0.26}] $y
+        via via3 $x $y
+        return
+    }
+    rect m4 [expr {$x - 0.26}] $inside [expr {$x + 0.26}] [expr {$y + 0.4}]
+    via via3 $x [expr {$y + 0.7}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 1.0}]
+    via via2 $x $y
+}
+
+# Gate bars above and below a multi-finger device, lifted to m2 and run to x_gate.
+# Even columns go to an m2 bar below the centre (to x_low), odd columns to one above (to x_high).
+proc strap {bbox finger l nf x_gate x_high x_low} {
+    lassign $bbox x0 y0 x1 y1
+    set xc [expr {($x0 + $x1) / 2}]
+    set yc [expr {($y0 + $y1) / 2}]
+    set p [pitch $l]
+    set xa [expr {$xc - $nf * $p / 2}]
+    set xb [expr {$xc + $nf * $p / 2}]
+    set f [expr {$finger / 2.0}]
+    foreach side {1 -1} {
+        set y [expr {$yc + $side * ($f + 0.305)}]
+        rect m1 $xa [expr {$y - 0.145}] $xb [expr {$y + 0.145}]
+        via via1 [expr {($xa + $xb) / 2}] $y [expr {$xb - $xa}] 0.26
+        rect m2 [expr {min($xa, $x_gate)}] [expr {$y - 0.18}] [expr {max($xb, $x_gate)}] [expr {$y + 0.18}]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$xa + $k * $p}]
+        set y [expr {$k % 2 ? $yc + $f / 2 : $yc - $f / 2}]
+        via via1 $x $y 0.26 [expr {$f - 0.5}]
+    }
+    rect m2 [expr {min($xa, $x_high)}] [expr {$yc + 0.2}] [expr {max($xb, $x_high)}] [expr {$yc + $f - 0.2}]
+    rect m2 [expr {min($xa, $x_low)}] [expr {$yc - $f + 0.2}] [expr {max($xb, $x_low)}] [expr {$yc - 0.2}]
+    return [list $yc $f]
+}
+
+drc off
+load lna_gm2
+cellname delete (UNNAMED)
+
+# mirror row
+# Single-finger devices at one pitch, the diode's fingers spread evenly through M2's, with a dummy
+# at each end. The row does not share diffusion because both finger counts are odd, and a drain
+# column shared by the diode and M2 would join xd to cas. M2 is contacted above the row and the
+# diode below, so each gate bar stays on m1.
+set f [expr {$finger / 2.0}]
+set active [expr {$md_fingers + $m2_fingers}]
+set diode_at {}
+for {set k 0} {$k < $md_fingers} {incr k} {
+    lappend diode_at [expr {1 + round(($k + 0.5) * $active / double($md_fingers) - 0.5)}]
+}
+set top_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $finger l $mirror_l nf 1 guard 0 topc 1 botc 0]
+set bottom_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $finger l $mirror_l nf 1 guard 0 topc 0 botc 1]
+set x_ibr 2.6
+set row_x0 3.2
+set row_pitch 1.0
+set row {}
+for {set i 0} {$i <= $active + 1} {incr i} {
+    if {$i == 0} {
+        set kind dummy
+        set top 1
+    } elseif {$i == $active + 1} {
+        set kind dummy
+        set top 0
+    } elseif {$i in $diode_at} {
+        set kind md
+        set top 0
+    } else {
+        set kind m2
+        set top 1
+    }
+    set xc [place_row [expr {$top ? $top_cell : $bottom_cell}] [expr {$row_x0 + $i * $row_pitch}] $top $finger]
+    lappend row [list $kind $top $xc]
+}
+set row_x1 [expr {[lindex $row end 2] + 0.7}]
+
+# row wiring: sources down to vss, M2 drains up to cas on m2, diode drains to xd on m3
+set y_vss [expr {-$f - 1.1}]
+set y_xd [expr {$f + 1.1}]
+set y_cas [expr {$f + 2.1}]
+set y_pad [expr {$f + 0.305}]
+set m2_pads {}
+set md_pads {}
+foreach device $row {
+    lassign $device kind top xc
+    set xs [expr {$xc - 0.22}]
+    set xd [expr {$xc + 0.22}]
+    via1_column $xs 0 [expr {$finger - 0.5}]
+    via1_column $xd 0 [expr {$finger - 0.5}]
+    rect m2 [expr {$xs - 0.13}] [expr {$y_vss - 0.3}] [expr {$xs + 0.13}] 0.3
+    switch $kind {
+        m2 {
+            rect m2 [expr {$xd - 0.13}] -0.3 [expr {$xd + 0.13}] [expr {$y_cas + 0.3}]
+            lappend m2_pads $xc
+        }
+        md {
+            rect m2 [expr {$xd - 0.13}] -0.3 [expr {$xd + 0.13}] $y_xd
+            via via2 $xd $y_xd 0.28 0.28
+            lappend md_pads $xc
+        }
+        dummy {
+            set y_gate [expr {$top ? $y_pad : -$y_pad}]
+            via via1 $xc $y_gate 0.26 0.26
+            rect m2 [expr {$xs - 0.13}] [expr {$y_vss - 0.3}] [expr {$xd + 0.13}] [expr {max($y_gate + 0.18, 0.3)}]
+        }
+    }
+}
+
+# passives and cascodes above the row
+set y_band [expr {$y_cas + 0.6}]
+set rb [place XRb sky130_fd_pr__res_high_po_0p35 0 0 l $rb_l guard 0]
+select cell XRb
+rotate 90
+move to [um [expr {$x_ibr - 1.08}]] [um $y_band]
+set rb [bbox_of XRb]
+set y_rb [expr {([lindex $rb 1] + [lindex $rb 3]) / 2}]
+set x_g2 [expr {[lindex $rb 2] - 1.08}]
+set y_ring [expr {[lindex $rb 3] + 1.5}]
+set y_dev [expr {$y_ring + 1.5}]
+
+set mdc [place XMDC sky130_fd_pr__nfet_01v8 [expr {$x_ibr + 3}] $y_dev w [expr {$mdc_w / double($mdc_nf)}] l $cascode_l nf $mdc_nf guard 1 viagl 100 viagr 100]
+set x_xd [expr {$x_ibr + 1.5}]
+set x_vdd [expr {[lindex $mdc 2] + 1.5}]
+set mc [place XMC sky130_fd_pr__nfet_01v8 [expr {[lindex $mdc 2] + 3}] $y_dev w [expr {$mc_w / double($mc_nf)}] l $cascode_l nf $mc_nf guard 1 viagl 100 viagr 100]
+set x_out [expr {[lindex $mc 2] + 1.5}]
+set x_cas [expr {[lindex $mc 2] + 3}]
+set x_mc [expr {([lindex $mc 0] + [lindex $mc 2]) / 2}]
+set y_out [expr {[lindex $mc 3] + 1.5}]
+set y_top [expr {[lindex $mc 3] + 3.2}]
+set ct [place XCt sky130_fd_pr__cap_mim_m3_1 [expr {$x_mc - 0.2 - $ct_side / 2}] [expr {[lindex $mc 3] + 5}] w $ct_side l $ct_side]
+set y_g2 [expr {$y_ring + 1.5}]
+set cc_width [expr {$cc_side + 1.86}]
+set cc [place XCc sky130_fd_pr__cap_mim_m3_1 [expr {$x_g2 + 2.5 - $cc_width}] [expr {$y_g2 + 3}] w $cc_side l $cc_side]
+
+# substrate ring on vss around the row and Rb
+set ring [list [expr {$x_ibr - 2}] $y_vss [expr {$row_x1 + 1.2}] $y_ring]
+box values {*}[lmap v $ring {um $v}]
+sky130::subconn_guard_draw
+box values [um [expr {[lindex $ring 0] + 0.6}]] [um [expr {$y_vss - 0.085}]] [um [expr {[lindex $ring 2] - 0.6}]] [um [expr {$y_vss + 0.085}]]
+sky130::mcon_draw
+via1_column [expr {[lindex $ring 0] + 0.73}] $y_vss 0.26
+box values [um [expr {[lindex $ring 0] + 0.6}]] [um [expr {$y_vss - 0.13}]] [um [expr {[lindex $ring 2] - 0.6}]] [um [expr {$y_vss + 0.13}]]
+paint via1
+rect m2 [lindex $ring 0] [expr {$y_vss - 0.3}] [lindex $ring 2] [expr {$y_vss + 0.3}]
+
+# cascode and replica straps, their gates joined at x_vdd
+lassign [strap $mdc [expr {$mdc_w / double($mdc_nf)}] $cascode_l $mdc_nf $x_vdd $x_ibr $x_xd] yc fc
+strap $mc [expr {$mc_w / double($mc_nf)}] $cascode_l $mc_nf $x_vdd $x_out $x_cas
+foreach x [list [expr {[lindex $mdc 2] - 0.265}] [expr {[lindex $mc 0] + 0.265}]] {
+    rect m1 [expr {$x - 0.15}] [expr {$y_ring - 0.2}] [expr {$x + 0.15}] [expr {$y_dev + 1.0}]
+    box values [um [expr {$x - 0.3}]] [um [expr {$y_ring - 0.085}]] [um [expr {$x + 0.3}]] [um [expr {$y_ring + 0.085}]]
+    sky130::mcon_draw
+}
+
+# g2: M2's gates, Rb and Cc's bottom plate
+set g2_x0 [expr {[lindex $m2_pads 0] - 0.145}]
+set g2_x1 [expr {max([lindex $m2_pads end] + 0.145, $x_g2 + 0.15)}]
+rect m1 $g2_x0 [expr {$y_pad - 0.145}] $g2_x1 [expr {$y_pad + 0.145}]
+rect m1 [expr {$x_g2 - 0.15}] $y_pad [expr {$x_g2 + 0.15}] [expr {$y_g2 + 0.3}]
+via via1 $x_g2 $y_g2 0.3 0.4
+set x_cc [expr {[lindex $cc 2] - 0.26}]
+rect m2 [expr {$x_g2 - 0.3}] [expr {$y_g2 - 0.3}] [expr {$x_cc + 0.3}] [expr {$y_g2 + 0.3}]
+cap_drop $x_cc [expr {[lindex $cc 1] + 2}] $y_g2
+
+# ib: diode gates, Rb, replica drain
+rect m1 [expr {$x_ibr - 0.15}] [expr {-$y_pad - 0.145}] [expr {[lindex $md_pads end] + 0.145}] [expr {-$y_pad + 0.145}]
+rect m1 [expr {$x_ibr - 0.15}] [expr {-$y_pad}] [expr {$x_ibr + 0.15}] $y_rb
+via via1 $x_ibr $y_rb 0.3 0.3
+via via2 $x_ibr $y_rb 0.3 0.3
+rect m3 [expr {$x_ibr - 0.3}] [expr {$y_rb - 0.2}] [expr {$x_ibr + 0.3}] [expr {$yc + $fc - 0.2}]
+via via2 $x_ibr [expr {$yc + $fc / 2}] 0.4 [expr {$fc - 0.8}]
+
+# xd and cas tracks
+rect m3 $x_xd [expr {$y_xd - 0.3}] [expr {[lindex $md_pads end] + 0.4}] [expr {$y_xd + 0.3}]
+rect m3 [expr {$x_xd - 0.3}] [expr {$y_xd - 0.3}] [expr {$x_xd + 0.3}] [expr {$yc - 0.2}]
+via via2 $x_xd [expr {$yc - $fc / 2}] 0.4 [expr {$fc - 0.8}]
+rect m2 [expr {min([lindex $m2_pads 0], $x_cas) + 0.09}] [expr {$y_cas - 0.3}] [expr {max([lindex $m2_pads end], $x_cas) + 0.35}] [expr {$y_cas + 0.3}]
+rect m3 [expr {$x_cas - 0.3}] [expr {$y_cas - 0.15}] [expr {$x_cas + 0.3}] [expr {$yc - 0.2}]
+via via2 $x_cas $y_cas
+via via2 $x_cas [expr {$yc - $fc / 2}] 0.4 [expr {$fc - 0.8}]
+
+# out: cascode drain to Ct's top plate
+rect m3 [expr {$x_out - 0.3}] [expr {$yc + 0.2}] [expr {$x_out + 0.3}] [expr {$y_out + 0.3}]
+via via2 $x_out [expr {$yc + $fc / 2}] 0.4 [expr {$fc - 0.8}]
+via via2 $x_out $y_out
+rect m2 [expr {$x_mc - 0.3}] [expr {$y_out - 0.3}] [expr {$x_out + 0.3}] [expr {$y_out + 0.3}]
+cap_drop $x_mc [expr {[lindex $ct 1] + 2}] $y_out
+
+# vdd: cascode gates and Ct's bottom plate
+set x_ct [expr {[lindex $ct 2] - 0.26}]
+rect m2 [expr {$x_vdd - 0.3}] [expr {$yc - $fc - 0.5}] [expr {$x_vdd + 0.3}] [expr {$y_top + 0.3}]
+via via2 $x_vdd $y_top
+rect m3 [expr {$x_vdd - 0.3}] [expr {$y_top - 0.3}] [expr {$x_ct + 0.3}] [expr {$y_top + 0.3}]
+cap_drop $x_ct [expr {[lindex $ct 1] + 2}] $y_top 0
+
+# ports
+proc port_label {name layer x y index} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+}
+set x_in [expr {[lindex $cc 0] + 0.2 + $cc_side / 2}]
+rect m4 [expr {$x_in - 0.26}] [expr {[lindex $cc 3] - 2}] [expr {$x_in + 0.26}] [expr {[lindex $cc 3] + 2}]
+port_label in metal4 $x_in [expr {[lindex $cc 3] + 1}] 1
+port_label out metal3 $x_out [expr {$yc + $fc + 0.5}] 2
+port_label ib metal3 $x_ibr [expr {$y_ring + 0.5}] 3
+port_label vdd metal2 $x_vdd [expr {$y_top - 1}] 4
+port_label vss metal2 [expr {[lindex $ring 0] + 2}] $y_vss 5
+
+# The gate node is named for the bench's probe.
+box values [um $x_g2] [um [expr {$y_g2 - 1}]] [um $x_g2] [um [expr {$y_g2 - 1}]]
+label g2 c metal1
+
+select top cell
+writeall force
+gds write lna_gm2
+quit -noprompt
