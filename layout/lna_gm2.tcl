@@ -204,7 +204,7 @@ set x_cas [expr {[lindex $mc 2] + 3}]
 set x_mc [expr {([lindex $mc 0] + [lindex $mc 2]) / 2}]
 set y_out [expr {[lindex $mc 3] + 1.5}]
 set y_top [expr {[lindex $mc 3] + 3.2}]
-set ct [place XCt sky130_fd_pr__cap_mim_m3_1 [expr {$x_mc - 0.2 - $ct_side / 2}] [expr {[lindex $mc 3] + 5}] w $ct_side l $ct_side]
+set ct [place XCt sky130_fd_pr__cap_mim_m3_1 [expr {$x_mc - 0.2 - $ct_side / 2.0}] [expr {[lindex $mc 3] + 5}] w $ct_side l $ct_side]
 set y_g2 [expr {$y_ring + 1.5}]
 set cc_width [expr {$cc_side + 1.86}]
 set cc [place XCc sky130_fd_pr__cap_mim_m3_1 [expr {$x_g2 + 2.5 - $cc_width}] [expr {$y_g2 + 3}] w $cc_side l $cc_side]
@@ -222,7 +222,7 @@ rect m2 [lindex $ring 0] [expr {$y_vss - 0.3}] [lindex $ring 2] [expr {$y_vss + 
 
 # cascode and replica straps, their gates joined at x_vdd
 lassign [strap $mdc [expr {$mdc_w / double($mdc_nf)}] $cascode_l $mdc_nf $x_vdd $x_ibr $x_xd] yc fc
-strap $mc [expr {$mc_w / double($mc_nf)}] $cascode_l $mc_nf $x_vdd $x_out $x_cas
+lassign [strap $mc [expr {$mc_w / double($mc_nf)}] $cascode_l $mc_nf $x_vdd $x_out $x_cas] ycm fcm
 foreach x [list [expr {[lindex $mdc 2] - 0.265}] [expr {[lindex $mc 0] + 0.265}]] {
     rect m1 [expr {$x - 0.15}] [expr {$y_ring - 0.2}] [expr {$x + 0.15}] [expr {$y_dev + 1.0}]
     box values [um [expr {$x - 0.3}]] [um [expr {$y_ring - 0.085}]] [um [expr {$x + 0.3}]] [um [expr {$y_ring + 0.085}]]
@@ -252,20 +252,20 @@ rect m3 $x_xd [expr {$y_xd - 0.3}] [expr {[lindex $md_pads end] + 0.4}] [expr {$
 rect m3 [expr {$x_xd - 0.3}] [expr {$y_xd - 0.3}] [expr {$x_xd + 0.3}] [expr {$yc - 0.2}]
 via via2 $x_xd [expr {$yc - $fc / 2}] 0.4 [expr {$fc - 0.8}]
 rect m2 [expr {min([lindex $m2_pads 0], $x_cas) + 0.09}] [expr {$y_cas - 0.3}] [expr {max([lindex $m2_pads end], $x_cas) + 0.35}] [expr {$y_cas + 0.3}]
-rect m3 [expr {$x_cas - 0.3}] [expr {$y_cas - 0.15}] [expr {$x_cas + 0.3}] [expr {$yc - 0.2}]
+rect m3 [expr {$x_cas - 0.3}] [expr {$y_cas - 0.15}] [expr {$x_cas + 0.3}] [expr {$ycm - 0.2}]
 via via2 $x_cas $y_cas
-via via2 $x_cas [expr {$yc - $fc / 2}] 0.4 [expr {$fc - 0.8}]
+via via2 $x_cas [expr {$ycm - $fcm / 2}] 0.4 [expr {$fcm - 0.8}]
 
 # out: cascode drain to Ct's top plate
-rect m3 [expr {$x_out - 0.3}] [expr {$yc + 0.2}] [expr {$x_out + 0.3}] [expr {$y_out + 0.3}]
-via via2 $x_out [expr {$yc + $fc / 2}] 0.4 [expr {$fc - 0.8}]
+rect m3 [expr {$x_out - 0.3}] [expr {$ycm + 0.2}] [expr {$x_out + 0.3}] [expr {$y_out + 0.3}]
+via via2 $x_out [expr {$ycm + $fcm / 2}] 0.4 [expr {$fcm - 0.8}]
 via via2 $x_out $y_out
 rect m2 [expr {$x_mc - 0.3}] [expr {$y_out - 0.3}] [expr {$x_out + 0.3}] [expr {$y_out + 0.3}]
 cap_drop $x_mc [expr {[lindex $ct 1] + 2}] $y_out
 
 # vdd: cascode gates and Ct's bottom plate
 set x_ct [expr {[lindex $ct 2] - 0.26}]
-rect m2 [expr {$x_vdd - 0.3}] [expr {$yc - $fc - 0.5}] [expr {$x_vdd + 0.3}] [expr {$y_top + 0.3}]
+rect m2 [expr {$x_vdd - 0.3}] [expr {min($yc - $fc, $ycm - $fcm) - 0.5}] [expr {$x_vdd + 0.3}] [expr {$y_top + 0.3}]
 via via2 $x_vdd $y_top
 rect m3 [expr {$x_vdd - 0.3}] [expr {$y_top - 0.3}] [expr {$x_ct + 0.3}] [expr {$y_top + 0.3}]
 cap_drop $x_ct [expr {[lindex $ct 1] + 2}] $y_top 0
@@ -276,10 +276,10 @@ proc port_label {name layer x y index} {
     label $name c $layer
     port make $index
 }
-set x_in [expr {[lindex $cc 0] + 0.2 + $cc_side / 2}]
+set x_in [expr {[lindex $cc 0] + 0.2 + $cc_side / 2.0}]
 rect m4 [expr {$x_in - 0.26}] [expr {[lindex $cc 3] - 2}] [expr {$x_in + 0.26}] [expr {[lindex $cc 3] + 2}]
 port_label in metal4 $x_in [expr {[lindex $cc 3] + 1}] 1
-port_label out metal3 $x_out [expr {$yc + $fc + 0.5}] 2
+port_label out metal3 $x_out [expr {$ycm + $fcm + 0.5}] 2
 port_label ib metal3 $x_ibr [expr {$y_ring + 0.5}] 3
 port_label vdd metal2 $x_vdd [expr {$y_top - 1}] 4
 port_label vss metal2 [expr {[lindex $ring 0] + 2}] $y_vss 5

@@ -141,7 +141,7 @@ rect m2 [expr {$x_rf - 0.3}] [expr {$y_gate - 0.3}] [expr {$x_rf + 0.3}] $y_rf_b
 set x_ring [expr {$n2 - 0.265}]
 rect m1 [expr {$x_ring - 0.15}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.15}] [expr {$n1 + 1.0}]
 via via1 $x_ring $y_pw 0.3 0.4
-set x_stub [expr {[lindex $cpw 0] + 0.2 + $cpw_side / 2}]
+set x_stub [expr {[lindex $cpw 0] + 0.2 + $cpw_side / 2.0}]
 rect m2 [expr {$x_stub - 0.3}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.25}] [expr {$y_pw + 0.3}]
 cap_drop [expr {$x_stub - 0.26}] [expr {$x_stub + 0.26}] [lindex $cpw 1] $y_pw
 
@@ -186,7 +186,7 @@ proc port_label {name layer x y index} {
 }
 select top cell
 set ytop_cdc [lindex $cdc 3]
-set x_in [expr {[lindex $cdc 0] + 0.2 + $cdc_side / 2}]
+set x_in [expr {[lindex $cdc 0] + 0.2 + $cdc_side / 2.0}]
 rect m4 [expr {$x_in - 0.26}] $ytop_cdc [expr {$x_in + 0.26}] [expr {$ytop_cdc + 2}]
 port_label in metal4 $x_in [expr {$ytop_cdc + 1}] 1
 port_label out metal3 $x_out $y_top 2
