@@ -50,7 +50,7 @@ crossings:
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
-	      signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	      signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$( [ $$bench = in_op ] && echo --schematic ) > build/crossings/$$bench.$$corner.log 2>&1; \
 	    done ) & \
 	done; wait
 	@signoff sim signoff/eisvogel.toml trim --corner ff_hot --samples 20 > build/crossings/trim.ff_samples.log 2>&1 || true

@@ -15,10 +15,13 @@ Rin in vss 50
 
 .control
 set num_threads=1
-op
-let id = i(vmeas) * 1e6
-let vib = v(ib)
+save i(vmeas) v(ib)
+tran 10p 3n
+unlet idm vibm
+meas tran idm avg i(vmeas) from=2n to=3n
+meas tran vibm avg v(ib) from=2n to=3n
+let id = idm * 1e6
 echo "m2_id_ua = $&id"
-echo "ib_v = $&vib"
+echo "ib_v = $&vibm"
 .endc
 .end

@@ -23,14 +23,15 @@ Rs src rfin 50 dtemp={rs_dtemp}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(out) v(src) v(rfin) v(xdut.xcore.gate) v(xdut.xcore.stage1) v(xdut.xcore.inter) v(xdut.xcore.tank) @m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(vdd) v(out) v(src) v(rfin) v(xdut.xcore.gate) v(xdut.xcore.stage1) v(xdut.xcore.inter) v(xdut.xcore.tank) {{pair_saves}}
 
 * idle point
 tran 10p 4n
-unlet idd vout_dc ipair
+unlet idd vout_dc ipair ipair_t
 meas tran idd avg i(vdd) from=2n to=4n
 meas tran vout_dc avg v(out) from=2n to=4n
-meas tran ipair avg @m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=2n to=4n
+let ipair_t = {{pair_current}}
+meas tran ipair avg ipair_t from=2n to=4n
 let idd_ma = -idd*1e3
 let vout_dc_v = vout_dc
 let i_pair_ua = ipair*1e6

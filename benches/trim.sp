@@ -17,7 +17,6 @@ Cload out 0 200f
 
 * figures of the trim, and the branches beside the supply current
 .save v(src) v(out) i(vdd) v(xdut.xcore.ib_gm2)
-.save @m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xdut.xcore.xgm2.xm2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xbuf.xmb.msky130_fd_pr__nfet_01v8[id]
+* branch devices, found in the netlist by eisvogel.benches
+{{branch_saves}}
 .end

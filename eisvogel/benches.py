@@ -25,11 +25,12 @@ CHECK_STOP = 12e-9
 CHECK_STEP = 2e-12
 CHECK_CYCLES = 10
 
-# branch probes of the schematic, beside the supply current
+# branches beside the supply current: cell, instance path, model, gate net, drain net
+# The devices are looked up in the netlist, because an extracted cell splits and renames them.
 BRANCHES = {
-    "i_pair_ma": "@m.xdut.xcore.xin.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]",
-    "i_gm2_ma": "@m.xdut.xcore.xgm2.xm2.msky130_fd_pr__nfet_01v8[id]",
-    "i_buf_ma": "@m.xdut.xcore.xbuf.xmb.msky130_fd_pr__nfet_01v8[id]",
+    "i_pair_ma": ("lna_in", "xdut.xcore.xin", "sky130_fd_pr__nfet_01v8_lvt", "g", "out"),
+    "i_gm2_ma": ("lna_gm2", "xdut.xcore.xgm2", "sky130_fd_pr__nfet_01v8", "g2", "cas"),
+    "i_buf_ma": ("lna_buf", "xdut.xcore.xbuf", "sky130_fd_pr__nfet_01v8", "ib", "out"),
 }
 # lna_gm2's diode node moves with mismatch and not with the code
 MISMATCH_PROBE = "xdut.xcore.ib_gm2"
@@ -63,10 +64,14 @@ class Corner:
             temp=float(os.environ["SIGNOFF_TEMP"]),
         )
 
-    def deck(self, name, params=None, overrides=None):
+    def branch(self, figure):
+        """Device current probes whose sum is the current of one branch of BRANCHES."""
+        return spice.device_currents(self.netlist.read_text(), *BRANCHES[figure])
+
+    def deck(self, name, params=None, overrides=None, fills=None):
         """Write benches/NAME.sp, wrapped in the signoff header and netlist, into the run folder."""
         text = spice.compose(BENCHES / (name + ".sp"), self.header, self.netlist, ROOT,
-                             params=params, overrides=overrides)
+                             params=params, overrides=overrides, fills=fills)
         path = self.folder / (name + ".run.sp")
         path.write_text(text)
         return path
@@ -76,8 +81,11 @@ class TrimRun:
     """One ngspice run of the whole chain at 1.2 V and 27 C, stepped through the codes."""
 
     def __init__(self, corner):
+        self.branches = {figure: corner.branch(figure) for figure in BRANCHES}
+        saves = " ".join(probe for probes in self.branches.values() for probe in probes)
         self.session = spice.Session()
-        self.session.source(corner.deck("trim", overrides=TRIM_CONDITIONS))
+        self.session.source(corner.deck("trim", overrides=TRIM_CONDITIONS,
+                                        fills={"branch_saves": ".save " + saves}))
         self.idle = {}
         self.probe = []
 
@@ -96,8 +104,9 @@ class TrimRun:
             window = time >= IDLE_STOP / 3
             supply = -self.session.vector("vdd#branch")
             idle = {"idd_ma": _mean(time[window], supply[window]) * 1e3}
-            for figure, probe in BRANCHES.items():
-                idle[figure] = _mean(time[window], self.session.vector(probe)[window]) * 1e3
+            for figure, probes in self.branches.items():
+                current = sum(self.session.vector(probe) for probe in probes)
+                idle[figure] = _mean(time[window], current[window]) * 1e3
             self.idle[code] = idle
         return self.idle[code]["idd_ma"]
 
@@ -150,16 +159,16 @@ def _trimmed_code(corner):
     return result.code
 
 
-# noise budget groups, by device path; the first matching prefix wins
+# noise budget groups, by device path; the first matching pattern wins
 NOISE_GROUPS = [
-    ("pair", "xdut.xcore.xin.xm"),
-    ("rf", "xdut.xcore.xin.xrf"),
-    ("lg", "xdut.xcore.xlg."),
-    ("l3", "xdut.xcore.xl3."),
-    ("gm2", "xdut.xcore.xgm2."),
-    ("ld", "xdut.xcore.xld."),
-    ("buf", "xdut.xcore.xbuf."),
-    ("bias", "xdut.xcore.x"),
+    ("pair", r"xdut\.xcore\.xin\..*\.msky130"),
+    ("rf", r"xdut\.xcore\.xin\."),
+    ("lg", r"xdut\.xcore\.xlg\."),
+    ("l3", r"xdut\.xcore\.xl3\."),
+    ("gm2", r"xdut\.xcore\.xgm2\."),
+    ("ld", r"xdut\.xcore\.xld\."),
+    ("buf", r"xdut\.xcore\.xbuf\."),
+    ("bias", r"xdut\.xcore\.x"),
     ("bench", ""),
 ]
 AFTER_PAIR = ("l3", "gm2", "ld", "buf")
@@ -169,8 +178,10 @@ def bench_rf(corner):
     code = _trimmed_code(corner)
 
     source_dtemp = T0_CELSIUS - corner.temp
-    ac_figures, _ = spice.run_deck(corner.deck("rf", params={"code": code, "rs_dtemp": source_dtemp}),
-                                   corner.folder)
+    pair = corner.branch("i_pair_ma")
+    fills = {"pair_saves": " ".join(pair), "pair_current": " + ".join(pair)}
+    ac_figures, _ = spice.run_deck(corner.deck("rf", params={"code": code, "rs_dtemp": source_dtemp},
+                                               fills=fills), corner.folder)
     sweep = measure.read_wrdata(corner.folder / "rf_ac.dat")
     freq = sweep["frequency"]
     node = {name: sweep[name + "_re"] + 1j * sweep[name + "_im"]

@@ -147,8 +147,8 @@ def noise_parts(vectors, source, groups, index=0):
     """Each group's part of the noise factor F at one point of a noise plot with contributions.
 
     vectors holds onoise_spectrum and one output density a device (onoise.m.PATH for a MOSFET,
-    onoise_r.PATH or onoise_NAME for a resistor). groups is [(group, prefix), ...] on the device path,
-    the first match winning. The source resistor's part is 1, so F is the sum of every part.
+    onoise_r.PATH or onoise_NAME for a resistor). groups is [(group, pattern), ...], each a regular expression matched at the
+    start of the device path, the first match winning. The source resistor's part is 1, so F is the sum of every part.
     """
     total = vectors.get("onoise_spectrum")
     if total is None:
@@ -172,7 +172,7 @@ def noise_parts(vectors, source, groups, index=0):
     factor = 1 / shares.pop(source)
     parts = {group: 0.0 for group, _ in groups}
     for path, share in shares.items():
-        group = next((group for group, prefix in groups if path.startswith(prefix)), None)
+        group = next((group for group, pattern in groups if re.match(pattern, path)), None)
         if group is None:
             raise ValueError(f"no group for the noise of {path}")
         parts[group] += share * factor

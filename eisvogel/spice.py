@@ -93,8 +93,11 @@ def _write_log(cwd, log_name, text):
 _IP_INCLUDE = re.compile(r"^\s*\.include\s+[\"']?ip/", re.I)
 
 
-def compose(body_path, header, netlist, root, params=None, overrides=None):
-    """Text of a deck that runs a bench body on signoff's header and netlist."""
+def compose(body_path, header, netlist, root, params=None, overrides=None, fills=None):
+    """Text of a deck that runs a bench body on signoff's header and netlist.
+
+    fills replaces each {{name}} in the body; every placeholder must be filled.
+    """
     lines = Path(body_path).read_text().splitlines()
     if not lines:
         raise ValueError(f"{body_path}: empty deck")
@@ -115,7 +118,51 @@ def compose(body_path, header, netlist, root, params=None, overrides=None):
         if len(re.findall(r"=", pattern.match(body[found[0]])[1])) != 1:
             raise ValueError(f"{body_path}: .param {name} shares its line with another parameter")
         body[found[0]] = f".param {name}={value}"
-    return "\n".join(head + body) + "\n"
+
+    text = "\n".join(body)
+    for name, value in (fills or {}).items():
+        if "{{" + name + "}}" not in text:
+            raise ValueError(f"{body_path}: no placeholder {{{{{name}}}}}")
+        text = text.replace("{{" + name + "}}", value)
+    left = re.findall(r"\{\{(\w+)\}\}", text)
+    if left:
+        raise ValueError(f"{body_path}: placeholder {{{{{left[0]}}}}} left unfilled")
+    return "\n".join(head) + "\n" + text + "\n"
+
+
+def device_currents(netlist_text, cell, path, model, gate, drain):
+    """Probes of the channel current of every `model` device in subckt `cell` with its gate on
+    `gate` and one diffusion on `drain`, so that their sum is the branch current.
+
+    Works on the schematic and on an extracted netlist, whose devices are split and renamed.
+    ngspice reports a MOSFET's id in its conducting direction, so fingers that the extraction
+    drew with drain and source the other way round still add with the same sign.
+    """
+    body = None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            body = []
+        elif words[0].lower() == ".ends" and body is not None:
+            break
+        elif body is not None and not line.startswith("*"):
+            body.append(words)
+    if body is None:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+
+    probes = []
+    for words in body:
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5] != model:
+            continue
+        name, d, g, s = words[0].lower(), words[1], words[2], words[3]
+        if g != gate or drain not in (d, s):
+            continue
+        probes.append(f"@m.{path}.{name}.m{model}[id]")
+    if not probes:
+        raise ValueError(f"no {model} in {cell} with its gate on {gate} and a diffusion on {drain}")
+    return probes
 
 
 # shared library

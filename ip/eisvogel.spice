@@ -5,11 +5,11 @@
 
 * gain chain
 * Lg resonates the gate's 0.37 to 0.44 pF over the corners, centred between them
-XLg rfin gate ind_q8 l=10.8n
+XLg rfin gate ind_q8 l=9.2n
 Xin gate stage1 pw vdd vss lna_in
 * L3 sits just below its series resonance with Cc and M2's gate, so the pair's drain sees a low,
 * slightly capacitive load (no Miller gain, no negative input conductance) while M2's gate swings.
-XL3 stage1 inter ind_q8 l=23n
+XL3 stage1 inter ind_q8 l=21n
 Xgm2 inter tank ib_gm2 vdd vss lna_gm2
 XLd vdd tank ind_q8 l=9n
 Xbuf tank out ib_buf vdd vss lna_buf
@@ -20,9 +20,7 @@ Xdac ib_dac tap b3 b2 b1 b0 vdd vss fbb_dac
 Xamp tap inn pw ib_amp vdd vss fbb_amp
 
 * estimated wire loads of the undrawn leaves, one line a net
-Cw_gate gate vss 15f
-Cw_stage1 stage1 vss 10f
-Cw_inter inter vss 10f
+* lna_in and lna_gm2 are drawn, so their own nets (gate, stage1, inter) carry none here.
 Cw_tank tank vss 15f
 Cw_out out vss 10f
 Cw_pw pw vss 50f

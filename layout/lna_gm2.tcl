@@ -4,14 +4,14 @@
 set finger 1.0
 set mirror_l 0.15
 set md_fingers 17
-set m2_fingers 77
+set m2_fingers 110
 set mdc_w 35
 set mdc_nf 7
 set mc_w 160
 set mc_nf 32
 set cascode_l 0.15
 set rb_l 60
-set cc_side 20
+set cc_side 28
 set ct_side 12.5
 
 # helpers

@@ -108,6 +108,66 @@ def test_compose_bad_params(tmp_path, body, params):
         spice.compose(tmp_path / "rf.sp", "/h", "/n", tmp_path, params=params)
 
 
+def test_compose_fills(tmp_path):
+    (tmp_path / "rf.sp").write_text(BODY.replace(".end", ".save {{probes}}\n.end"))
+    text = spice.compose(tmp_path / "rf.sp", "/h", "/n", tmp_path, fills={"probes": "v(a) v(b)"})
+    assert ".save v(a) v(b)" in text.splitlines()
+
+
+@pytest.mark.parametrize("body, fills", [
+    (BODY.replace(".end", ".save {{probes}}\n.end"), {}),
+    (BODY.replace(".end", ".save {{probes}}\n.end"), {"probe": "v(a)"}),
+    (BODY, {"probes": "v(a)"}),
+])
+def test_compose_bad_fills(tmp_path, body, fills):
+    (tmp_path / "rf.sp").write_text(body)
+    with pytest.raises(ValueError):
+        spice.compose(tmp_path / "rf.sp", "/h", "/n", tmp_path, fills=fills)
+
+
+# device lookup, schematic and extracted
+
+SCHEMATIC = """.subckt lna_in in out pw vdd vss
+XMN1 out g vss pw sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=24
+XMP1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48
+.ends lna_in
+.subckt lna_gm2 in out ib vdd vss
+XMN1 cas g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends lna_gm2
+"""
+EXTRACTED = """* lna_in, extracted by Magic
+.subckt lna_in in out pw vdd vss
+X0 vdd g out vdd sky130_fd_pr__pfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X6 out g vss pw sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.25
+X8 vss g out pw sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.25
+X9 vss vss vss pw sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.25
+Cw0 g in 1.8e-13
+.ends
+"""
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def test_device_currents_schematic():
+    probes = spice.device_currents(SCHEMATIC, "lna_in", "xdut.xin", LVT, "g", "out")
+    assert probes == [f"@m.xdut.xin.xmn1.m{LVT}[id]"]
+
+
+def test_device_currents_extracted_fingers_both_ways():
+    probes = spice.device_currents(EXTRACTED, "lna_in", "xdut.xin", LVT, "g", "out")
+    assert probes == [f"@m.xdut.xin.x6.m{LVT}[id]", f"@m.xdut.xin.x8.m{LVT}[id]"]
+
+
+@pytest.mark.parametrize("cell, model, gate, drain", [
+    ("lna_buf", LVT, "g", "out"),
+    ("lna_in", LVT, "g2", "out"),
+    ("lna_in", LVT, "g", "cas"),
+    ("lna_in", "sky130_fd_pr__nfet_01v8", "g", "out"),
+])
+def test_device_currents_none_found(cell, model, gate, drain):
+    with pytest.raises(ValueError):
+        spice.device_currents(SCHEMATIC, cell, "xdut.xin", model, gate, drain)
+
+
 def test_composed_deck_runs(tmp_path):
     (tmp_path / "ip").mkdir()
     (tmp_path / "ip" / "ind_q8.spice").write_text("* stub\n")
