@@ -26,8 +26,9 @@ Findings on the first plan
      - serious
      - The pair is sized by the match (input capacitance with Miller at most about 1 pF), and its
        current follows from that size. lna_gm2 and lna_buf take the rest of the 1.40 mA.
-     - ``in_op`` prints id, gm/id and the input capacitance of MN1 and MP1 at codes 0, 8 and 15 at
-       every corner; own row ``in_cin`` bounds the largest input capacitance.
+     - ``in_op`` prints id, gm/id and the input capacitance of MN1 and MP1 at codes 0, 8 and 15 on
+       the schematic (``make crossings``); own row ``in_cin`` bounds the gate capacitance at the
+       trimmed code in ``rf``, and signoff/lna_in.toml bounds it on the extracted lna_in alone.
    * - R2
      - At ss and ff the thresholds move by about +93 and -91 mV, while the whole 0 to 0.4 V body range
        moves V_Tn by only 75 to 120 mV. The trim runs out of codes and would clamp silently.

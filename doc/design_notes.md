@@ -1,7 +1,9 @@
 # Design notes
 
-Each failure met while designing eisvogel-front, with its cause and the fix taken. Figures are from
-the schematic (no block is drawn yet) and name the run that gave them.
+Each failure met while designing eisvogel-front, with its cause and the fix taken, and each attempt
+at a row that is still missed. Every figure names the run that gave it and says whether it comes
+from the schematic or from the extracted lna_in and lna_gm2. Runs named `signoff sim` were made on
+the working tree while designing, one bench at a time.
 
 ## First cut at the corners
 
@@ -50,6 +52,28 @@ What the next work has to close:
 - MN1 at L = 0.15 had less body-effect reach than at 0.25 (I(0.4 V) / I(0.025 V) of 1.77 against
   2.10), so MN1 is drawn at L = 0.25.
 
+- The interstage inductor cut the noise of everything after the pair, and the pair then set about
+  half of F at tt. At a fixed current density the pair's part of F grows with its gate capacitance,
+  while Lg's loss falls with it, and the sum was flat between 0.6 and 0.8 of the 170 and 340 um
+  pair. We took 120 and 240 um, which also narrows the pair's current spread between its end codes.
+  With the code held at 10 by a local edit of the bench (not committed), tt went from 5.05 to
+  4.83 dB (`signoff sim signoff/eisvogel.toml rf`, schematic).
+- MN1 at L = 0.15 carried less current than at 0.25 (121 against 141 uA at code 10, tt), because
+  the low-threshold nfet's threshold rises at its shortest length. MP1 at L = 0.2 carried a quarter
+  of its current at 0.15 (`in_op` at tt, schematic). Both stay as they are.
+- Rf of 6.9 kohm set 0.19 of F at tt. It is now 20 kohm (0.06 of F), which raises the input
+  resistance at ss_cold and narrows S11's margin there.
+
+### Interstage and match
+- L3 at 40 nH, near the resonance of the drain's capacitance with M2's gate, gave 5.07 dB at tt but
+  S11 of -7.6 dB at tt and -5.0 dB at ff_hot, because at ff_hot the drain saw a high real impedance
+  (drain gain +7 dB) and Miller moved C_in to 0.65 pF. L3 is now below the series resonance of its
+  branch, so the drain load stays low and slightly capacitive.
+- L3 of 35 nH or more gave a negative input resistance at ff_hot (the inductive drain load of review
+  finding V3), so longer L3 values that gave more noise margin at tt are refused.
+- With M2 at 110 fingers the branch's capacitance grew, and L3 of 25 nH already left S11 at ff_hot
+  at -5.9 dB. L3 was shortened to 23 nH on the schematic and 21 nH with the drawn cells.
+
 ### lna_gm2 and lna_buf
 - M2 built of 2 um fingers at L = 0.3 loaded the stage1 node and set 53% of the output noise. It is
   now built of 1 um fingers at L = 0.15 with a cascode, and carries more current.
@@ -64,6 +88,15 @@ What the next work has to close:
 - The supply current at code 8 was 1.276 mA, which would have sent the typical trim to code 15.
   M2 went from 80 to 88 fingers and the buffer's sink from 52 to 58, for 1.381 mA.
 
+- Mirror diodes at 10 uA cannot match within 5%, so each gain stage now has a 90 uA diode leg:
+  lna_gm2's diode is 17 fingers of M2's 1 um finger, and lna_buf's is 20/1. A replica of the cascode
+  (lna_gm2) or of the follower (lna_buf) holds each diode's drain at its output's V_DS, so the ratio
+  no longer moves with process (i_gm2 0.415, 0.414 and 0.417 mA at the tt, ss and ff processes,
+  `signoff sim signoff/eisvogel.toml trim`, schematic, before M2 was widened).
+- With the smaller pair and M2 at 77 fingers the non-pair current was 1.10 mA, so the tt trim ran
+  to code 15 and the ss process missed idd_trim (1.222 mA). M2 is now 110 fingers, which puts the
+  tt trim at code 9.
+
 ### lna_bias
 - Long-L pfet mirrors need more than 1.1 V of V_SG at ss_cold, and at L = 0.15 drain-induced
   barrier lowering moved the output current by 0.8 to 2.7 times. The mirrors are L = 0.35 and wide,
@@ -71,7 +104,10 @@ What the next work has to close:
 - The nfet sink ran at 0.22 V of V_DS against its diode's 0.70 V and lost 3 to 5%. It is L = 4,
   with 20 kohm in series with the diode's drain.
 - The gain stages' diodes sit at 0.72 to 0.83 V, not 0.5 to 0.6 V, which leaves the output pfets
-  0.31 V of V_SD at ss_cold, and ib_gm2 is 14% low there. Open.
+  0.31 V of V_SD at ss_cold, and ib_gm2 is 14% low there. Replaced by the mirror below.
+- The two 90 uA legs come from one pfet mirror at L = 0.5 with a 640 um reference, 2880 um outputs
+  and a 21 kohm resistor that sets the reference's V_SD near the outputs'. The small mirror for the
+  DAC and the op-amp is separate. The references' sinks are L = 8 for matching.
 
 ### fbb_amp
 - The first op-amp (pair 200 by 0.15 um, 0.5 uA tail) collapsed the pair's V_SD to 8 mV at ff_hot
@@ -84,14 +120,52 @@ What the next work has to close:
   ratio, which balances the offset at code 0 against code 15.
 - With the pair at 150 um the tail had 45 mV of V_SD at ss_cold and code 15. The pair is 400 um,
   which gives 74 mV. That is still below the 0.1 V that keeps the tail saturated (its current falls
-  to about 55%), although the error stays at 0.45 mV. Open.
+  to about 55%), although the error stays at 0.45 mV. The pair is now 800 um (below).
 - During start-up the pull-up comes up before the loop closes, and the p-well reaches 0.58 to
-  0.62 V for a few microseconds, forward-biasing MN1's body junction. Open, and kept as the row
-  startup_pw_peak.
+  0.62 V for a few microseconds, forward-biasing MN1's body junction. Fixed by the start-up hold
+  (below), and judged by the row startup_pw_overshoot.
 - At the crossing ss, 1.14 V, 70 C, res high (run once outside CI on a copy of the ss_cold decks),
-  tap 15 sits at 0.471 V, above the 0.45 V that the body bias should not exceed. Open.
+  tap 15 sits at 0.471 V, above the 0.45 V that the body bias should not exceed. The specification's
+  own 0 to 0.4 V range puts it there (review finding V7), so the ceiling was dropped. With the new
+  bias mirror tap 15 sits at 0.459 V there, and the follower holds it within 0.71 mV
+  (`signoff sim signoff/eisvogel.toml amp_dc --corner ss_cold --at temp=70`, schematic).
+
+### fbb_amp at power-up
+- A delayed pull-up and a tap low-pass alone cut the code-0 peak from 0.57 to 0.13 V, because d1
+  starts at 0 V and the first stage charges MN5's gate slowly, so Cc lifts pw while MN5 is off.
+- A capacitor from d1 to vdd gave a 108 mV bump during the ramp, and clamps alone let pw reach 0.20 V
+  when they released. The fix is a hold node lifted by the ramp through a MIM: while hold is high,
+  MNP pre-charges d1 so that MN5 is on before the pull-up, and clamps keep pw and the filtered tap at
+  0 V. A 0.5 uA bleed releases hold within a few microseconds. The overshoot is now below 1 uV on the
+  1 us ramp of the startup bench.
+- Cutting the tail to 0.75 uA for headroom raised the code-0 error at ff_hot to 2.27 mV. The input
+  pair was widened to 800 um instead, which gives the tail 0.101 V at ss_cold.
+
+### Layout
+- Magic waits on its console after a script error, so `make layout` closes its input and checks that
+  the .mag appeared. A label counts as a port only after `port make`.
+- `save` of a subcell renamed the top cell, so the scripts use `writeall force`.
+- The kit's MIM generator stops at 30 um a side, so Cdc and Cpw are four equal units each in both the
+  script and the schematic.
+- lna_gm2's diode and M2 have odd finger counts, so they cannot share drain columns without joining
+  xd to cas. Every finger is a device of its own on one row, interdigitated with a shorted dummy at
+  each end (centroids 0.04 um apart).
+- LVS found Rf's ends open (wrong pad offset, 1.91 um), M2's drains open (the cas track stopped
+  short) and a floating dummy. DRC found m1 spacing at the dummies' gate vias, fixed with the kit's
+  via1 drawing routine.
+- `$side / 2` is integer division in Tcl when the side is a whole number, which offset a stub when a
+  MIM side was changed. Every halving uses `/ 2.0`.
 
 ### Benches and measurement
+- An extracted cell has its devices split into fingers and renamed, so the benches' probes of MN1,
+  M2 and the buffer's sink broke. The trim and rf benches now find the devices in the netlist by
+  model, gate net and drain net, and add up the fingers. ngspice gives each finger's id in its
+  conducting direction, so fingers that the extraction drew with drain and source swapped add with
+  the same sign (a signed sum came out at zero).
+- The in_op bench names the schematic's devices, so it now runs in `make crossings` with
+  `--schematic`. The input capacitance of the extracted lna_in is the own row of
+  signoff/lna_in.toml.
+- ngspice's ASCII raw file has a blank line after each point, which the reader skips.
 - In ngspice-45 a resistor given `temp=16.85` makes its noise at 16.85 plus tnom, 317 K, so a
   matched 3 dB pad read 3.39 dB. The source resistor of rf.sp is set with dtemp, 16.85 C less the
   run's temperature, and the case stays in the tests as an expected miss.
