@@ -53,8 +53,9 @@ proc cap_drop {x0 x1 ytop y} {
     via via2 $x $y
 }
 
-# Gate bars above and below a multi-finger device, lifted to m2 and run left to x_gate.
-# Source columns (even) go to an m2 bar below the centre, drains (odd) to one above.
+# Gate bars on m1 above and below a multi-finger device, each lifted to m2 at its left end only and
+# run to x_gate. Drains (odd columns) go to a narrow m2 strap near the top of the fingers and sources
+# (even) to one near the bottom, so each strap crosses little of the other net's m1.
 proc strap {bbox finger l nf x_gate x_sd} {
     lassign $bbox x0 y0 x1 y1
     set xc [expr {($x0 + $x1) / 2}]
@@ -66,17 +67,19 @@ proc strap {bbox finger l nf x_gate x_sd} {
     foreach side {1 -1} {
         set y [expr {$yc + $side * ($f + 0.305)}]
         rect m1 $xa [expr {$y - 0.145}] $xb [expr {$y + 0.145}]
-        via via1 [expr {($xa + $xb) / 2}] $y [expr {$xb - $xa}] 0.26
-        rect m2 $x_gate [expr {$y - 0.18}] $xb [expr {$y + 0.18}]
+        via via1 [expr {$xa + 0.25}] $y 0.5 0.26
+        rect m2 $x_gate [expr {$y - 0.18}] [expr {$xa + 0.5}] [expr {$y + 0.18}]
     }
+    set h 0.8
+    set y_drain [expr {$yc + $f - 0.3 - $h / 2}]
+    set y_source [expr {$yc - $f + 0.3 + $h / 2}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$xa + $k * $p}]
-        set y [expr {$k % 2 ? $yc + $f / 2 : $yc - $f / 2}]
-        via via1 $x $y 0.26 [expr {$f - 0.5}]
+        via via1 $x [expr {$k % 2 ? $y_drain : $y_source}] 0.26 [expr {$h - 0.1}]
     }
-    rect m2 $xa [expr {$yc + 0.2}] [lindex $x_sd 0] [expr {$yc + $f - 0.2}]
-    rect m2 $xa [expr {$yc - $f + 0.2}] [lindex $x_sd 1] [expr {$yc - 0.2}]
-    return [list $yc $f]
+    rect m2 $xa [expr {$y_drain - $h / 2}] [lindex $x_sd 0] [expr {$y_drain + $h / 2}]
+    rect m2 $xa [expr {$y_source - $h / 2}] [lindex $x_sd 1] [expr {$y_source + $h / 2}]
+    return [list $y_drain $y_source [expr {$yc + $f + 0.305}]]
 }
 
 drc off
@@ -92,10 +95,10 @@ set rf [place XRf sky130_fd_pr__res_high_po_1p41 [expr {[lindex $cpw 2] + 3}] 0 
 
 # input pair: MN1 in deep n-well, MP1 above it
 set xl [expr {[lindex $rf 2] + 7}]
-set mn1 [place XMN1 sky130_fd_pr__nfet_01v8_lvt $xl 4 w [expr {$mn1_w / double($mn1_nf)}] l $mn1_l nf $mn1_nf guard 1 viagl 100 viagr 100]
+set mn1 [place XMN1 sky130_fd_pr__nfet_01v8_lvt $xl 4 w [expr {$mn1_w / double($mn1_nf)}] l $mn1_l nf $mn1_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
 lassign $mn1 n0 n1 n2 n3
 set dnw [list [expr {$n0 - 2.5}] [expr {$n1 - 2.5}] [expr {$n2 + 2.5}] [expr {$n3 + 2.5}]]
-set mp1 [place XMP1 sky130_fd_pr__pfet_01v8 $xl [expr {[lindex $dnw 3] + 5.5}] w [expr {$mp1_w / double($mp1_nf)}] l $mp1_l nf $mp1_nf guard 1 viagl 100 viagr 100]
+set mp1 [place XMP1 sky130_fd_pr__pfet_01v8 $xl [expr {[lindex $dnw 3] + 5.5}] w [expr {$mp1_w / double($mp1_nf)}] l $mp1_l nf $mp1_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
 
 # p-well and deep n-well ring
 rect pwell {*}$dnw
@@ -114,13 +117,13 @@ set y_vss -9
 set y_top [expr {max([lindex $mp1 3], [lindex $rf 3]) + 1.5}]
 
 # source and drain straps, gates to the left
-lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vss + 0.5}]]] ycn fn
-lassign [strap $mp1 [expr {$mp1_w / double($mp1_nf)}] $mp1_l $mp1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vdd + 0.5}]]] ycp fp
+lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vss + 0.5}]]] ydn ysn
+lassign [strap $mp1 [expr {$mp1_w / double($mp1_nf)}] $mp1_l $mp1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vdd + 0.5}]]] ydp ysp ygp
 
 # out
-rect m3 [expr {$x_out - 0.5}] [expr {$ycn + 0.2}] [expr {$x_out + 0.5}] [expr {$y_top + 0.5}]
-via via2 $x_out [expr {$ycn + $fn / 2}] 0.6 [expr {$fn - 0.8}]
-via via2 $x_out [expr {$ycp + $fp / 2}] 0.6 [expr {$fp - 0.8}]
+rect m3 [expr {$x_out - 0.5}] [expr {$ydn - 0.4}] [expr {$x_out + 0.5}] [expr {$y_top + 0.5}]
+via via2 $x_out $ydn 0.6 0.6
+via via2 $x_out $ydp 0.6 0.6
 set x_rf [expr {([lindex $rf 0] + [lindex $rf 2]) / 2}]
 set y_rf_top [expr {[lindex $rf 3] - 1.91}]
 set y_rf_bot [expr {[lindex $rf 1] + 1.91}]
@@ -131,7 +134,7 @@ via via1 $x_rf [expr {$y_rf_top - 0.4}]
 rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_top - 0.7}] [expr {$x_rf + 0.3}] [expr {$y_rf_top + 0.7}]
 
 # gate
-rect m2 [expr {$x_gate - 0.25}] [expr {$y_gate - 0.3}] [expr {$x_gate + 0.25}] [expr {$ycp + $fp + 0.53}]
+rect m2 [expr {$x_gate - 0.25}] [expr {$y_gate - 0.3}] [expr {$x_gate + 0.25}] [expr {$ygp + 0.225}]
 rect m2 [expr {[lindex $cdc 2] - 0.52}] [expr {$y_gate - 0.3}] [expr {$x_gate + 0.25}] [expr {$y_gate + 0.3}]
 cap_drop [expr {[lindex $cdc 2] - 0.52}] [lindex $cdc 2] [lindex $cdc 1] $y_gate
 via via1 $x_rf $y_rf_bot
@@ -156,8 +159,8 @@ rect m1 [expr {$x_vss - 0.15}] [expr {$y_ring - 0.36}] [expr {$x_vss + 0.15}] [e
 via via1 $x_vss [expr {$y_ring + 0.9}] 0.3 0.4
 rect m2 [expr {$x_vss - 0.3}] [expr {$y_ring + 0.6}] [expr {$x_vss + 0.3}] [expr {$y_ring + 2.2}]
 via via2 $x_vss [expr {$y_ring + 1.9}]
-rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.5}] [expr {$ycn - 0.2}]
-via via2 $x_vss [expr {$ycn - $fn / 2}] 0.6 [expr {$fn - 0.8}]
+rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.5}] [expr {$ysn + 0.4}]
+via via2 $x_vss $ysn 0.6 0.6
 via via2 $x_vss $y_vss
 rect m2 [expr {[lindex $cpw 2] - 0.52}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.3}] [expr {$y_vss + 0.3}]
 cap_drop [expr {[lindex $cpw 2] - 0.52}] [lindex $cpw 2] [lindex $cpw 1] $y_vss
@@ -166,9 +169,9 @@ rect m1 [expr {$x_sub - 0.15}] [expr {$y_vss - 0.3}] [expr {$x_sub + 0.15}] [exp
 via via1 $x_sub $y_vss 0.3 0.4
 
 # vdd: MP1 source and n-tap ring, deep n-well ring
-rect m3 [expr {$x_vdd - 0.5}] [expr {[lindex $dnw 1] + 0.7}] [expr {$x_vdd + 0.5}] [expr {$ycp - 0.2}]
-via via2 $x_vdd [expr {$ycp - $fp / 2}] 0.6 [expr {$fp - 0.8}]
-via via1 [expr {[lindex $mp1 2] - 0.265}] [expr {$ycp - $fp / 2}] 0.26 [expr {$fp - 0.8}]
+rect m3 [expr {$x_vdd - 0.5}] [expr {[lindex $dnw 1] + 0.7}] [expr {$x_vdd + 0.5}] [expr {$ysp + 0.4}]
+via via2 $x_vdd $ysp 0.6 0.6
+via via1 [expr {[lindex $mp1 2] - 0.265}] $ysp 0.26 0.7
 set x_dnw [expr {[lindex $dnw 2] + 0.03}]
 set y_dnw [expr {[lindex $dnw 1] + 1.0}]
 box values [um [expr {$x_dnw - 0.085}]] [um [expr {$y_dnw - 0.3}]] [um [expr {$x_dnw + 0.085}]] [um [expr {$y_dnw + 0.3}]]
