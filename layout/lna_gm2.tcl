@@ -85,8 +85,9 @@ proc cap_drop {x inside y {to_m2 1}} {
     via via2 $x $y
 }
 
-# Gate bars above and below a multi-finger device, lifted to m2 and run to x_gate.
-# Even columns go to an m2 bar below the centre (to x_low), odd columns to one above (to x_high).
+# Gate bars on m1 above and below a multi-finger device, each lifted to m2 at the end nearer x_gate.
+# Odd columns go to a narrow m2 strap near the top of the fingers (to x_high), even columns to one
+# near the bottom (to x_low), so each strap crosses little of the other net's m1.
 proc strap {bbox finger l nf x_gate x_high x_low} {
     lassign $bbox x0 y0 x1 y1
     set xc [expr {($x0 + $x1) / 2}]
@@ -95,20 +96,23 @@ proc strap {bbox finger l nf x_gate x_high x_low} {
     set xa [expr {$xc - $nf * $p / 2}]
     set xb [expr {$xc + $nf * $p / 2}]
     set f [expr {$finger / 2.0}]
+    set x_lift [expr {$x_gate < $xc ? $xa + 0.25 : $xb - 0.25}]
     foreach side {1 -1} {
         set y [expr {$yc + $side * ($f + 0.305)}]
         rect m1 $xa [expr {$y - 0.145}] $xb [expr {$y + 0.145}]
-        via via1 [expr {($xa + $xb) / 2}] $y [expr {$xb - $xa}] 0.26
-        rect m2 [expr {min($xa, $x_gate)}] [expr {$y - 0.18}] [expr {max($xb, $x_gate)}] [expr {$y + 0.18}]
+        via via1 $x_lift $y 0.5 0.26
+        rect m2 $x_gate [expr {$y - 0.18}] [expr {$x_lift + ($x_gate < $xc ? 0.25 : -0.25)}] [expr {$y + 0.18}]
     }
+    set h 0.8
+    set y_high [expr {$yc + $f - 0.3 - $h / 2}]
+    set y_low [expr {$yc - $f + 0.3 + $h / 2}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$xa + $k * $p}]
-        set y [expr {$k % 2 ? $yc + $f / 2 : $yc - $f / 2}]
-        via via1 $x $y 0.26 [expr {$f - 0.5}]
+        via via1 $x [expr {$k % 2 ? $y_high : $y_low}] 0.26 [expr {$h - 0.1}]
     }
-    rect m2 [expr {min($xa, $x_high)}] [expr {$yc + 0.2}] [expr {max($xb, $x_high)}] [expr {$yc + $f - 0.2}]
-    rect m2 [expr {min($xa, $x_low)}] [expr {$yc - $f + 0.2}] [expr {max($xb, $x_low)}] [expr {$yc - 0.2}]
-    return [list $yc $f]
+    rect m2 [expr {min($xa, $x_high)}] [expr {$y_high - $h / 2}] [expr {max($xb, $x_high)}] [expr {$y_high + $h / 2}]
+    rect m2 [expr {min($xa, $x_low)}] [expr {$y_low - $h / 2}] [expr {max($xb, $x_low)}] [expr {$y_low + $h / 2}]
+    return [list $y_high $y_low [expr {$yc - $f - 0.305}]]
 }
 
 drc off
@@ -195,10 +199,10 @@ set x_g2 [expr {[lindex $rb 2] - 1.08}]
 set y_ring [expr {[lindex $rb 3] + 1.5}]
 set y_dev [expr {$y_ring + 1.5}]
 
-set mdc [place XMDC sky130_fd_pr__nfet_01v8 [expr {$x_ibr + 3}] $y_dev w [expr {$mdc_w / double($mdc_nf)}] l $cascode_l nf $mdc_nf guard 1 viagl 100 viagr 100]
+set mdc [place XMDC sky130_fd_pr__nfet_01v8 [expr {$x_ibr + 3}] $y_dev w [expr {$mdc_w / double($mdc_nf)}] l $cascode_l nf $mdc_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
 set x_xd [expr {$x_ibr + 1.5}]
 set x_vdd [expr {[lindex $mdc 2] + 1.5}]
-set mc [place XMC sky130_fd_pr__nfet_01v8 [expr {[lindex $mdc 2] + 3}] $y_dev w [expr {$mc_w / double($mc_nf)}] l $cascode_l nf $mc_nf guard 1 viagl 100 viagr 100]
+set mc [place XMC sky130_fd_pr__nfet_01v8 [expr {[lindex $mdc 2] + 3}] $y_dev w [expr {$mc_w / double($mc_nf)}] l $cascode_l nf $mc_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
 set x_out [expr {[lindex $mc 2] + 1.5}]
 set x_cas [expr {[lindex $mc 2] + 3}]
 set x_mc [expr {([lindex $mc 0] + [lindex $mc 2]) / 2}]
@@ -221,8 +225,8 @@ paint via1
 rect m2 [lindex $ring 0] [expr {$y_vss - 0.3}] [lindex $ring 2] [expr {$y_vss + 0.3}]
 
 # cascode and replica straps, their gates joined at x_vdd
-lassign [strap $mdc [expr {$mdc_w / double($mdc_nf)}] $cascode_l $mdc_nf $x_vdd $x_ibr $x_xd] yc fc
-lassign [strap $mc [expr {$mc_w / double($mc_nf)}] $cascode_l $mc_nf $x_vdd $x_out $x_cas] ycm fcm
+lassign [strap $mdc [expr {$mdc_w / double($mdc_nf)}] $cascode_l $mdc_nf $x_vdd $x_ibr $x_xd] y_ib y_xd_strap y_mdc_bar
+lassign [strap $mc [expr {$mc_w / double($mc_nf)}] $cascode_l $mc_nf $x_vdd $x_out $x_cas] y_out_strap y_cas_strap y_mc_bar
 foreach x [list [expr {[lindex $mdc 2] - 0.265}] [expr {[lindex $mc 0] + 0.265}]] {
     rect m1 [expr {$x - 0.15}] [expr {$y_ring - 0.2}] [expr {$x + 0.15}] [expr {$y_dev + 1.0}]
     box values [um [expr {$x - 0.3}]] [um [expr {$y_ring - 0.085}]] [um [expr {$x + 0.3}]] [um [expr {$y_ring + 0.085}]]
@@ -244,28 +248,28 @@ rect m1 [expr {$x_ibr - 0.15}] [expr {-$y_pad - 0.145}] [expr {[lindex $md_pads 
 rect m1 [expr {$x_ibr - 0.15}] [expr {-$y_pad}] [expr {$x_ibr + 0.15}] $y_rb
 via via1 $x_ibr $y_rb 0.3 0.3
 via via2 $x_ibr $y_rb 0.3 0.3
-rect m3 [expr {$x_ibr - 0.3}] [expr {$y_rb - 0.2}] [expr {$x_ibr + 0.3}] [expr {$yc + $fc - 0.2}]
-via via2 $x_ibr [expr {$yc + $fc / 2}] 0.4 [expr {$fc - 0.8}]
+rect m3 [expr {$x_ibr - 0.3}] [expr {$y_rb - 0.2}] [expr {$x_ibr + 0.3}] [expr {$y_ib + 0.3}]
+via via2 $x_ibr $y_ib 0.4 0.6
 
 # xd and cas tracks
 rect m3 $x_xd [expr {$y_xd - 0.3}] [expr {[lindex $md_pads end] + 0.4}] [expr {$y_xd + 0.3}]
-rect m3 [expr {$x_xd - 0.3}] [expr {$y_xd - 0.3}] [expr {$x_xd + 0.3}] [expr {$yc - 0.2}]
-via via2 $x_xd [expr {$yc - $fc / 2}] 0.4 [expr {$fc - 0.8}]
+rect m3 [expr {$x_xd - 0.3}] [expr {$y_xd - 0.3}] [expr {$x_xd + 0.3}] [expr {$y_xd_strap + 0.3}]
+via via2 $x_xd $y_xd_strap 0.4 0.6
 rect m2 [expr {min([lindex $m2_pads 0], $x_cas) + 0.09}] [expr {$y_cas - 0.3}] [expr {max([lindex $m2_pads end], $x_cas) + 0.35}] [expr {$y_cas + 0.3}]
-rect m3 [expr {$x_cas - 0.3}] [expr {$y_cas - 0.15}] [expr {$x_cas + 0.3}] [expr {$ycm - 0.2}]
+rect m3 [expr {$x_cas - 0.3}] [expr {$y_cas - 0.15}] [expr {$x_cas + 0.3}] [expr {$y_cas_strap + 0.3}]
 via via2 $x_cas $y_cas
-via via2 $x_cas [expr {$ycm - $fcm / 2}] 0.4 [expr {$fcm - 0.8}]
+via via2 $x_cas $y_cas_strap 0.4 0.6
 
 # out: cascode drain to Ct's top plate
-rect m3 [expr {$x_out - 0.3}] [expr {$ycm + 0.2}] [expr {$x_out + 0.3}] [expr {$y_out + 0.3}]
-via via2 $x_out [expr {$ycm + $fcm / 2}] 0.4 [expr {$fcm - 0.8}]
+rect m3 [expr {$x_out - 0.3}] [expr {$y_out_strap - 0.3}] [expr {$x_out + 0.3}] [expr {$y_out + 0.3}]
+via via2 $x_out $y_out_strap 0.4 0.6
 via via2 $x_out $y_out
 rect m2 [expr {$x_mc - 0.3}] [expr {$y_out - 0.3}] [expr {$x_out + 0.3}] [expr {$y_out + 0.3}]
 cap_drop $x_mc [expr {[lindex $ct 1] + 2}] $y_out
 
 # vdd: cascode gates and Ct's bottom plate
 set x_ct [expr {[lindex $ct 2] - 0.26}]
-rect m2 [expr {$x_vdd - 0.3}] [expr {min($yc - $fc, $ycm - $fcm) - 0.5}] [expr {$x_vdd + 0.3}] [expr {$y_top + 0.3}]
+rect m2 [expr {$x_vdd - 0.3}] [expr {min($y_mdc_bar, $y_mc_bar) - 0.18}] [expr {$x_vdd + 0.3}] [expr {$y_top + 0.3}]
 via via2 $x_vdd $y_top
 rect m3 [expr {$x_vdd - 0.3}] [expr {$y_top - 0.3}] [expr {$x_ct + 0.3}] [expr {$y_top + 0.3}]
 cap_drop $x_ct [expr {[lindex $ct 1] + 2}] $y_top 0
@@ -279,7 +283,7 @@ proc port_label {name layer x y index} {
 set x_in [expr {[lindex $cc 0] + 0.2 + $cc_side / 2.0}]
 rect m4 [expr {$x_in - 0.26}] [expr {[lindex $cc 3] - 2}] [expr {$x_in + 0.26}] [expr {[lindex $cc 3] + 2}]
 port_label in metal4 $x_in [expr {[lindex $cc 3] + 1}] 1
-port_label out metal3 $x_out [expr {$ycm + $fcm + 0.5}] 2
+port_label out metal3 $x_out [expr {$y_out_strap + 1}] 2
 port_label ib metal3 $x_ibr [expr {$y_ring + 0.5}] 3
 port_label vdd metal2 $x_vdd [expr {$y_top - 1}] 4
 port_label vss metal2 [expr {[lindex $ring 0] + 2}] $y_vss 5
