@@ -2,7 +2,8 @@
 .subckt lna_gm2 in out ib vdd vss
 
 * coupling, about 1.6 pF, so that M2's gate takes most of the interstage swing
-XCc in g2 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* The top plate is on g2, so the bottom plate's load to the substrate falls on the driven side.
+XCc g2 in sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * mirror diode for the 90 uA from ib, 17 fingers of M2's 1 um finger (sigma V_T about 2 mV)
 * Its drain sits at xd, held by a replica of the cascode near M2's drain voltage, so the ratio

@@ -233,13 +233,13 @@ foreach x [list [expr {[lindex $mdc 2] - 0.265}] [expr {[lindex $mc 0] + 0.265}]
     sky130::mcon_draw
 }
 
-# g2: M2's gates, Rb and Cc's bottom plate
+# g2: M2's gates, Rb and Cc's top plate
 set g2_x0 [expr {[lindex $m2_pads 0] - 0.145}]
 set g2_x1 [expr {max([lindex $m2_pads end] + 0.145, $x_g2 + 0.15)}]
 rect m1 $g2_x0 [expr {$y_pad - 0.145}] $g2_x1 [expr {$y_pad + 0.145}]
 rect m1 [expr {$x_g2 - 0.15}] $y_pad [expr {$x_g2 + 0.15}] [expr {$y_g2 + 0.3}]
 via via1 $x_g2 $y_g2 0.3 0.4
-set x_cc [expr {[lindex $cc 2] - 0.26}]
+set x_cc [expr {[lindex $cc 0] + $cc_side - 0.3}]
 rect m2 [expr {$x_g2 - 0.3}] [expr {$y_g2 - 0.3}] [expr {$x_cc + 0.3}] [expr {$y_g2 + 0.3}]
 cap_drop $x_cc [expr {[lindex $cc 1] + 2}] $y_g2
 
@@ -280,9 +280,9 @@ proc port_label {name layer x y index} {
     label $name c $layer
     port make $index
 }
-set x_in [expr {[lindex $cc 0] + 0.2 + $cc_side / 2.0}]
-rect m4 [expr {$x_in - 0.26}] [expr {[lindex $cc 3] - 2}] [expr {$x_in + 0.26}] [expr {[lindex $cc 3] + 2}]
-port_label in metal4 $x_in [expr {[lindex $cc 3] + 1}] 1
+set x_in [expr {[lindex $cc 2] - 0.26}]
+rect m4 [expr {$x_in - 0.2}] [expr {[lindex $cc 3] - 3}] [expr {$x_in + 0.2}] [expr {[lindex $cc 3] - 1}]
+port_label in metal4 $x_in [expr {[lindex $cc 3] - 2}] 1
 port_label out metal3 $x_out [expr {$y_out_strap + 1}] 2
 port_label ib metal3 $x_ibr [expr {$y_ring + 0.5}] 3
 port_label vdd metal2 $x_vdd [expr {$y_top - 1}] 4
