@@ -86,12 +86,9 @@ drc off
 load lna_in
 cellname delete (UNNAMED)
 
-# MIM columns
+# Cdc column, then Rf beside its bottom plate
 set cdc [place XCdc sky130_fd_pr__cap_mim_m3_1 0 0 w $cdc_side l $cdc_side nx 1 ny $cdc_units]
-set cpw [place XCpw sky130_fd_pr__cap_mim_m3_1 [expr {[lindex $cdc 2] + 2.6}] 0 w $cpw_side l $cpw_side nx 1 ny $cpw_units]
-
-# feedback resistor
-set rf [place XRf sky130_fd_pr__res_high_po_1p41 [expr {[lindex $cpw 2] + 3}] 0 l $rf_l viagb 100]
+set rf [place XRf sky130_fd_pr__res_high_po_1p41 [expr {[lindex $cdc 2] + 3}] 0 l $rf_l viagb 100]
 
 # input pair: MN1 in deep n-well, MP1 above it
 set xl [expr {[lindex $rf 2] + 7}]
@@ -114,38 +111,52 @@ set x_gate [expr {$xl - 1.45}]
 set y_gate -3
 set y_pw -6
 set y_vss -9
-set y_top [expr {max([lindex $mp1 3], [lindex $rf 3]) + 1.5}]
+set cpw [place XCpw sky130_fd_pr__cap_mim_m3_1 [expr {$x_vdd + 3}] 0 w $cpw_side l $cpw_side nx 1 ny $cpw_units]
 
 # source and drain straps, gates to the left
 lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vss + 0.5}]]] ydn ysn
 lassign [strap $mp1 [expr {$mp1_w / double($mp1_nf)}] $mp1_l $mp1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vdd + 0.5}]]] ydp ysp ygp
 
-# out
-rect m3 [expr {$x_out - 0.5}] [expr {$ydn - 0.4}] [expr {$x_out + 0.5}] [expr {$y_top + 0.5}]
-via via2 $x_out $ydn 0.6 0.6
-via via2 $x_out $ydp 0.6 0.6
+# out: Rf's lower end level with MN1's drain strap, so that out stays next to the pair
+set y_rf_bot [expr {[lindex $rf 1] + 1.91}]
+select cell XRf
+move to [um [lindex $rf 0]] [um [expr {[lindex $rf 1] + $ydn + 0.4 - $y_rf_bot}]]
+select cell XRf
+set rf [lmap v [box values] {magic::i2u $v}]
+select clear
 set x_rf [expr {([lindex $rf 0] + [lindex $rf 2]) / 2}]
 set y_rf_top [expr {[lindex $rf 3] - 1.91}]
 set y_rf_bot [expr {[lindex $rf 1] + 1.91}]
-rect m3 [expr {$x_rf - 0.5}] [expr {$y_top - 0.5}] [expr {$x_out + 0.5}] [expr {$y_top + 0.5}]
-rect m3 [expr {$x_rf - 0.5}] [expr {$y_rf_top + 0.1}] [expr {$x_rf + 0.5}] [expr {$y_top + 0.5}]
-via via2 $x_rf [expr {$y_rf_top + 0.4}]
+set x_drain [expr {($n0 + $n2) / 2 - $mn1_nf * [pitch $mn1_l] / 2 + 0.4}]
+rect m3 [expr {$x_out - 0.3}] [expr {$ydn - 0.4}] [expr {$x_out + 0.3}] [expr {$ydp + 0.4}]
+via via2 $x_out $ydn 0.4 0.6
+via via2 $x_out $ydp 0.4 0.6
+via via1 $x_rf [expr {$y_rf_bot + 0.4}]
+rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_bot - 0.7}] [expr {$x_rf + 0.3}] [expr {$y_rf_bot + 0.7}]
+via via2 $x_rf $ydn
+rect m3 [expr {$x_rf - 0.2}] [expr {$ydn - 0.2}] $x_drain [expr {$ydn + 0.2}]
+via via2 $x_drain $ydn
+
+# gate: Rf's upper end into Cdc's top unit, the pair from the column's foot
+# The hop must land on a unit's plate, not in the gap between two units.
+set y_hop [expr {$y_rf_top + 0.4}]
+set unit_pitch [expr {([lindex $cdc 3] - [lindex $cdc 1] + 1.2) / $cdc_units}]
+set y_unit [expr {fmod($y_hop - [lindex $cdc 1], $unit_pitch)}]
+if {$y_unit < 0.5 || $y_unit > $unit_pitch - 1.7} { error "Rf's upper end falls between two Cdc units" }
 via via1 $x_rf [expr {$y_rf_top - 0.4}]
 rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_top - 0.7}] [expr {$x_rf + 0.3}] [expr {$y_rf_top + 0.7}]
-
-# gate
-rect m2 [expr {$x_gate - 0.25}] [expr {$y_gate - 0.3}] [expr {$x_gate + 0.25}] [expr {$ygp + 0.225}]
-rect m2 [expr {[lindex $cdc 2] - 0.52}] [expr {$y_gate - 0.3}] [expr {$x_gate + 0.25}] [expr {$y_gate + 0.3}]
+via via2 $x_rf $y_hop
+rect m3 [expr {[lindex $cdc 2] - 0.6}] [expr {$y_hop - 0.2}] [expr {$x_rf + 0.2}] [expr {$y_hop + 0.2}]
+rect m2 [expr {$x_gate - 0.2}] [expr {$y_gate - 0.2}] [expr {$x_gate + 0.2}] [expr {$ygp + 0.18}]
+rect m2 [expr {[lindex $cdc 2] - 0.52}] [expr {$y_gate - 0.2}] [expr {$x_gate + 0.2}] [expr {$y_gate + 0.2}]
 cap_drop [expr {[lindex $cdc 2] - 0.52}] [lindex $cdc 2] [lindex $cdc 1] $y_gate
-via via1 $x_rf $y_rf_bot
-rect m2 [expr {$x_rf - 0.3}] [expr {$y_gate - 0.3}] [expr {$x_rf + 0.3}] $y_rf_bot
 
 # p-well tie ring to Cpw's top plate
 set x_ring [expr {$n2 - 0.265}]
 rect m1 [expr {$x_ring - 0.15}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.15}] [expr {$n1 + 1.0}]
 via via1 $x_ring $y_pw 0.3 0.4
 set x_stub [expr {[lindex $cpw 0] + 0.2 + $cpw_side / 2.0}]
-rect m2 [expr {$x_stub - 0.3}] [expr {$y_pw - 0.3}] [expr {$x_ring + 0.25}] [expr {$y_pw + 0.3}]
+rect m2 [expr {$x_ring - 0.25}] [expr {$y_pw - 0.3}] [expr {$x_stub + 0.3}] [expr {$y_pw + 0.3}]
 cap_drop [expr {$x_stub - 0.26}] [expr {$x_stub + 0.26}] [lindex $cpw 1] $y_pw
 
 # vss: MN1 source, Cpw bottom plate, substrate rings around the pair and Rf
@@ -162,9 +173,9 @@ via via2 $x_vss [expr {$y_ring + 1.9}]
 rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.5}] [expr {$ysn + 0.4}]
 via via2 $x_vss $ysn 0.6 0.6
 via via2 $x_vss $y_vss
-rect m2 [expr {[lindex $cpw 2] - 0.52}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.3}] [expr {$y_vss + 0.3}]
-cap_drop [expr {[lindex $cpw 2] - 0.52}] [lindex $cpw 2] [lindex $cpw 1] $y_vss
 set x_sub [expr {$x_rf + 0.6}]
+rect m2 [expr {$x_sub - 0.2}] [expr {$y_vss - 0.3}] [lindex $cpw 2] [expr {$y_vss + 0.3}]
+cap_drop [expr {[lindex $cpw 2] - 0.52}] [lindex $cpw 2] [lindex $cpw 1] $y_vss
 rect m1 [expr {$x_sub - 0.15}] [expr {$y_vss - 0.3}] [expr {$x_sub + 0.15}] [expr {[lindex $rf 1] + 0.38}]
 via via1 $x_sub $y_vss 0.3 0.4
 
@@ -192,8 +203,8 @@ set ytop_cdc [lindex $cdc 3]
 set x_in [expr {[lindex $cdc 0] + 0.2 + $cdc_side / 2.0}]
 rect m4 [expr {$x_in - 0.26}] $ytop_cdc [expr {$x_in + 0.26}] [expr {$ytop_cdc + 2}]
 port_label in metal4 $x_in [expr {$ytop_cdc + 1}] 1
-port_label out metal3 $x_out $y_top 2
-port_label pw metal2 [expr {$x_ring - 2}] $y_pw 3
+port_label out metal3 $x_out [expr {($ydn + $ydp) / 2}] 2
+port_label pw metal2 [expr {$x_ring + 2}] $y_pw 3
 port_label vdd metal3 $x_vdd [expr {$y_dnw + 3}] 4
 port_label vss metal3 $x_vss [expr {$y_vss + 2}] 5
 
