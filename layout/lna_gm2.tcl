@@ -155,10 +155,13 @@ for {set i 0} {$i <= $active + 1} {incr i} {
 }
 set row_x1 [expr {[lindex $row end 2] + 0.7}]
 
-# row wiring: sources down to vss, M2 drains up to cas on m2, diode drains to xd on m3
+# row wiring: sources down to vss on m2, diode drains up to xd on m2, M2 drains to cas on m3
+# M2's drains are taken up on the spot to an m3 bar over the fingers. Columns run up past g2's bar
+# would load cas with about 12 fF to g2 and 60 fF to the substrate.
 set y_vss [expr {-$f - 1.1}]
 set y_xd [expr {$f + 1.1}]
 set y_cas [expr {$f + 2.1}]
+set y_drain -0.1
 set y_pad [expr {$f + 0.305}]
 set m2_pads {}
 set md_pads {}
@@ -171,12 +174,11 @@ foreach device $row {
     rect m2 [expr {$xs - 0.13}] [expr {$y_vss - 0.3}] [expr {$xs + 0.13}] 0.3
     switch $kind {
         m2 {
-            rect m2 [expr {$xd - 0.13}] -0.3 [expr {$xd + 0.13}] [expr {$y_cas + 0.3}]
+            via via2 $xd $y_drain 0.28 0.28
             lappend m2_pads $xc
         }
         md {
-            rect m2 [expr {$xd - 0.13}] -0.3 [expr {$xd + 0.13}] $y_xd
-            via via2 $xd $y_xd 0.28 0.28
+            rect m2 [expr {$xd - 0.13}] -0.3 [expr {$xd + 0.13}] [expr {$y_xd + 0.15}]
             lappend md_pads $xc
         }
         dummy {
@@ -252,12 +254,12 @@ rect m3 [expr {$x_ibr - 0.3}] [expr {$y_rb - 0.2}] [expr {$x_ibr + 0.3}] [expr {
 via via2 $x_ibr $y_ib 0.4 0.6
 
 # xd and cas tracks
-rect m3 $x_xd [expr {$y_xd - 0.3}] [expr {[lindex $md_pads end] + 0.4}] [expr {$y_xd + 0.3}]
+rect m2 [expr {$x_xd - 0.2}] [expr {$y_xd - 0.15}] [expr {[lindex $md_pads end] + 0.35}] [expr {$y_xd + 0.15}]
+via via2 $x_xd $y_xd 0.28 0.28
 rect m3 [expr {$x_xd - 0.3}] [expr {$y_xd - 0.3}] [expr {$x_xd + 0.3}] [expr {$y_xd_strap + 0.3}]
 via via2 $x_xd $y_xd_strap 0.4 0.6
-rect m2 [expr {min([lindex $m2_pads 0], $x_cas) + 0.09}] [expr {$y_cas - 0.3}] [expr {max([lindex $m2_pads end], $x_cas) + 0.35}] [expr {$y_cas + 0.3}]
-rect m3 [expr {$x_cas - 0.3}] [expr {$y_cas - 0.15}] [expr {$x_cas + 0.3}] [expr {$y_cas_strap + 0.3}]
-via via2 $x_cas $y_cas
+rect m3 [expr {[lindex $m2_pads 0] + 0.07}] [expr {$y_drain - 0.15}] [expr {[lindex $m2_pads end] + 0.37}] [expr {$y_drain + 0.15}]
+rect m3 [expr {$x_cas - 0.3}] [expr {$y_drain - 0.15}] [expr {$x_cas + 0.3}] [expr {$y_cas_strap + 0.3}]
 via via2 $x_cas $y_cas_strap 0.4 0.6
 
 # out: cascode drain to Ct's top plate
