@@ -227,6 +227,8 @@ paint via1
 rect m2 [lindex $ring 0] [expr {$y_vss - 0.3}] [lindex $ring 2] [expr {$y_vss + 0.3}]
 
 # cascode and replica straps, their gates joined at x_vdd
+# Both are drawn with viasrc -30 and viadrn +30, which keeps the sources' m1 on the lower 30% of
+# each finger and the drains' on the upper 30%.
 lassign [strap $mdc [expr {$mdc_w / double($mdc_nf)}] $cascode_l $mdc_nf $x_vdd $x_ibr $x_xd] y_ib y_xd_strap y_mdc_bar
 lassign [strap $mc [expr {$mc_w / double($mc_nf)}] $cascode_l $mc_nf $x_vdd $x_out $x_cas] y_out_strap y_cas_strap y_mc_bar
 foreach x [list [expr {[lindex $mdc 2] - 0.265}] [expr {[lindex $mc 0] + 0.265}]] {

@@ -91,6 +91,8 @@ set cdc [place XCdc sky130_fd_pr__cap_mim_m3_1 0 0 w $cdc_side l $cdc_side nx 1 
 set rf [place XRf sky130_fd_pr__res_high_po_1p41 [expr {[lindex $cdc 2] + 3}] 0 l $rf_l viagb 100]
 
 # input pair: MN1 in deep n-well, MP1 above it
+# With viasrc -30 and viadrn +30 the sources' m1 covers the lower 30% of each finger and the
+# drains' the upper 30%, so out's metal does not run beside vss or vdd along the fingers.
 set xl [expr {[lindex $rf 2] + 7}]
 set mn1 [place XMN1 sky130_fd_pr__nfet_01v8_lvt $xl 4 w [expr {$mn1_w / double($mn1_nf)}] l $mn1_l nf $mn1_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
 lassign $mn1 n0 n1 n2 n3
@@ -111,6 +113,8 @@ set x_gate [expr {$xl - 1.45}]
 set y_gate -3
 set y_pw -6
 set y_vss -9
+
+# Cpw column right of the trunks
 set cpw [place XCpw sky130_fd_pr__cap_mim_m3_1 [expr {$x_vdd + 3}] 0 w $cpw_side l $cpw_side nx 1 ny $cpw_units]
 
 # source and drain straps, gates to the left
