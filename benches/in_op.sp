@@ -9,7 +9,7 @@ Vss vss 0 0
 * 50 ohm source and the gate inductor of the top
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-XLg rfin gate ind_q8 l=8n
+XLg rfin gate ind_q8 l=9.4n
 Vmeas gate gin dc 0
 Xin gin stage1 pw vdd vss lna_in
 
@@ -18,7 +18,7 @@ Vpw pwsrc 0 {(code+1)*25m}
 Rpw pwsrc pw 1k
 
 * interstage and next stage as the load, lna_gm2 fed by a bench 10 uA
-XL3 stage1 inter ind_q8 l=23n
+XL3 stage1 inter ind_q8 l=18n
 Xgm2 inter tank ibg vdd vss lna_gm2
 Ig vdd ibg 10u
 XLd vdd tank ind_q8 l=9n

@@ -7,7 +7,7 @@ Vss vss 0 0
 * 50 ohm source and the gate inductor of the top
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-XLg rfin gate ind_q8 l=10.8n
+XLg rfin gate ind_q8 l=9.4n
 Vmeas gate gin dc 0
 Xin gin stage1 pw vdd vss lna_in
 
@@ -16,7 +16,7 @@ Vpw pwsrc 0 0.225
 Rpw pwsrc pw 1k
 
 * the interstage inductor into lna_gm2's input (Cc of 1.6 pF in series with M2's gate)
-XL3 stage1 inter ind_q8 l=23n
+XL3 stage1 inter ind_q8 l=18n
 Cload inter vss 200f
 
 .control

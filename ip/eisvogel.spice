@@ -4,12 +4,12 @@
 .subckt eisvogel_open rfin out iref b3 b2 b1 b0 pw inn vdd vss
 
 * gain chain
-* Lg resonates the gate's 0.37 to 0.44 pF over the corners, centred between them
-XLg rfin gate ind_q8 l=9.2n
+* Lg resonates the extracted gate's 0.43 to 0.50 pF over the corners, centred between them
+XLg rfin gate ind_q8 l=9.4n
 Xin gate stage1 pw vdd vss lna_in
 * L3 sits just below its series resonance with Cc and M2's gate, so the pair's drain sees a low,
 * slightly capacitive load (no Miller gain, no negative input conductance) while M2's gate swings.
-XL3 stage1 inter ind_q8 l=21n
+XL3 stage1 inter ind_q8 l=18n
 Xgm2 inter tank ib_gm2 vdd vss lna_gm2
 XLd vdd tank ind_q8 l=9n
 Xbuf tank out ib_buf vdd vss lna_buf
