@@ -34,7 +34,7 @@ signoff: layout
 
 # the whole chain at typical: gain, NF, S11 and supply current after the trim
 # A missed row makes signoff sim exit non-zero, so the demo fails only when no figure came back.
-demo:
+demo: layout
 	@mkdir -p build
 	@signoff sim signoff/eisvogel.toml rf --corner tt > build/demo.log 2>&1 || true
 	@grep -E '^rf tt:' build/demo.log | tr ',' '\n' \
