@@ -44,7 +44,7 @@ demo: layout
 # each block's shortest bench once at the crossings of the ranges, outside CI; logs in build/crossings
 CROSSING_CONFIG := signoff/crossings/eisvogel.toml
 CROSSING_CORNERS := ss_cold_hi ff_hot_lo ss_cold_rclow ff_hot_rchigh ss_hot_lo
-CROSSING_BENCHES := in_op amp_dc loop startup trim rf quiet
+CROSSING_BENCHES := in_op amp_dc loop startup startup_slow trim rf quiet
 
 crossings:
 	@mkdir -p build/crossings

@@ -156,18 +156,20 @@ way, by hand from the kit's model cards and the first cut's measured figures.
      - A resonant load on the pair's drain multiplies Cgd by the stage-1 gain. At tt the 0.65 pF that
        Lg can match then allows a stage-1 gain of only about 1.8, which leaves NF near 5.4 dB.
      - serious
-     - A third lumped inductor L3 (23 nH, Q of 8) runs from the pair's drain to lna_gm2's coupling
+     - A third lumped inductor L3 (18 nH, Q of 8) runs from the pair's drain to lna_gm2's coupling
        capacitor, just below its series resonance with Cc and M2's gate. The drain then sees a low,
-       slightly capacitive load (drain gain -8 dB at tt) while M2's gate swings, and the stage-1 gain
-       to lna_gm2's input is about +5 dB at tt.
+       slightly capacitive load (drain gain -9.5 dB at tt) while M2's gate swings, and the stage-1
+       gain to lna_gm2's input is +2.1 dB at tt with the drawn cells (+3.4 dB on the schematic).
      - ``rf`` prints nf_db, the stage gains and the noise budget by block at every corner; own row
        ``in_cin`` bounds the gate capacitance at the trimmed code at 0.65 pF.
    * - V2
      - With a resonant drain load the stage-1 gain follows gm over the corners, so C_in and Rin spread
        too far for one Lg and S11 lands near -5 to -7 dB at both ends.
      - serious
-     - The drain stays at a low impedance, so C_in spreads only from 0.37 pF (ss_cold) to 0.44 pF
-       (ff_hot). Lg (10.8 nH) is centred between them.
+     - The drain stays at a low impedance, so C_in spreads only from 0.43 pF (ss_cold) to 0.50 pF
+       (ff_hot) with the drawn cells. Lg (9.4 nH) is centred between them. S11 still misses at
+       ss_cold (-6.97 dB), where the input resistance is about 8.5 kohm, and stays pending with three
+       recorded attempts.
      - ``rf`` prints s11_max_db, rin_ohm and cin_pf at every corner (locked row ``s11``).
    * - V3
      - Below its resonance an inductive drain load turns Cgd into a negative input conductance, so K
@@ -183,8 +185,9 @@ way, by hand from the kit's model cards and the first cut's measured figures.
        With flat mirrors the pair's spread between its end codes uses most of the 0.28 mA window.
      - serious
      - Every mirror now holds within 1% over the process corners (replica cascodes on the diode side).
-       The smaller pair (120 and 240 um) cuts the end-code spread to 0.14 mA (ff at code 0 less ss at
-       code 15), and M2's share is set so that tt trims near mid-scale.
+       The smaller pair (120 and 240 um) cuts the end-code spread to 0.15 mA (ff at code 0 less ss at
+       code 15), and M2's share is set so that tt trims near mid-scale (code 9). The crossings still
+       find samples outside the window at the ff process (listed in signoff/pending).
      - ``trim`` prints i_pair_code0_ma and i_pair_code15_ma at every process corner; the 20 mismatch
        samples are run once at the ff process with the crossings.
    * - V5
@@ -216,5 +219,7 @@ way, by hand from the kit's model cards and the first cut's measured figures.
      - Small mirror diodes spread M2's current by up to 0.6 mA over 20 samples, beyond the trim's reach.
      - moderate
      - Diode legs of 90 uA (lna_gm2: 17 fingers of 1 um at L = 0.15, lna_buf: 20/1) fed from one
-       large pfet mirror in lna_bias. The non-pair current now spreads -1.7% to +2.7% over 20 samples.
+       large pfet mirror in lna_bias. On the schematic the non-pair current spread -1.7% to +2.7% over
+       20 samples. With lna_gm2 drawn, M2's current spreads more (0.50 to 0.71 mA), which the trim
+       still absorbs at tt (1.361 to 1.485 mA).
      - ``trim`` with 20 samples (locked row ``idd_trim_mismatch``).

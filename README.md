@@ -8,112 +8,153 @@ threshold. Because the complementary input pair is self-biased at its trip point
 sets the pair's current.
 
 ```
-  rfin --Lg--+                                          vdd --Ld--+
-  (50 ohm)   |  lna_in                          lna_gm2           |  lna_buf
-             +--Cdc--+--[MN1 lvt / MP1]--+--Cc--[M2 + cascode]----+--[source follower]-- out
-                     |                   |                   Ct   |                     200 fF
-                     +-------- Rf -------+
+  rfin --Lg--+                             L3                     vdd --Ld--+
+  (50 ohm)   |  lna_in                  +--ind--+    lna_gm2                |  lna_buf
+             +--Cdc--+--[MN1 lvt / MP1]-+       +--Cc--[M2 + cascode]-------+--[source follower]-- out
+                     |                  |                            Ct     |                     200 fF
+                     +------- Rf -------+
                 MN1 body = pw <-- fbb_amp follower <-- fbb_dac <-- b3 b2 b1 b0
                 Cpw decap on pw                          ^
-                         lna_bias: iref 10 uA --> ib_gm2 ib_buf ib_dac ib_amp
+                         lna_bias: iref 10 uA --> ib_gm2 ib_buf (90 uA) ib_dac ib_amp (10 uA)
 ```
 
 ## Blocks
 
 Every block is one hand-written SPICE subcircuit in ip/, with the reason for each size beside the
 device. Only sky130_fd_pr__nfet_01v8_lvt, nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 are
-used. The two inductors are lumped models with a Q of 8 at 2.44 GHz (ip/ind_q8.spice) and stay
-outside the drawn core.
+used. The three inductors (Lg, L3, Ld) are lumped models with a Q of 8 at 2.44 GHz (ip/ind_q8.spice)
+and stay outside the drawn core.
 
 | cell | ports, in order | contents |
 |---|---|---|
-| `eisvogel` | rfin out iref b3 b2 b1 b0 vdd vss | the leaves, Lg and Ld, the follower's feedback wire, estimated wire loads |
-| `lna_in` | in out pw vdd vss | Cdc, MN1 (nfet_01v8_lvt, body on pw), MP1, Rf, Cpw |
-| `lna_gm2` | in out ib vdd vss | Cc, Rb, mirror diode, M2 with a cascode, Ct |
-| `lna_buf` | in out ib vdd vss | nfet source follower and its mirror sink |
-| `lna_bias` | iref ib_gm2 ib_buf ib_dac ib_amp vdd vss | reference diode, pfet mirrors of 10 uA each |
+| `eisvogel` | rfin out iref b3 b2 b1 b0 vdd vss | `eisvogel_open` with the follower's output wired to its inverting input |
+| `eisvogel_open` | rfin out iref b3 b2 b1 b0 pw inn vdd vss | the leaves, Lg (9.4 nH), L3 (18 nH), Ld (9 nH), estimated wire loads of the undrawn leaves |
+| `lna_in` | in out pw vdd vss | Cdc (four MIM units), MN1 (nfet_01v8_lvt 120/0.25, body on pw), MP1 (240/0.15), Rf (20 kohm), Cpw (four MIM units); drawn |
+| `lna_gm2` | in out ib vdd vss | Cc (1.6 pF), Rb, 90 uA mirror diode with a replica of the cascode, M2 (110 fingers) with its cascode, Ct; drawn |
+| `lna_buf` | in out ib vdd vss | nfet source follower, its 90 uA diode with a replica of the follower, and the mirror sink |
+| `lna_bias` | iref ib_gm2 ib_buf ib_dac ib_amp vdd vss | reference and sinks at L = 8, a pfet mirror of 90 uA legs and one of 10 uA legs |
 | `fbb_dac` | itop vout b3 b2 b1 b0 vdd vss | 16-segment res_high_po string, tap k at (k + 1) x 25 mV, nfet_01v8_lvt pass-gate tree |
-| `fbb_amp` | inp inn out ib vdd vss | two-stage Miller op-amp with a pfet input pair in its own n-well |
+| `fbb_amp` | inp inn out ib vdd vss | two-stage Miller op-amp with an 800 um pfet input pair in its own n-well, a tap low-pass and a start-up hold |
+
+The interstage inductor L3 runs from the pair's drain to lna_gm2's coupling capacitor, just below its
+series resonance with Cc and M2's gate. The pair's drain then sees a low, slightly capacitive load,
+so Cgd is not multiplied and the input conductance stays positive, while M2's gate swings. The
+mirrors of lna_gm2 and lna_buf hold their ratio over process because a replica of the output device
+holds each diode's drain at the output's V_DS, so the trim moves the pair and not the mirrors.
 
 The code pins are static CMOS levels and the pass-gate tree is the decoder. The macro has no clocked
 logic, so trim storage belongs to the SoC, and the logic rows of the sign-off (a reset test in
 Icarus, the OpenROAD flow, its slack and a logic fault) do not apply.
 
+## Layout
+
+lna_in and lna_gm2 are drawn by layout/lna_in.tcl and layout/lna_gm2.tcl, which place the kit's
+generated devices in Magic and wire them. MN1 sits in its own p-well over deep n-well, with a closed
+p-well tie ring on pw and the deep n-well's ring on vdd. lna_gm2's diode fingers are spread through
+M2's on one row with a dummy at each end, so the ratio holds. `make layout` builds build/layout/*.mag,
+and `make pictures` draws doc/lna_in_layout.png and doc/lna_gm2_layout.png with doc/plot_layout.py.
+
+| cell | area | DRC | LVS | own row, extracted (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| lna_in | 10290 um2 | clean | match | input capacitance at the gate, 0.507, 0.449 and 0.569 pF (at most 0.65) |
+| lna_gm2 | 5311 um2 | clean | match | M2's current with 90 uA in, 586, 580 and 603 uA (557 to 616) |
+
 ## Results
 
-The table holds the figures of `signoff run signoff/eisvogel.toml` on the schematic of every block
-(no block is drawn yet, so rows that name extracted transistors are judged on the schematic with
-estimated wire loads). Each corner uses the code that the production trim picks at 1.2 V and 27 C
-for that corner's process and passives. The run is named below the table.
-
-Run: `signoff run signoff/eisvogel.toml` in a clean clone of commit c11cfed, 2026-12-23, verdict
-SIGNOFF OPEN. Every figure below comes from the schematic. The trimmed codes were 9 (tt), 7 (ss) and
-0 (ff, with trim_reached = 0).
+The tables hold the figures of `bash .ci/run` in a clean clone of commit ce32943 with the shared
+folder beside it and an empty HOME, on 2026-12-24. That run took 9 minutes. Its verdicts were
+SIGNOFF OPEN for signoff/eisvogel.toml and SIGNOFF PASS for signoff/lna_in.toml and
+signoff/lna_gm2.toml. In the chain's rows lna_in and lna_gm2 are the extracted layouts (capacitance
+only) and the other four leaves are schematics. signoff's own table calls every row of this
+configuration "on the schematic", because its leaves are mixed. Each corner uses the code that the
+production trim picks at 1.2 V and 27 C for that corner's process and passives: 9 at tt, 15 at ss
+and 0 at ff, both of the last with trim_reached = 0.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain_typ, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 27.9 | 18.1 | 32.6 | met |
-| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 6.23 | 10.07 | 3.86 | missed, pending |
-| nf_typ (stretch) (dB) | <= 4.0 at tt | 6.23 | | | missed |
-| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -13.6 | -5.97 | -11.4 | missed, pending |
-| k_min, 0.1 to 10 GHz | >= 1 | 439 | 953 | 239 | met |
-| delta_max, 0.1 to 10 GHz | <= 1 | 0.643 | 0.644 | 0.643 | met |
-| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.391 | 1.398 | 1.428 | met |
-| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.292 to 1.884 | | | missed (5 of 20), pending |
-| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.381 | 1.402 | 1.544 | shown |
-| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.669 | | | met |
-| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 27.7 | 18.1 | 32.2 | met |
-| opamp_pm, worst of codes 0, 8, 15 (deg) | >= 60 | 74.7 | 76.3 | 72.8 | met |
-| startup, slowest of codes 0, 8, 15 (us) | <= 20 | 5.77 | 6.75 | 5.08 | met |
+| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 28.98 | 17.60 | 39.71 | met |
+| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 5.62 | 8.82 | 3.41 | missed, out of reach after three attempts, pending |
+| nf_typ (stretch) (dB) | <= 4.0 at tt | 5.62 | | | missed |
+| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -8.45 | -6.97 | -8.05 | missed at ss_cold, out of reach after three attempts, pending |
+| k_min, 0.1 to 10 GHz | >= 1 | 130 | 379 | 42.3 | met |
+| delta_max, 0.1 to 10 GHz | <= 1 | 0.682 | 0.681 | 0.686 | met |
+| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.398 | 1.345 | 1.511 | met |
+| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.361 to 1.485 | | | met |
+| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.391 | 1.315 | 1.591 | shown |
+| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.678 | | | met |
+| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 28.42 | 17.55 | 35.00 | met |
+| opamp_pm, worst of codes 0, 8, 15 (deg) | >= 60 | 73.5 | 75.6 | 71.1 | met |
+| startup, slowest of codes 0, 8, 15 (us) | <= 20 | 9.69 | 11.24 | 8.72 | met |
 | model_gain, trim_yield | | | | | not built, pending |
-| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -25.8 | -18.2 | -30.4 | missed |
+| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -29.2 | -23.9 | -37.6 | missed |
 
-The project's own rows for the design review, from the same run:
+The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| in_cin, largest input capacitance of lna_in (pF) | <= 1.0 | 0.570 | 0.504 | 0.747 | met |
-| follower_error, worst abs(v(pw) - v(tap)) (mV) | <= 2 | 0.525 | 0.451 | 0.816 | met |
-| follower_tail (stretch), least tail V_SD (V) | >= 0.1 | 0.241 | 0.074 | 0.453 | missed at ss_cold |
-| opamp_ugf (MHz) | <= 1.5 | 0.611 | 0.484 | 0.754 | met |
-| startup_pw_peak, highest p-well voltage (V) | <= 0.45 | 0.580 | 0.620 | 0.507 | missed, pending |
+| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.458 | 0.426 | 0.499 | met |
+| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.83 | 6.07 | 0.22 | missed at ss_cold, pending |
+| quiet, ringing 15 to 25 ns after a kick with no input (mV) | <= 1 | 0.013 | 0.007 | 0.008 | met |
+| follower_error, worst abs(v(pw) - v(tap)) (mV) | <= 2 | 0.54 | 0.43 | 1.16 | met |
+| dac_step, least tap step between codes (mV) | >= 12 | 25.2 | 27.0 | 23.1 | met |
+| follower_tail (stretch), least tail V_SD (V) | >= 0.1 | 0.281 | 0.101 | 0.506 | met |
+| opamp_ugf (MHz) | <= 1.5 | 0.61 | 0.51 | 0.71 | met |
+| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | below 1e-5 | below 1e-5 | below 1e-5 | met |
 | sp_bias_idd, sp_bias_vout (%, mV) | <= 1, <= 1 | 0, 0 | 0, 0 | 0, 0 | met |
-| trim_same_sample, 20 samples (uV) | <= 10 | below 1.4e-6 | | | met |
+| trim_same_sample, 20 samples (uV) | <= 10 | below 2.6e-6 | | | met |
+
+The rf bench also prints each block's part of the noise factor F. At tt F = 3.65, of which the source
+gives 1, the pair 1.21, Lg's loss 0.37, Rf 0.06, L3 0.11, lna_gm2 0.79, Ld and lna_buf 0.11. The
+schematic of the same circuit gives 4.87 dB at tt, and doc/design_notes.md records what extraction
+moved, the attempts at nf and s11, and the crossings of the ranges.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs
-every bench at the three corners of the specification, with 20 fixed-seed mismatch samples for the
-trimmed current, and holds each figure to the locked rows in signoff/eisvogel.limits.toml and to the
-project's own rows in signoff/eisvogel.toml. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in signoff/pending with its reason. There are three configurations:
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/eisvogel.toml | models | the whole chain at the three corners of the specification, with 20 fixed-seed mismatch samples for the trimmed current, against the locked rows of signoff/eisvogel.limits.toml and the project's own rows; lna_in and lna_gm2 from their extracted layouts; the planted DAC fault |
+| signoff/lna_in.toml | analog | DRC, LVS and the input capacitance of extracted lna_in alone; the planted layout fault (the deep n-well left out) |
+| signoff/lna_gm2.toml | analog | DRC, LVS and the mirror current of extracted lna_gm2 alone |
 
 Run everything as CI does:
 
 ```
-make test        # pytest, then signoff run on each configuration, then the pending list
+make test        # pytest, then the layouts, then signoff run on each configuration, then the pending list
 make demo        # the whole chain at typical: gain, NF, S11 and supply current after the trim
+make crossings   # each block's shortest bench at the crossings of the ranges, outside CI
+make pictures    # the layout pictures in doc/, with $PYTHON_EXE (it has the klayout module)
 ```
 
-`bash .ci/run` installs the pinned Python packages of requirements.txt and calls `make test`.
+`bash .ci/run` checks for ngspice, Magic, Netgen, KLayout and signoff and for the kit under PDK_ROOT,
+installs the pinned Python packages of requirements.txt, and calls `make test`.
 
 ## Benches
 
 | bench | form | prints |
 |---|---|---|
-| `rf` | trim, then benches/rf.sp (.ac, .noise) and benches/sp.sp (.sp) | gain_db, nf_db, s11_max_db, k_min, delta_max, per-stage gains, i_pair_ua, DC v(out) and IDD of both netlists |
-| `trim` | the tester's trim at 1.2 V and 27 C in one ngspice run | idd_ma, idd_mid_ma, p_mw, code, trim_reached, gain_check_db, IDD at codes 0, 4, 12 and 15, branch currents |
+| `rf` | trim, then benches/rf.sp (.ac, .noise) and benches/sp.sp (.sp) | gain_db, nf_db, s11_max_db, k_min, delta_max, stage gains, rin_ohm and cin_pf at the gate, i_pair_ua, each block's part of F, DC v(out) and IDD of both netlists |
+| `trim` | the tester's trim at 1.2 V and 27 C in one ngspice run | idd_ma, idd_mid_ma, p_mw, code, trim_reached, gain_check_db, IDD at codes 0, 4, 12 and 15, the pair's current at codes 0 and 15, branch currents |
 | `tone` | trim, then benches/tone.sp, a -40 dBm tone in transient | gain_db |
-| `loop` | benches/loop.sp, loop gain at codes 0, 8 and 15 | pm_deg, ugf_mhz |
-| `startup` | benches/startup.sp, supply ramp at codes 0, 8 and 15 | settle_us, vpw_peak_v |
+| `loop` | benches/loop.sp through `eisvogel_open`, loop gain at codes 0, 8 and 15 | pm_deg, ugf_mhz |
+| `startup` | benches/startup.sp, a 1 us supply ramp at codes 0, 8 and 15 | settle_us, vpw_peak_v, vpw_overshoot_mv |
 | `iip3` | benches/iip3.sp, two tones at the nominal code 8 | iip3_dbm |
-| `in_op` | benches/in_op.sp, lna_in alone at codes 0, 8 and 15 | id, gm/id and input capacitance of MN1 and MP1 |
-| `amp_dc` | benches/amp_dc.sp, codes 0 to 15 | worst abs(v(pw) - v(tap)), the tail's least V_SD |
+| `amp_dc` | benches/amp_dc.sp, codes 0 to 15 | worst abs(v(pw) - v(tap)), the tail's least V_SD, the least tap step |
+| `quiet` | benches/quiet.sp, a 50 ps kick with no input at codes 0, 8 and 15 | ring_mv |
+| `lna_in_cin` | benches/lna_in_cin.sp, lna_in alone (signoff/lna_in.toml) | cin_pf |
+| `mirror` | benches/lna_gm2_mirror.sp, lna_gm2 alone (signoff/lna_gm2.toml) | m2_id_ua |
+| `in_op` | benches/in_op.sp, lna_in on its schematic at codes 0, 8 and 15 (crossings only) | id, gm/id and input capacitance of MN1 and MP1 |
+| `startup_slow` | benches/startup_slow.sp, a 100 us supply ramp (crossings only) | as `startup` |
 
-The command benches live in eisvogel/benches.py. The measurements (noise figure with the source at
-290 K, worst S11 in band, Rollett K and Delta from Touchstone, tone gain, IIP3, phase margin and
-settling) are in eisvogel/measure.py on numpy and scikit-rf, and the trim procedure is
-eisvogel/trim.py. Their tests are in tests/.
+The command benches live in eisvogel/benches.py. They find the pair's, M2's and the sink's devices
+in the netlist that signoff hands them, because an extracted cell splits and renames its devices.
+The measurements (noise figure with the source at 290 K, each block's part of F, worst S11 in band,
+Rollett K and Delta from Touchstone, tone gain, IIP3, phase margin and settling) are in
+eisvogel/measure.py on numpy and scikit-rf, and the trim procedure is eisvogel/trim.py. Their tests
+are in tests/, and the planted faults are patches in tests/faults/.
 
 ## Listed misses
 
@@ -125,6 +166,7 @@ A test case that fails stays in the suite as an expected miss and does not fail 
 
 ## Documents
 
-doc/design_review.rst tables the faults found in the plan and the bench that covers each.
-doc/design_notes.md keeps every design failure met so far with its cause and fix, and what the first
-cut gave at the corners. What is not met or not built yet is listed in signoff/pending.
+doc/design_review.rst tables the faults found in the plan and in its revision, and the bench that
+covers each. doc/design_notes.md keeps every design failure met so far with its cause and fix, the
+attempts at the rows still missed, what extraction moved and the crossings of the ranges. What is not
+met or not built yet is listed in signoff/pending.

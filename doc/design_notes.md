@@ -5,6 +5,111 @@ at a row that is still missed. Every figure names the run that gave it and says 
 from the schematic or from the extracted lna_in and lna_gm2. Runs named `signoff sim` were made on
 the working tree while designing, one bench at a time.
 
+## Revision after the first cut
+
+The revision adds the interstage inductor L3 between the pair's drain and lna_gm2, shrinks the pair
+to 120 and 240 um with a 20 kohm Rf, gives the mirrors of lna_gm2 and lna_buf 90 uA diode legs with
+replica cascodes, adds a start-up hold to fbb_amp, and draws lna_in and lna_gm2. The rf bench now
+prints each block's part of the noise factor, so every run shows where the noise comes from.
+
+### Schematic at the corners
+
+With the chain tuned on its schematic (Lg 10.8 nH, L3 23 nH), `signoff sim signoff/eisvogel.toml rf`
+on commit 20c1bc0 gave:
+
+| corner | code | pair current | gain | NF | S11 | C_in |
+|---|---|---|---|---|---|---|
+| tt | 9 | 131 uA | 33.3 dB | 4.89 dB | -10.5 dB | 0.40 pF |
+| ss_cold | 15 | 20.5 uA | 23.0 dB | 7.14 dB | -8.38 dB | 0.37 pF |
+| ff_hot | 0 | 830 uA | 40.5 dB | 3.38 dB | -8.94 dB | 0.44 pF |
+
+So on the schematic nf was met at tt and ff_hot and s11 at every corner. The floor at tt is about
+4.9 dB. With the pair's size near its optimum, the pair (about 1.05 of F) and Lg's loss (0.4) are
+fixed by the Q of 8 and the trimmed current at mid-scale, and what follows the pair adds about 0.4.
+
+### What extraction moved
+
+The same circuit (Lg 9.4 nH, L3 18 nH) on the schematic (`signoff sim signoff/eisvogel.toml rf
+--schematic` on commit ce32943) and with lna_in and lna_gm2 extracted (the CI run of ce32943 named
+in the README):
+
+| corner | NF | S11 | C_in | stage-1 gain | pair's part of F | lna_gm2's part of F |
+|---|---|---|---|---|---|---|
+| tt | 4.87 to 5.62 dB | -7.32 to -8.45 dB | 0.381 to 0.458 pF | 3.4 to 2.1 dB | 1.03 to 1.21 | 0.48 to 0.79 |
+| ss_cold | 7.82 to 8.82 dB | -4.19 to -6.97 dB | 0.349 to 0.426 pF | -5.2 to -5.9 dB | 0.98 to 0.88 | 2.88 to 4.11 |
+| ff_hot | 3.09 to 3.41 dB | -17.3 to -8.05 dB | 0.421 to 0.499 pF | 14.8 to 13.2 dB | 0.48 to 0.60 | 0.06 to 0.09 |
+
+The drawn cells add about 0.08 pF at the gate, of which about 44 fF is Cdc's bottom plate over the
+substrate, and capacitance on the pair's drain and the interstage. The first lowers the match's
+voltage step-up, so the pair's part of F grows, and the second lowers the stage-1 gain, so M2's
+noise counts more. Lg and L3 were retuned for the extracted cells, which is why the schematic column
+misses S11 at tt.
+
+The drawn lna_gm2 also spreads M2's current more over the 20 mismatch samples: 0.50 to 0.71 mA in
+the CI run, against 0.40 to 0.45 mA (at 77 fingers) on the schematic. The trim absorbs it
+(idd_trim_mismatch 1.361 to 1.485 mA), but 9 of the 20 samples trim to an end code. A check of four
+separate 1 um fingers showed independent mismatch draws, so the cause is not found yet.
+
+### Noise figure and match: attempts
+
+nf at ss_cold, on the schematic, each with the real trim (codes 9, 15 and 0), on the tree of commit
+6927819, `signoff sim signoff/eisvogel.toml rf`:
+
+| attempt | change | tt NF / S11 | ss_cold NF / S11 | ss_cold stage-1 gain | ff_hot NF / S11 |
+|---|---|---|---|---|---|
+| 1 | L3 23 nH (the design) | 4.89 / -10.5 dB | 7.14 / -8.38 dB | -4.25 dB | 3.38 / -8.94 dB |
+| 2 | L3 28 nH, closer to resonance | 4.76 / -8.97 dB | 6.66 / -8.66 dB | -2.81 dB | 3.36 / -6.09 dB |
+| 3 | L3 33 nH | 4.66 / -7.50 dB | 6.24 / -9.16 dB | -1.14 dB | 3.35 / -3.79 dB |
+
+nf at tt and s11, with lna_in and lna_gm2 extracted, `signoff sim signoff/eisvogel.toml rf`:
+
+| attempt | change | tt NF / S11 | ss_cold NF / S11 | ff_hot NF / S11 |
+|---|---|---|---|---|
+| 1 | Lg and L3 retuned for the first drawn cells (commit 94d9e27): Lg 8.7 nH, L3 21 nH | 5.62 / -7.38 dB | 8.72 / -6.07 dB | 3.34 / -6.28 dB |
+| 2 | the wiring parasitics cut (commit a0213c0): out 87 to 33 fF, cas to out 33 to 12 fF, Cc's bottom plate moved to the interstage side; Lg 9.2 nH, L3 20 nH | 5.45 / -8.03 dB | 8.46 / -6.62 dB | 3.34 / -7.13 dB |
+| 3 | Rf 10 kohm to lower the input resistance (not kept) | 5.59 / -8.49 dB | 8.59 / -6.81 dB | 3.44 / -7.73 dB |
+| kept | Rf 20 kohm, Lg 9.4 nH, L3 18 nH (commit bf99fe5) | 5.62 / -8.45 dB | 8.82 / -6.97 dB | 3.41 / -8.05 dB |
+
+At ss_cold the pair carries about 20 uA (code 15, trimmed at 27 C), so its gm is about 0.83 mS.
+Without the stages after it, F would be about 2.3 there. For 5 dB the stages after the pair must add
+less than about 0.8 to F, which takes about 1.9 times the stage-1 gain, a transimpedance from the
+pair to M2's gate of about 1.4 kohm. Q = 8 inductors allow at most Q / (w C) at the two interstage
+nodes (about 0.37 pF together), about 1.4 kohm, and only with the drain at resonance. That puts the
+drain at a high real impedance, which multiplies Cgd and turns the input conductance negative at
+ff_hot (review findings V1 to V3), as attempts 2 and 3 show in S11 at ff_hot. So nf at ss_cold is
+out of reach with this architecture.
+
+At tt the schematic reaches 4.9 dB, and the drawn cells cost about 0.6 dB (the bottom plate of the
+on-chip DC block at the gate and the interstage wiring), which no retune recovers. For S11 the
+gate's capacitance spreads by about 8% either side of tt over the corners while the input resistance
+at ss_cold is about 8.5 kohm, so the reactance alone moves S11 past -8 dB at one end. Lowering Rf
+helps S11 at ss_cold only a little, because the input resistance there is not set by Rf alone, and
+costs noise at tt. Both rows stay in signoff/pending with these figures.
+
+### Crossings
+
+`make crossings` on commit 51aea93 ran in_op (schematic), amp_dc, loop, startup, trim (with 20
+samples), rf and quiet at five crossings, with lna_in and lna_gm2 extracted. startup_slow ran by hand
+(`signoff sim signoff/crossings/eisvogel.toml startup_slow`) on the schematic of commit 6927819 at
+the same five crossings and the three locked corners, and `make crossings` runs it too from now on.
+The corners are in signoff/crossings/eisvogel.toml.
+
+| crossing | what missed | what held |
+|---|---|---|
+| ss, 1.26 V, 0 C, res and cap high | nf 6.67 dB, noise_after_pair 1.60 | s11 -8.04 dB, idd_trim 1.345 mA, loop 75.7 deg, startup 11.1 us |
+| ff, 1.14 V, 70 C, res and cap low | idd_trim_mismatch at the ff process: 8 of 20 samples above 1.54 mA (up to 1.650 mA) | nf 4.41 dB, s11 -8.43 dB, follower error 1.21 mV, loop 71.1 deg |
+| ss, 1.14 V, 0 C, res and cap low | nf 9.04 dB, s11 -6.22 dB, noise_after_pair 7.66, idd_trim_mismatch 4 of 20 below 1.26 mA | idd_trim 1.303 mA, DAC step 20.5 mV, startup 8.2 us |
+| ff, 1.26 V, 70 C, res and cap high | s11 -7.86 dB, idd_trim 1.543 mA, idd_trim_mismatch 11 of 20 above 1.54 mA | nf 3.41 dB, tap 15 at 0.486 V held within 0.93 mV |
+| ss, 1.14 V, 70 C, res high | nf 6.60 dB, noise_after_pair 1.18 | s11 -8.41 dB, follower error 0.66 mV, loop 73.7 deg, startup 11.5 us |
+| 100 us supply ramp, every corner | the p-well overshoots its final value by 58 to 157 mV at code 0 (peak 0.18 V) | codes 8 and 15 (below 12 mV) |
+
+The nf and s11 misses are the ones analysed above. The trim's current window is the tightest of
+these: at the ff process the pair's current at code 0 sits near the top of the window, and with
+res high lna_bias's 90 uA legs rise about 2.4%, because its references' V_SD is set by a resistor.
+The wider mismatch spread of the drawn lna_gm2 adds to it. Both are listed in signoff/pending.
+The slow ramp misses because the start-up hold is lifted by the ramp's slope, which a 100 us ramp
+does not give. The overshoot stays far below the body junction's turn-on, and it is listed too.
+
 ## First cut at the corners
 
 The first transistor cut was judged by `signoff run signoff/eisvogel.toml` on the schematic, the run
@@ -72,7 +177,7 @@ What the next work has to close:
 - L3 of 35 nH or more gave a negative input resistance at ff_hot (the inductive drain load of review
   finding V3), so longer L3 values that gave more noise margin at tt are refused.
 - With M2 at 110 fingers the branch's capacitance grew, and L3 of 25 nH already left S11 at ff_hot
-  at -5.9 dB. L3 was shortened to 23 nH on the schematic and 21 nH with the drawn cells.
+  at -5.9 dB. L3 was shortened to 23 nH on the schematic and 18 nH with the drawn cells.
 
 ### lna_gm2 and lna_buf
 - M2 built of 2 um fingers at L = 0.3 loaded the stage1 node and set 53% of the output noise. It is
