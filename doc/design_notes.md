@@ -30,8 +30,7 @@ fixed by the Q of 8 and the trimmed current at mid-scale, and what follows the p
 ### What extraction moved
 
 The same circuit (Lg 9.4 nH, L3 18 nH) on the schematic (`signoff sim signoff/eisvogel.toml rf
---schematic` on commit ce32943) and with lna_in and lna_gm2 extracted (the CI run of ce32943 named
-in the README):
+--schematic` on commit ce32943) and with lna_in and lna_gm2 extracted (the CI run named in the README):
 
 | corner | NF | S11 | C_in | stage-1 gain | pair's part of F | lna_gm2's part of F |
 |---|---|---|---|---|---|---|
@@ -46,7 +45,8 @@ noise counts more. Lg and L3 were retuned for the extracted cells, which is why 
 misses S11 at tt.
 
 The drawn lna_gm2 also spreads M2's current more over the 20 mismatch samples: 0.50 to 0.71 mA in
-the CI run, against 0.40 to 0.45 mA (at 77 fingers) on the schematic. The trim absorbs it
+the CI run, against 0.52 to 0.62 mA on the schematic of the same circuit (`signoff sim
+signoff/eisvogel.toml trim --corner tt --schematic`). The trim absorbs it
 (idd_trim_mismatch 1.361 to 1.485 mA), but 9 of the 20 samples trim to an end code. A check of four
 separate 1 um fingers showed independent mismatch draws, so the cause is not found yet.
 
