@@ -142,6 +142,8 @@ Findings on the revision after the first cut
 The first transistor cut missed the noise figure because the pair's drain drove a mostly capacitive
 node, so stage 1 had almost no gain and M2 set much of the noise. The revision was reviewed in the same
 way, by hand from the kit's model cards and the first cut's measured figures.
+Figures in the fix column come from the CI run named in the README, with lna_in and lna_gm2
+extracted, unless they are marked as the schematic's.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +179,8 @@ way, by hand from the kit's model cards and the first cut's measured figures.
      - serious
      - L3 is kept below the series resonance of its branch, so the drain load is capacitive and the
        input conductance from Cgd is positive at every corner. Longer L3 values that gave more noise
-       margin were refused for this reason (Rin turned negative at ff_hot with L3 of 35 nH or more).
+       margin were refused for this reason (on the schematic, Rin turned negative at ff_hot with L3 of
+       35 nH or more).
      - ``rf`` prints k_min from 0.1 to 10 GHz at every corner; own row ``quiet``: a transient with no
        input after a 50 ps kick, whose output must ring down below 1 mV, at codes 0, 8 and 15.
    * - V4

@@ -147,6 +147,9 @@ What the next work has to close:
 
 ## Failures and fixes
 
+Figures in this section come from `signoff sim signoff/eisvogel.toml BENCH` runs of one bench on the
+schematic while designing, unless a bullet names another run or the extracted cells.
+
 ### lna_in
 - The first pair was sized for 0.30 mA (290 and 580 um wide) and gave a first-stage gain of -1.7 to
   +1.6 dB and an NF of 9.5 dB. Its own output capacitance is about 0.33 pF, mostly overlap. We
