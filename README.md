@@ -61,9 +61,9 @@ and `make pictures` draws doc/lna_in_layout.png and doc/lna_gm2_layout.png with 
 
 ## Results
 
-The tables hold the figures of `bash .ci/run` in a clean clone of commit 5ef87c8 with the shared
-folder beside it and an empty HOME, on 2026-12-24. That run took about 5 minutes, and an earlier run
-of commit ce32943, whose circuits and benches are the same, gave the same figures. Its verdicts were
+The tables hold the figures of `bash .ci/run` in a clean clone of commit a3847b8 with the shared
+folder beside it and an empty HOME, on 2026-12-24. That run took about 4 minutes, and earlier runs
+of commits ce32943 and 5ef87c8, whose circuits and benches are the same, gave the same figures. Its verdicts were
 SIGNOFF OPEN for signoff/eisvogel.toml and SIGNOFF PASS for signoff/lna_in.toml and
 signoff/lna_gm2.toml. In the chain's rows lna_in and lna_gm2 are the extracted layouts (capacitance
 only) and the other four leaves are schematics. signoff's own table calls every row of this
