@@ -56,13 +56,28 @@ let tank_re = real(v(xdut.xcore.tank))
 let tank_im = imag(v(xdut.xcore.tank))
 wrdata rf_ac.dat out_re out_im zin_re zin_im gate_re gate_im stage1_re stage1_im inter_re inter_im tank_re tank_im
 
+* gain and input impedance over 1.5 to 3.5 GHz, for the datasheet's curves
+ac lin 81 1.5e9 3.5e9
+let zin = v(rfin)*50/(v(src)-v(rfin))
+let out_re = real(v(out))
+let out_im = imag(v(out))
+let zin_re = real(zin)
+let zin_im = imag(zin)
+wrdata rf_wide.dat out_re out_im zin_re zin_im
+
 * noise referred to the source EMF, Rs included
 * The save list above would drop the noise vectors, so clear it first.
 delete all
 * the last argument asks for each device's contribution
 noise v(out) Vs lin 3 2.43e9 2.45e9 1
-setplot noise1
+* noise leaves its integrated plot current; the densities are the one before it
+setplot previous
 set filetype=ascii
 write rf_noise.raw
+
+* the same over 1.5 to 3.5 GHz, without the contributions, for the datasheet's curves
+noise v(out) Vs lin 21 1.5e9 3.5e9
+setplot previous
+write rf_noise_wide.raw inoise_spectrum onoise_spectrum
 .endc
 .end
