@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: test pytest signoff demo crossings sweeps layout pictures
+.PHONY: test pytest signoff demo crossings sweeps layout pictures datasheet
 
 test: pytest signoff
 	@echo "== signoff/pending"
@@ -27,6 +27,10 @@ build/layout/%.mag: layout/%.tcl
 
 pictures: layout
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# datasheet plots from the last whole signoff run of signoff/eisvogel.toml
+datasheet: pictures
+	$(PYTHON) doc/plot_datasheet.py build/signoff/eisvogel/spec
 
 # every configuration, whole; exits non-zero on SIGNOFF FAIL or ERROR
 signoff: layout
