@@ -1,0 +1,221 @@
+# eisvogel-front datasheet (draft)
+
+eisvogel-front is the 2.4 GHz low-noise amplifier of an always-on OOK wake-up receiver, a hard macro
+on SKY130 for one 1.2 V rail. It takes the antenna from a 50 ohm port and drives the 200 fF input of
+the envelope detector, with about 29 dB of gain at 2.44 GHz for 1.68 mW at typical. The input pair
+is a current-reuse complementary stage, self-biased at its trip point by a shunt resistor. Its NMOS
+(MN1, nfet_01v8_lvt) sits in an isolated p-well over deep n-well, and a 4-bit code on pins sets the
+forward bias of that p-well. The body bias moves MN1's threshold and with it the pair's current, and
+a production trim uses this to set the supply current of each part at 1.2 V and 27 C.
+
+## Block diagram
+
+```
+                                                       vdd
+                                                        |
+                                                      Ld 9 nH
+                                                        |
+  rfin --Lg 9.4 nH--[ lna_in ]--L3 18 nH--[ lna_gm2 ]---+--[ lna_buf ]-- out
+                        ^ pw (MN1 body, Cpw)                              200 fF
+                        |
+                   [ fbb_amp ]   two-stage follower
+                        ^ tap, (code + 1) x 25 mV at typical
+                        |
+  b3 b2 b1 b0 ---> [ fbb_dac ]   16-segment res_high_po string, pass-gate tree
+
+  iref 10 uA ----> [ lna_bias ] --> ib_gm2 and ib_buf (90 uA each), ib_dac and ib_amp (10 uA each)
+```
+
+lna_in (Cdc, the MN1 and MP1 pair, Rf and the p-well decap Cpw) and lna_gm2 (Cc, M2 with its cascode
+and mirror, and the tank capacitor Ct) are drawn. lna_buf is an nfet source follower. The three
+inductors are lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn core.
+
+## Pins
+
+| pin | direction | level |
+|---|---|---|
+| rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 4.2 pF) and tested with the source at 0 V |
+| out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot (sim rf) |
+| iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias |
+| b3, b2, b1, b0 | digital inputs | static CMOS levels (0 V or vdd), b3 the MSB, held by the SoC at the trimmed code |
+| vdd | supply | 1.14 to 1.26 V, the only rail, which also biases the deep n-well under MN1 |
+| vss | ground | 0 V |
+
+The macro has no clock and no state. The code pins drive inverters and the gates of the pass-gate
+tree only, so they draw no static current.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.14 | 1.20 | 1.26 | V |
+| temperature | 0 | 27 | 70 | C |
+| reference current into iref | | 10 | | uA |
+| load on out | | 200 | | fF |
+| source impedance at rfin | | 50 | | ohm |
+| code on b3..b0 | 0 | trimmed (8 before trim) | 15 | |
+
+The three corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res and cap high) and ff_hot (ff,
+1.26 V, 70 C, res and cap low). At every corner the code is the one that the production trim picks
+at 1.2 V and 27 C for that corner's process and passives: 9 at tt, 15 at ss and 0 at ff.
+
+## Electrical characteristics
+
+The figures come from two runs, both with lna_in and lna_gm2 from their extracted layouts
+(capacitance only), the other four leaves as schematics and the inductors as Q = 8 models. We call
+this netlist "extracted core" below. CI is `bash .ci/run` in a clean clone of commit a3847b8, the
+run named in the project README (section Results). sim is `signoff sim signoff/eisvogel.toml BENCH`
+on commit 4aa9761, whose circuits are those of a3847b8 and whose figures at 2.44 GHz equal CI's.
+No figure of the table comes from the schematic alone or from the model. Min and max are over the
+three corners and typ is tt.
+
+| parameter | condition | min | typ | max | unit | netlist, run |
+|---|---|---|---|---|---|---|
+| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 17.60 (ss_cold) | 28.98 | 39.71 (ff_hot) | dB | extracted core, CI |
+| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 16.41 (ss_cold) | 27.64 | 38.89 (ff_hot) | dB | extracted core, sim rf |
+| gain of a -40 dBm tone | 2.44 GHz, transient | 17.55 (ss_cold) | 28.42 | 35.00 (ff_hot) | dB | extracted core, CI |
+| noise figure | 2.44 GHz, source at 290 K | 3.41 (ff_hot) | 5.62 | 8.82 (ss_cold) | dB | extracted core, CI |
+| S11, worst in band | 2.40 to 2.48 GHz | -8.45 (tt) | -8.45 | -6.97 (ss_cold) | dB | extracted core, CI |
+| input capacitance at the gate | 2.44 GHz, Miller included | 0.426 (ss_cold) | 0.458 | 0.499 (ff_hot) | pF | extracted core, CI |
+| IIP3 | two tones, code 8 | -37.6 (ff_hot) | -29.2 | -23.9 (ss_cold) | dBm | extracted core, CI |
+| Rollett K, least | 0.1 to 10 GHz | 42.3 (ff_hot) | 130 | 379 (ss_cold) | | extracted core, CI |
+| abs(Delta), largest | 0.1 to 10 GHz | 0.681 (ss_cold) | 0.682 | 0.686 (ff_hot) | | extracted core, CI |
+| supply current | at the corner | 1.235 (ss_cold) | 1.398 | 2.176 (ff_hot) | mA | extracted core, sim rf |
+| supply current after trim | 1.2 V, 27 C, corner's process | 1.345 (ss) | 1.398 | 1.511 (ff) | mA | extracted core, CI |
+| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.361 | | 1.485 | mA | extracted core, CI |
+| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.315 (ss) | 1.391 | 1.591 (ff) | mA | extracted core, CI |
+| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.678 | | mW | extracted core, CI |
+| follower phase margin, worst of codes 0, 8, 15 | into pw | 71.1 (ff_hot) | 73.5 | 75.6 (ss_cold) | deg | extracted core, CI |
+| follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.51 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | extracted core, CI |
+| follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.43 (ss_cold) | 0.54 | 1.16 (ff_hot) | mV | extracted core, CI |
+| DAC step, least between codes | codes 0 to 15 | 23.1 (ff_hot) | 25.2 | 27.0 (ss_cold) | mV | extracted core, CI |
+| start-up, slowest of codes 0, 8, 15 | 1 us supply ramp | 8.72 (ff_hot) | 9.69 | 11.24 (ss_cold) | us | extracted core, CI |
+
+Every ss_cold figure rests on code 15, where the p-well sits at 0.43 V, beyond the 0.3 V to which
+the kit validates the nfet_01v8_lvt model (see Body bias). The model of eisvogel-front itself, with
+its gain error against the transistors and the trim yield over 200 draws, is not built yet, and its
+figures will come with the model bench.
+
+![Gain and noise figure against frequency at the three corners](datasheet_gain_nf.png)
+
+![S11 against frequency at the three corners](datasheet_s11.png)
+
+The gain peaks below the band at tt (about 2.38 GHz) and ss_cold (about 2.28 GHz), so there it falls
+across the band by about 2.3 and 2.4 dB. At ff_hot the match is centred near 2.27 GHz, and its upper
+edge sets the worst S11 in band. These curves come from sim rf, and in band they agree with the
+finer sweep of the same runs within 0.02 dB in S11.
+
+## Trim
+
+The trim runs on the tester at 1.2 V and 27 C, once for each part. The tester sets code 4 and then
+code 12 and measures the supply current at each. It takes log(IDD) as linear in the code, and picks
+the code nearest the 1.40 mA target. When the target lies beyond code 0 or code 15, it takes that
+end code and reports trim_reached = 0. Last, a -40 dBm tone at 2.44 GHz checks that the gain at the
+chosen code is at least 10 dB. The SoC then holds b3..b0 at that code. The procedure is in
+eisvogel/trim.py, and the trim bench runs it on the whole chain in one ngspice run.
+
+For example at tt the part draws 1.3695 mA at code 4 and 1.4204 mA at code 12. The interpolation
+puts 1.40 mA at code 8.83, so the trim picks code 9 and the part draws 1.398 mA.
+
+| corner (trim at 1.2 V, 27 C) | IDD at code 4 | IDD at code 12 | code | trim_reached | IDD after trim | tone gain at the code |
+|---|---|---|---|---|---|---|
+| tt | 1.370 mA | 1.420 mA | 9 | 1 | 1.398 mA | 28.39 dB |
+| ss_cold (ss, res and cap high) | 1.304 mA | 1.330 mA | 15 | 0 | 1.345 mA | 22.01 dB |
+| ff_hot (ff, res and cap low) | 1.547 mA | 1.645 mA | 0 | 0 | 1.511 mA | 32.61 dB |
+
+These come from sim trim, on the extracted core. The trim moves the supply current by only about
+0.1 mA from code 0 to code 15, so the ss and ff processes end at an end code. Their current still
+lands in the 1.26 to 1.54 mA window, because every mirror holds its current over the process and
+only the pair's current moves. Over the 20 fixed-seed mismatch samples at tt the trimmed code
+spreads over the whole range. Eight samples end at code 0 or 15 with trim_reached = 0 (sim trim),
+and every sample lands between 1.361 and 1.485 mA.
+
+![Supply current against trim code at 1.2 V and 27 C](datasheet_idd.png)
+
+## Body bias
+
+fbb_dac feeds the mirrored 10 uA through 16 res_high_po segments of 2.5 kohm. Tap k sits k + 1
+segments up, so code 0 gives 25 mV and code 15 gives 0.40 V at typical. The pass-gate tree selects
+the tap, and fbb_amp holds the p-well at the tap within 2 mV. Codes whose body bias is above 0.3 V
+(marked) are beyond the range where the kit validates the nfet_01v8_lvt model, so figures there rest
+on an extrapolated model.
+
+| code | b3 b2 b1 b0 | tap at typical (V) | | code | b3 b2 b1 b0 | tap at typical (V) |
+|---|---|---|---|---|---|---|
+| 0 | 0 0 0 0 | 0.025 | | 8 | 1 0 0 0 | 0.225 |
+| 1 | 0 0 0 1 | 0.050 | | 9 | 1 0 0 1 | 0.250 |
+| 2 | 0 0 1 0 | 0.075 | | 10 | 1 0 1 0 | 0.275 |
+| 3 | 0 0 1 1 | 0.100 | | 11 | 1 0 1 1 | 0.300 |
+| 4 | 0 1 0 0 | 0.125 | | 12 | 1 1 0 0 | 0.325, above 0.3 V |
+| 5 | 0 1 0 1 | 0.150 | | 13 | 1 1 0 1 | 0.350, above 0.3 V |
+| 6 | 0 1 1 0 | 0.175 | | 14 | 1 1 1 0 | 0.375, above 0.3 V |
+| 7 | 0 1 1 1 | 0.200 | | 15 | 1 1 1 1 | 0.400, above 0.3 V |
+
+The resistor corners scale the whole range, because the string carries a mirrored current. The
+p-well at codes 0, 8 and 15 after start-up (sim startup at each corner) is given below. The other
+codes follow code 15 along the string, which gives the last column.
+
+| corner | code 0 | code 8 | code 15 | codes above 0.3 V |
+|---|---|---|---|---|
+| tt | 0.026 V | 0.226 V | 0.402 V | 12 to 15 (code 11 at 0.30 V) |
+| ss_cold (res high) | 0.027 V | 0.242 V | 0.431 V | 11 to 15 |
+| ff_hot (res low) | 0.024 V | 0.207 V | 0.369 V | 13 to 15 (code 12 at 0.30 V) |
+
+At the crossings with res high and 70 C, tap 15 reaches 0.459 V at ss and 1.14 V (schematic) and
+0.486 V at ff and 1.26 V with cap high, and the follower holds the p-well within 0.66 and 0.93 mV
+there.
+
+## Stability
+
+The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 42.3 and
+abs(Delta) at most 0.686. The S-parameters come from an .sp analysis in its own netlist with port 2
+DC-blocked on the bench side. L3 is kept below the series resonance of its branch, so the pair's
+drain sees a capacitive load and the input conductance stays positive. As a check in the time
+domain, a 50 ps kick with no input leaves at most 0.013 mV peak-to-peak at out from 15 to 25 ns
+after it, at codes 0, 8 and 15 (CI).
+
+The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phase margin is at least
+71.1 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
+
+## Start-up
+
+At power-up a hold node, lifted by the supply ramp through a MIM capacitor, pre-charges the gate of
+the follower's output nfet, so that it conducts before the pull-up does, and clamps pw and the
+filtered tap to 0 V until the loop has closed. A 0.5 uA bleed releases the hold within a few
+microseconds. With a 1 us supply ramp the supply current
+and pw settle within 11.24 us at codes 0, 8 and 15 at every corner, and pw never rises above its
+final value by more than 1e-5 mV (CI). A slow ramp does not lift the hold (see below).
+
+## Crossings of the ranges
+
+Each block's shortest bench ran once outside CI at five crossings of the specification's ranges
+(`make crossings` on commit 51aea93, extracted core), and the 100 us supply ramp ran on the schematic
+of commit 6927819 (Design notes, section Crossings).
+
+| crossing | missed | held |
+|---|---|---|
+| ss, 1.26 V, 0 C, res and cap high | NF 6.67 dB, noise after the pair 1.60 of the pair's own | S11 -8.04 dB, IDD after trim 1.345 mA, phase margin 75.7 deg, start-up 11.1 us |
+| ff, 1.14 V, 70 C, res and cap low | IDD after trim over mismatch at the ff process: 8 of 20 samples above 1.54 mA (up to 1.650 mA) | NF 4.41 dB, S11 -8.43 dB, follower error 1.21 mV, phase margin 71.1 deg |
+| ss, 1.14 V, 0 C, res and cap low | NF 9.04 dB, S11 -6.22 dB, noise after the pair 7.66, 4 of 20 mismatch samples below 1.26 mA | IDD after trim 1.303 mA, DAC step 20.5 mV, start-up 8.2 us |
+| ff, 1.26 V, 70 C, res and cap high | S11 -7.86 dB, IDD after trim 1.543 mA, 11 of 20 mismatch samples above 1.54 mA | NF 3.41 dB, tap 15 at 0.486 V held within 0.93 mV |
+| ss, 1.14 V, 70 C, res high | NF 6.60 dB, noise after the pair 1.18 | S11 -8.41 dB, follower error 0.66 mV, phase margin 73.7 deg, start-up 11.5 us |
+| 100 us supply ramp, every corner | pw overshoots its final value by 58 to 157 mV at code 0 (peak 0.18 V) | codes 8 and 15 (below 12 mV) |
+
+## Rows not met
+
+Every row below stands in signoff/pending or is a missed stretch row. The figures are from CI unless
+the row names the crossings.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| nf | 5.62 dB at tt, 8.82 dB at ss_cold (3.41 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach after three recorded attempts. The schematic of the same circuit gives 4.87 dB at tt, and the drawn cells add the rest (Cdc's bottom plate at the gate and the interstage wiring). At ss_cold the pair carries about 20 uA, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
+| nf_typ (stretch) | 5.62 dB at tt | at most 4.0 dB at tt | As nf. A stretch row gates nothing. |
+| s11 | -6.97 dB at ss_cold (-8.45 dB at tt, -8.05 dB at ff_hot) | at most -8 dB from 2.40 to 2.48 GHz at every corner | Out of reach after three recorded attempts. The gate's capacitance spreads from 0.43 to 0.50 pF over the corners while the input resistance at ss_cold is about 8.5 kohm, so one Lg cannot hold all three corners inside -8 dB. |
+| noise_after_pair (own row) | 6.07 at ss_cold | at most 1 | Tied to nf at ss_cold, where stage 1 loses about 6 dB at 20 uA of pair current. |
+| iip3 (stretch) | -29.2 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
+| model_gain, trim_yield | not measured | model gain within 1 dB of the transistors | The model and its bench are not built yet. |
+| crossing_trim_window | 8 of 20 samples above 1.54 mA at the ff process (up to 1.650 mA), 11 of 20 with res and cap high, 4 of 20 below 1.26 mA at ss with res and cap low | 1.26 to 1.54 mA | At the ff process the pair's current at code 0 sits near the top of the window, lna_bias's 90 uA legs rise about 2.4% with res high, and the drawn lna_gm2 spreads M2's current more than its schematic. Not mended yet. |
+| crossing_slow_ramp | pw overshoots by 58 to 157 mV at code 0 (peak 0.18 V) | at most 25 mV | The start-up hold is lifted by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. Not mended yet. |
+
+The plots were made by doc/plot_datasheet.py from the sim rf and sim trim run folders, and
+`make datasheet` makes them again from a whole `signoff run signoff/eisvogel.toml`.
