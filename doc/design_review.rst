@@ -103,16 +103,18 @@ Findings on the first plan
      - A model bench that runs only block simulations compares at a code that the transistors never
        chose.
      - moderate
-     - The model bench will run the transistor trim first and compare at that code.
-     - Not built yet: the model and its bench stand in signoff/pending. A planted one-code shift of
-       the model must move gain_err_db.
+     - The model bench runs the transistor trim first, then the chain's .ac and .noise and the model
+       at that code, and prints the model's own trimmed code beside it.
+     - ``model`` at every corner (rows ``model_gain``, ``model_nf``, ``model_idd`` and own row
+       ``model_code``); tests/test_model.py shifts the model by one code and checks that its gain
+       moves by the gain of one code.
    * - R12
      - Above about code 11 (res high) or 12 (tt) the body bias exceeds the 0.3 V to which the kit
        validates the nfet_01v8_lvt model.
      - moderate
      - The 0 to 0.4 V range stands. Figures that rest on body bias above 0.3 V say that the model is
        extrapolated there.
-     - Not built yet: the datasheet's trim curve will mark the extrapolated codes.
+     - doc/datasheet_idd.png shades codes 12 to 15, and the datasheet's code table marks them.
 
 Findings of the second review
 -----------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice, trim
+from . import measure, model, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -68,11 +68,11 @@ class Corner:
         """Device current probes whose sum is the current of one branch of BRANCHES."""
         return spice.device_currents(self.netlist.read_text(), *BRANCHES[figure])
 
-    def deck(self, name, params=None, overrides=None, fills=None):
+    def deck(self, name, params=None, overrides=None, fills=None, header=None, tag=""):
         """Write benches/NAME.sp, wrapped in the signoff header and netlist, into the run folder."""
-        text = spice.compose(BENCHES / (name + ".sp"), self.header, self.netlist, ROOT,
+        text = spice.compose(BENCHES / (name + ".sp"), header or self.header, self.netlist, ROOT,
                              params=params, overrides=overrides, fills=fills)
-        path = self.folder / (name + ".run.sp")
+        path = self.folder / (name + tag + ".run.sp")
         path.write_text(text)
         return path
 
@@ -174,9 +174,8 @@ NOISE_GROUPS = [
 AFTER_PAIR = ("l3", "gm2", "ld", "buf")
 
 
-def bench_rf(corner):
-    code = _trimmed_code(corner)
-
+def _rf_at(corner, code):
+    """The chain's .ac and .noise at one code: figures at the carrier and the noise budget."""
     source_dtemp = T0_CELSIUS - corner.temp
     pair = corner.branch("i_pair_ma")
     fills = {"pair_saves": " ".join(pair), "pair_current": " + ".join(pair)}
@@ -199,26 +198,35 @@ def bench_rf(corner):
     factor, parts = measure.noise_parts(noise, "rs", NOISE_GROUPS, noise_carrier)
     after_pair = sum(parts[group] for group in AFTER_PAIR)
 
-    _say(gain_db=20 * math.log10(abs(at["out"]) / 0.5),
-         nf_db=measure.noise_figure_db(noise["inoise_spectrum"][noise_carrier]),
-         s11_max_db=measure.s11_max_db(freq, node["zin"]),
-         gain_match_db=20 * math.log10(abs(at["gate"]) / 0.5),
-         gain_in_db=20 * math.log10(abs(at["inter"] / at["gate"])),
-         gain_drain_db=20 * math.log10(abs(at["stage1"] / at["gate"])),
-         gain_gm2_db=20 * math.log10(abs(at["tank"] / at["inter"])),
-         gain_buf_db=20 * math.log10(abs(at["out"] / at["tank"])),
-         rin_ohm=1 / gate_admittance.real,
-         cin_pf=gate_admittance.imag / (2 * math.pi * F_CARRIER) * 1e12,
-         idd_ma=ac_figures["idd_ma"], vout_dc_v=ac_figures["vout_dc_v"],
-         i_pair_ua=ac_figures["i_pair_ua"])
-    _say(noise_factor=factor, **{"f_" + group: part for group, part in parts.items()},
-         f_after_pair=after_pair, after_pair_ratio=after_pair / parts["pair"])
+    figures = dict(
+        gain_db=20 * math.log10(abs(at["out"]) / 0.5),
+        nf_db=measure.noise_figure_db(noise["inoise_spectrum"][noise_carrier]),
+        s11_max_db=measure.s11_max_db(freq, node["zin"]),
+        gain_match_db=20 * math.log10(abs(at["gate"]) / 0.5),
+        gain_in_db=20 * math.log10(abs(at["inter"] / at["gate"])),
+        gain_drain_db=20 * math.log10(abs(at["stage1"] / at["gate"])),
+        gain_gm2_db=20 * math.log10(abs(at["tank"] / at["inter"])),
+        gain_buf_db=20 * math.log10(abs(at["out"] / at["tank"])),
+        rin_ohm=1 / gate_admittance.real,
+        cin_pf=gate_admittance.imag / (2 * math.pi * F_CARRIER) * 1e12,
+        idd_ma=ac_figures["idd_ma"], vout_dc_v=ac_figures["vout_dc_v"],
+        i_pair_ua=ac_figures["i_pair_ua"])
+    budget = dict(noise_factor=factor, **{"f_" + group: part for group, part in parts.items()},
+                  f_after_pair=after_pair, after_pair_ratio=after_pair / parts["pair"])
+    return figures, budget
+
+
+def bench_rf(corner):
+    code = _trimmed_code(corner)
+    figures, budget = _rf_at(corner, code)
+    _say(**figures)
+    _say(**budget)
 
     sp_figures, _ = spice.run_deck(corner.deck("sp", params={"code": code}), corner.folder)
     k_min, delta_max = measure.stability(measure.read_touchstone(corner.folder / "rf.s2p"))
     _say(k_min=k_min, delta_max=delta_max,
-         sp_idd_shift_pct=abs(sp_figures["idd_ma"] / ac_figures["idd_ma"] - 1) * 100,
-         sp_vout_shift_mv=abs(sp_figures["vout_dc_v"] - ac_figures["vout_dc_v"]) * 1e3)
+         sp_idd_shift_pct=abs(sp_figures["idd_ma"] / figures["idd_ma"] - 1) * 100,
+         sp_vout_shift_mv=abs(sp_figures["vout_dc_v"] - figures["vout_dc_v"]) * 1e3)
 
 
 def bench_tone(corner):
@@ -229,7 +237,225 @@ def bench_tone(corner):
                                       F_CARRIER, CHECK_CYCLES))
 
 
-BENCHES_BY_NAME = {"rf": bench_rf, "trim": bench_trim, "tone": bench_tone}
+# --- block simulations that feed the model ---
+
+MODEL_CODES = (0, 4, 8, 12, 15)
+YIELD_SAMPLES = 20
+YIELD_DRAWS = 200
+YIELD_SEED = 2440
+YIELD_WINDOW = 0.10
+LEGS_STOP = 3e-9
+LEGS_STEP = 20e-12
+
+
+def _top_parts():
+    return spice.top_parts((ROOT / "ip" / "eisvogel.spice").read_text())
+
+
+def _sample_header(corner, seed):
+    """The corner's header with the kit's mismatch switched on and the sample's seed."""
+    text = corner.header.read_text()
+    for old, new in (("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), (".option seed=", ".option seed=%d " % seed)):
+        if old not in text:
+            raise spice.SpiceError(f"{corner.header}: no {old!r} to set a mismatch sample")
+    text = text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
+    text = "\n".join(".option seed=%d" % seed if line.startswith(".option seed=") else line
+                     for line in text.splitlines()) + "\n"
+    path = corner.folder / ("header_sample%d.spice" % seed)
+    path.write_text(text)
+    return path
+
+
+def _average(session, name, stop):
+    time = session.vector("time")
+    window = time >= stop / 3
+    return _mean(time[window], session.vector(name)[window])
+
+
+def _legs(corner, codes, overrides=None, header=None, tag=""):
+    """Every leg beside the pair at each code: {code: (supply A, p-well V, lna_gm2's and lna_buf's mirror A)}."""
+    inductors, _ = _top_parts()
+    session = spice.Session()
+    session.source(corner.deck("model_legs", overrides=overrides, header=header, tag=tag,
+                               fills={"ld": "%gn" % (inductors["ld"] * 1e9)}))
+    legs = {}
+    for code in codes:
+        session.command("alterparam code=%d" % code)
+        session.command("reset")
+        session.command("tran %g %g 0 %g" % (LEGS_STEP, LEGS_STOP, LEGS_STEP))
+        legs[code] = tuple(_average(session, name, LEGS_STOP) * sign for name, sign in
+                           (("vdd#branch", -1), ("v(pw)", 1), ("vgm2_ib#branch", 1), ("vbuf_ib#branch", 1)))
+    session.command("remcirc")
+    return legs
+
+
+def _pair_idle(corner, pw_by_code, overrides=None, header=None, tag=""):
+    """lna_in alone at each code's p-well voltage: {code: (pair A, well A)}."""
+    session = spice.Session()
+    session.source(corner.deck("model_in_idle", overrides=overrides, header=header, tag=tag))
+    idle = {}
+    for code, pw in pw_by_code.items():
+        session.command("alterparam pw_v=%.6g" % pw)
+        session.command("reset")
+        session.command("tran %g %g 0 %g" % (LEGS_STEP, LEGS_STOP, LEGS_STEP))
+        idle[code] = (_average(session, "vddi#branch", LEGS_STOP), _average(session, "vpwi#branch", LEGS_STOP))
+    session.command("remcirc")
+    return idle
+
+
+def _two_port_lines(tag, currents, senses, source):
+    """Control lines for a two-port's Y matrix and short-circuit noise at the carrier.
+
+    currents: the port sources of the copy driven at port 1 and of the copy driven at port 2,
+    senses: the two 1 ohm noise outputs of the first copy.
+    """
+    lines = ["ac lin 1 %g %g" % (F_CARRIER, F_CARRIER)]
+    for name, source_name in zip(("y11", "y21", "y12", "y22"), currents):
+        lines += ["let %s = -i(%s)" % (name, source_name),
+                  "let part = real(%s)" % name, 'echo "%s_re_%s = $&part"' % (name, tag),
+                  "let part = imag(%s)" % name, 'echo "%s_im_%s = $&part"' % (name, tag)]
+    for name, output in (("s1", "v(%s)" % senses[0]), ("s2", "v(%s)" % senses[1]),
+                         ("sd", "v(%s,%s)" % senses)):
+        # noise needs two points; the first is the carrier
+        lines += ["noise %s %s lin 2 %g %g" % (output, source, F_CARRIER, F_CARRIER + 1e6),
+                  "setplot previous",
+                  "let psd = onoise_spectrum[0] * onoise_spectrum[0]",
+                  'echo "%s_%s = $&psd"' % (name, tag)]
+    return lines
+
+
+def _two_port(figures, tag):
+    y = np.array([[complex(figures["y%d%d_re_%s" % (i, j, tag)], figures["y%d%d_im_%s" % (i, j, tag)])
+                   for j in (1, 2)] for i in (1, 2)])
+    s1, s2, difference = (figures["%s_%s" % (name, tag)] for name in ("s1", "s2", "sd"))
+    # <|i1 - i2|^2> = S1 + S2 - 2 Re<i1 i2*>; the imaginary part is not measured and taken as zero
+    return model.TwoPort(y, s1, s2, complex((s1 + s2 - difference) / 2, 0))
+
+
+def _blocks(corner, overrides=None):
+    """Block simulations at the corner (or at the trim's conditions), as the model's Blocks."""
+    inductors, wires = _top_parts()
+    temp = float((overrides or {}).get("temp", corner.temp))
+    legs = _legs(corner, range(16), overrides, tag="_legs")
+    fills = {name: "%gn" % (inductors[name] * 1e9) for name in ("lg", "l3", "ld")}
+
+    idle = _pair_idle(corner, {code: legs[code][1] for code in MODEL_CODES}, overrides, tag="_in_idle")
+    runs = ["ac lin 1 %g %g" % (F_CARRIER, F_CARRIER)]
+    for name in ("lg", "l3", "ld"):
+        runs += ["let part = real(1 / (-i(v%s)))" % name, 'echo "z%s_re = $&part"' % name,
+                 "let part = imag(1 / (-i(v%s)))" % name, 'echo "z%s_im = $&part"' % name]
+    for code in MODEL_CODES:
+        tag = "c%d" % code
+        runs += ["alterparam pw_v=%.6g" % legs[code][1], "reset"]
+        runs += _two_port_lines(tag, ("v1a", "v2a", "v1b", "v2b"), ("n1", "n2"), "v1a")
+    fills["runs"] = "\n".join(runs)
+    pair_figures, _ = spice.run_deck(corner.deck("model_in", overrides=overrides, fills=fills, tag="_in"),
+                                     corner.folder, log_name="model_in.log")
+
+    mirrors = legs[8]
+    stages = (_two_port_lines("gm2", ("v1ga", "v2ga", "v1gb", "v2gb"), ("g_n1", "g_n2"), "v1ga")
+              + _two_port_lines("buf", ("v1ba", "v2ba", "v1bb", "v2bb"), ("b_n1", "b_n2"), "v1ba"))
+    stage_figures, _ = spice.run_deck(
+        corner.deck("model_stages", params={"ib_gm2": "%g" % mirrors[2], "ib_buf": "%g" % mirrors[3]},
+                    overrides=overrides, fills={"runs": "\n".join(stages)}, tag="_stages"),
+        corner.folder, log_name="model_stages.log")
+
+    pair = {code: model.PairAtCode(_two_port(pair_figures, "c%d" % code), *idle[code]) for code in MODEL_CODES}
+    impedance = {name: complex(pair_figures["z%s_re" % name], pair_figures["z%s_im" % name])
+                 for name in ("lg", "l3", "ld")}
+    return model.Blocks(temp_c=temp, pair=pair, gm2=_two_port(stage_figures, "gm2"),
+                        buf=_two_port(stage_figures, "buf"), z_lg=impedance["lg"], z_l3=impedance["l3"],
+                        z_ld=impedance["ld"], i_legs={code: value[0] for code, value in legs.items()},
+                        pw={code: value[1] for code, value in legs.items()}, wire_f=wires)
+
+
+def _mismatch_samples(corner, count):
+    """Each sample's shift of the legs' current (A) and of log(pair current) at codes 4 and 12."""
+    codes = (trim.CODE_LOW, trim.CODE_HIGH)
+    nominal_legs = _legs(corner, codes, TRIM_CONDITIONS, tag="_legs_nominal")
+    nominal_pair = _pair_idle(corner, {code: nominal_legs[code][1] for code in codes}, TRIM_CONDITIONS,
+                              tag="_in_nominal")
+    samples = []
+    for seed in range(1, count + 1):
+        header = _sample_header(corner, seed)
+        legs = _legs(corner, codes, TRIM_CONDITIONS, header=header, tag="_legs_sample")
+        pair = _pair_idle(corner, {code: legs[code][1] for code in codes}, TRIM_CONDITIONS, header=header,
+                          tag="_in_sample")
+        samples.append([np.mean([legs[code][0] - nominal_legs[code][0] for code in codes])]
+                       + [math.log(sum(pair[code]) / sum(nominal_pair[code])) for code in codes])
+    return np.array(samples)
+
+
+def trim_yield(trim_model, samples, draws=YIELD_DRAWS, seed=YIELD_SEED, target_ma=TARGET_MA,
+               window=YIELD_WINDOW):
+    """The production trim on the model over draws that repeat the samples' spread.
+
+    samples holds one row a sample: shift of the legs' current (A), log shift of the pair's current at
+    codes 4 and 12. The draws are normal, with the samples' mean and covariance.
+    Returns (yield %, IDD at mid-scale before trim, IDD after trim), currents in mA.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[1] != 3 or len(samples) < 2:
+        raise ValueError("need at least two samples of three figures")
+    rng = np.random.default_rng(seed)
+    centred = samples - samples.mean(axis=0)
+    drawn = samples.mean(axis=0) + rng.standard_normal((draws, len(samples))) @ centred / math.sqrt(len(samples) - 1)
+
+    low, high = trim.CODE_LOW, trim.CODE_HIGH
+    slope = (math.log(trim_model.pair(high).i_pair + trim_model.pair(high).i_well)
+             - math.log(trim_model.pair(low).i_pair + trim_model.pair(low).i_well)) / (high - low)
+    before, after, good = [], [], 0
+    for legs_shift, shift_low, shift_high in drawn:
+        def log_shift(code):
+            return shift_low + (shift_high - shift_low) * (code - low) / (high - low)
+
+        def idd_ma(code):
+            pair = trim_model.pair(code)
+            return (trim_model.idd_ma(code) + legs_shift * 1e3
+                    + (pair.i_pair + pair.i_well) * (math.exp(log_shift(code)) - 1) * 1e3)
+
+        def gain_db(code):
+            return trim_model.shifted(log_shift(code) / slope).gain_db(code)
+
+        result = trim.production_trim(idd_ma, gain_db, target_ma=target_ma)
+        before.append(idd_ma(8))
+        after.append(idd_ma(result.code))
+        good += int(abs(after[-1] / target_ma - 1) <= window and result.gain_ok)
+    return 100.0 * good / draws, np.array(before), np.array(after)
+
+
+def bench_model(corner):
+    transistors = TrimRun(corner).run()
+    code = transistors.code
+    chain, _ = _rf_at(corner, code)
+
+    at_corner = model.Model(_blocks(corner))
+    same = corner.temp == TRIM_CONDITIONS["temp"] and corner.vdd == TRIM_CONDITIONS["vdd"]
+    at_trim = at_corner if same else model.Model(_blocks(corner, TRIM_CONDITIONS))
+    model_trim = trim.production_trim(at_trim.idd_ma, at_trim.gain_db, target_ma=TARGET_MA)
+
+    gain, nf, idd = at_corner.gain_db(code), at_corner.nf_db(code), at_corner.idd_ma(code)
+    _say(code=code, trim_reached=int(transistors.trim_reached), model_code=model_trim.code,
+         code_err=abs(model_trim.code - code),
+         gain_db=chain["gain_db"], model_gain_db=gain, gain_err_db=abs(gain - chain["gain_db"]),
+         nf_db=chain["nf_db"], model_nf_db=nf, nf_err_db=abs(nf - chain["nf_db"]),
+         idd_ma=chain["idd_ma"], model_idd_ma=idd, idd_err_pct=abs(idd / chain["idd_ma"] - 1) * 100)
+
+    with open(corner.folder / "model_idd.csv", "w") as table:
+        table.write("code,pw_v,idd_model_ma,gain_model_db,nf_model_db\n")
+        for each in range(16):
+            table.write("%d,%.6g,%.6g,%.6g,%.6g\n" % (each, at_trim.blocks.pw[each], at_trim.idd_ma(each),
+                                                       at_corner.gain_db(each), at_corner.nf_db(each)))
+
+    samples = _mismatch_samples(corner, YIELD_SAMPLES)
+    percent, before, after = trim_yield(at_trim, samples)
+    _say(trim_yield_pct=percent, idd_mid_min_ma=before.min(), idd_mid_max_ma=before.max(),
+         idd_mid_sigma_ma=before.std(ddof=1), idd_trim_min_ma=after.min(), idd_trim_max_ma=after.max(),
+         idd_trim_sigma_ma=after.std(ddof=1))
+
+
+BENCHES_BY_NAME = {"rf": bench_rf, "trim": bench_trim, "tone": bench_tone,
+                   "model": bench_model}
 
 
 def main(argv):

@@ -88,6 +88,53 @@ def _write_log(cwd, log_name, text):
         (Path(cwd) / log_name).write_text(text)
 
 
+# values and the top's parts
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+def spice_number(text):
+    """A SPICE value such as 9.4n, 15f or 2.5meg as a float."""
+    match = _NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * _SUFFIX.get((match[2] or "").lower(), 1.0)
+
+
+def subckt_lines(text, cell):
+    """Word lists of the device lines of one subcircuit."""
+    body = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.lstrip().startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            body = []
+        elif words[0].lower() == ".ends" and body is not None:
+            return body
+        elif body is not None:
+            body.append(words)
+    raise ValueError(f"no subcircuit {cell}")
+
+
+def top_parts(text, cell="eisvogel_open"):
+    """The top's inductors {instance: henry} and wire loads {net: farad}."""
+    inductors, wires = {}, {}
+    for words in subckt_lines(text, cell):
+        name = words[0]
+        if name.lower().startswith("x") and len(words) == 5 and words[3] == "ind_q8":
+            key, _, value = words[4].partition("=")
+            if key.lower() != "l":
+                raise ValueError(f"{name}: no l= on an inductor")
+            inductors[name[1:].lower()] = spice_number(value)
+        elif name.lower().startswith("c") and len(words) == 4:
+            if words[2] != "vss":
+                raise ValueError(f"{name}: a wire load must go to vss")
+            wires[words[1]] = wires.get(words[1], 0.0) + spice_number(words[3])
+    return inductors, wires
+
+
 # decks for command benches
 
 _IP_INCLUDE = re.compile(r"^\s*\.include\s+[\"']?ip/", re.I)
@@ -138,19 +185,10 @@ def device_currents(netlist_text, cell, path, model, gate, drain):
     ngspice reports a MOSFET's id in its conducting direction, so fingers that the extraction
     drew with drain and source the other way round still add with the same sign.
     """
-    body = None
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            body = []
-        elif words[0].lower() == ".ends" and body is not None:
-            break
-        elif body is not None and not line.startswith("*"):
-            body.append(words)
-    if body is None:
-        raise ValueError(f"no subcircuit {cell} in the netlist")
+    try:
+        body = subckt_lines(netlist_text, cell)
+    except ValueError:
+        raise ValueError(f"no subcircuit {cell} in the netlist") from None
 
     probes = []
     for words in body:

@@ -1,0 +1,17 @@
+* eisvogel model: lna_in alone at its idle point, p-well held at the follower's voltage
+.include ip/ind_q8.spice
+.include ip/eisvogel.spice
+.param pw_v=0.2
+
+Vdd vdd 0 {vdd}
+Vpw pw 0 {pw_v}
+
+* the source's 50 ohm at the input, the output open at DC as behind L3 and Cc
+Xin in out pwi vddi 0 lna_in
+Rsource in 0 50
+* ammeters for the pair's current and the forward-biased well's, both paid from vdd in the top
+Vddi vdd vddi 0
+Vpwi pw pwi 0
+
+.save vddi#branch vpwi#branch
+.end

@@ -110,6 +110,69 @@ The wider mismatch spread of the drawn lna_gm2 adds to it. Both are listed in si
 The slow ramp misses because the start-up hold is lifted by the ramp's slope, which a 100 us ramp
 does not give. The overshoot stays far below the body junction's turn-on, and it is listed too.
 
+## The model
+
+eisvogel/model.py solves the chain as nodal equations at 2.44 GHz. Every block enters as the
+two-port that its own simulation measured, so the model reads like the block diagram.
+
+| element | from | enters the model as |
+|---|---|---|
+| lna_in | benches/model_in.sp at codes 0, 4, 8, 12 and 15, the p-well held at the follower's voltage for that code | Y matrix, short-circuit noise currents S1, S2 and their correlation, between gate and stage1 |
+| pair and well current | benches/model_in_idle.sp, the same codes, a transient | log-linear in the code |
+| lna_gm2, lna_buf | benches/model_stages.sp, fed the mirror currents that the legs deck measured | Y matrix and noise, between inter and tank, and tank and out |
+| every other leg | benches/model_legs.sp at all 16 codes (lna_bias, fbb_dac, fbb_amp, lna_gm2 and lna_buf at DC) | supply current and p-well voltage against the code |
+| Lg, L3, Ld and the wire loads | read from ip/eisvogel.spice, each inductor's impedance simulated alone | series branches, Ld to AC ground, shunt capacitors |
+
+The gain is v(out) over half the source EMF. The noise factor adds each source's output density
+through the same matrix, with the source at 290 K and the blocks at the corner's temperature. Between
+the measured codes lna_in's admittances are interpolated linearly and its currents log-linearly.
+The imaginary part of each block's noise correlation is not measured (ngspice gives no cross
+spectrum) and is taken as zero, because only the difference of the two port currents is measured.
+At tt, leaving lna_in's measured correlation out moves F from 3.674 to 3.654, so the unmeasured part is small. The model's noise budget at tt (pair with Rf 1.27, Lg 0.37, L3 0.11, lna_gm2 0.81, Ld 0.06, lna_buf 0.05) agrees with the chain's .noise contributions block by block.
+
+`signoff sim signoff/eisvogel.toml model` on the working tree that followed commit ee9b0f3 (lna_in and
+lna_gm2 extracted) compared the model with the chain at the code that the transistor trim picked:
+
+| corner | code (chain, model) | gain, chain / model | NF, chain / model | IDD, chain / model |
+|---|---|---|---|---|
+| tt | 9, 9 | 28.98 / 28.95 dB | 5.62 / 5.64 dB | 1.3980 / 1.3981 mA |
+| ss_cold | 15, 15 | 17.60 / 17.55 dB | 8.82 / 8.91 dB | 1.2346 / 1.2346 mA |
+| ff_hot | 0, 0 | 39.71 / 39.63 dB | 3.41 / 3.40 dB | 2.1756 / 2.1756 mA |
+
+So model_gain is met with a 0.08 dB worst error against its 1 dB limit.
+
+### Trim yield on the model
+
+The spread comes from 20 fixed-seed mismatch samples of the blocks at 1.2 V and 27 C. Each sample
+runs the legs deck and lna_in alone at codes 4 and 12, and gives three figures: the shift of the legs'
+current and the log shift of the pair's current at each of the two codes. The 200 draws (seed 2440)
+are normal with the samples' mean and covariance. For each draw the production trim of
+eisvogel/trim.py runs on the model, with the pair's mismatch entered as a shift of its code for the
+gain check. A draw passes when the trimmed current is within 10% of 1.40 mA and the gain check
+passes.
+
+| process | IDD at code 8 before trim | IDD after trim | trim yield |
+|---|---|---|---|
+| tt | 1.266 to 1.558 mA (sigma 51 uA) | 1.323 to 1.519 mA (sigma 22 uA) | 100% |
+| ss | 1.193 to 1.476 mA (sigma 49 uA) | 1.224 to 1.457 mA (sigma 43 uA) | 98.5% |
+| ff | 1.460 to 1.766 mA (sigma 53 uA) | 1.406 to 1.685 mA (sigma 53 uA) | 61% |
+
+At ss and ff most draws trim to an end code, so the trim takes little of the spread out there.
+The ff figure agrees with the 12 of 20 transistor samples inside the window in the crossings run
+(crossing_trim_window in signoff/pending). The own row trim_yield_typ asks for 90% at the typical
+process, and the planted fault bias_sink_half (the large mirror's reference sink drawn at the size of
+the 10 uA sink beside it) takes it to 0%, because the gain stages then run at about half their
+current and no code brings the supply current back to the window.
+
+### Model failures and fixes
+
+- The first lna_in two-port deck took its idle current from a transient of the same netlist that
+  holds the 1 F port capacitors. At ss, sample 18, code 12 that transient crawled for minutes. The
+  idle current now comes from benches/model_in_idle.sp, lna_in with the source's 50 ohm and its output
+  open, and the port capacitors of the two-port decks are 1 uF.
+- ngspice's `noise` with one point returns scalars that cannot be indexed, so every noise run takes
+  two points and reads the first.
+
 ## First cut at the corners
 
 The first transistor cut was judged by `signoff run signoff/eisvogel.toml` on the schematic, the run
