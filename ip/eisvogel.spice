@@ -11,7 +11,8 @@ Xin gate stage1 pw vdd vss lna_in
 * slightly capacitive load (no Miller gain, no negative input conductance) while M2's gate swings.
 XL3 stage1 inter ind_q8 l=18n
 Xgm2 inter tank ib_gm2 vdd vss lna_gm2
-XLd vdd tank ind_q8 l=9n
+* Ld centres the tank (Ct, lna_buf's gate and the wiring) on 2.44 GHz at tt
+XLd vdd tank ind_q8 l=8.5n
 Xbuf tank out ib_buf vdd vss lna_buf
 
 * body-bias path

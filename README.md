@@ -28,7 +28,7 @@ and stay outside the drawn core.
 | cell | ports, in order | contents |
 |---|---|---|
 | `eisvogel` | rfin out iref b3 b2 b1 b0 vdd vss | `eisvogel_open` with the follower's output wired to its inverting input |
-| `eisvogel_open` | rfin out iref b3 b2 b1 b0 pw inn vdd vss | the leaves, Lg (9.4 nH), L3 (18 nH), Ld (9 nH), estimated wire loads of the undrawn leaves |
+| `eisvogel_open` | rfin out iref b3 b2 b1 b0 pw inn vdd vss | the leaves, Lg (9.4 nH), L3 (18 nH), Ld (8.5 nH), estimated wire loads of the undrawn leaves |
 | `lna_in` | in out pw vdd vss | Cdc (four MIM units), MN1 (nfet_01v8_lvt 120/0.25, body on pw), MP1 (240/0.15), Rf (20 kohm), Cpw (four MIM units); drawn |
 | `lna_gm2` | in out ib vdd vss | Cc (1.6 pF), Rb, 90 uA mirror diode with a replica of the cascode, M2 (110 fingers) with its cascode, Ct; drawn |
 | `lna_buf` | in out ib vdd vss | nfet source follower, its 90 uA diode with a replica of the follower, and the mirror sink |

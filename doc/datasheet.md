@@ -13,7 +13,7 @@ a production trim uses this to set the supply current of each part at 1.2 V and 
 ```
                                                        vdd
                                                         |
-                                                      Ld 9 nH
+                                                      Ld 8.5 nH
                                                         |
   rfin --Lg 9.4 nH--[ lna_in ]--L3 18 nH--[ lna_gm2 ]---+--[ lna_buf ]-- out
                         ^ pw (MN1 body, Cpw)                              200 fF

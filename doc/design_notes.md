@@ -267,6 +267,12 @@ schematic while designing, unless a bullet names another run or the extracted ce
 - With the smaller pair and M2 at 77 fingers the non-pair current was 1.10 mA, so the tt trim ran
   to code 15 and the ss process missed idd_trim (1.222 mA). M2 is now 110 fingers, which puts the
   tt trim at code 9.
+- The tank was centred on 2.38 GHz at tt, so the gain fell by 2.1 dB across 2.40 to 2.48 GHz, and
+  on 2.28 GHz at ss_cold. Ld went from 9 to 8.5 nH (`signoff sim signoff/eisvogel.toml rf` on commit
+  fc5dba1 with the change): the tank now peaks at 2.45 GHz at tt with 0.42 dB across the band, and
+  the gain at 2.44 GHz rose from 17.6 to 19.8 dB at ss_cold and from 28.98 to 30.01 dB at tt
+  (ff_hot 39.71 to 37.80 dB). S11 moved from -8.45 to -8.32 dB at tt and from -8.05 to -8.13 dB at
+  ff_hot, and k_min stays above 38. 8.2 nH would centre ss_cold better but moves tt off centre again.
 
 ### lna_bias
 - Long-L pfet mirrors need more than 1.1 V of V_SG at ss_cold, and at L = 0.15 drain-induced
