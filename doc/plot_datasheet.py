@@ -1,4 +1,4 @@
-# Datasheet plots in doc/ from the run folders of signoff's rf, trim and (when built) model benches.
+# Datasheet plots in doc/ from the run folders of signoff's rf, trim and model benches.
 import csv
 import math
 import re
@@ -60,14 +60,12 @@ def codes_above(volts):
 
 # run folders
 
-def bench_folder(folders, bench, optional=False):
+def bench_folder(folders, bench):
     found = [folder / bench for folder in folders if (folder / bench).is_dir()]
     if len(found) > 1:
         raise ValueError(f"{bench} runs under more than one folder: {', '.join(map(str, found))}")
     if found:
         return found[0]
-    if optional:
-        return None
     raise MissingInput(f"no {bench} run folder under {', '.join(map(str, folders))}")
 
 
@@ -172,8 +170,13 @@ def label(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+RUN_NAME = []
+
+
 def save(figure, name, sources):
     stamp = "made by doc/plot_datasheet.py from " + " and ".join(label(source) for source in sources)
+    if RUN_NAME:
+        stamp += ", " + RUN_NAME[0]
     # room at the bottom for the stamp, which constrained layout does not place
     figure.get_layout_engine().set(rect=(0, 0.03, 1, 0.97))
     figure.text(0.01, 0.005, stamp, fontsize=7, color="grey", va="bottom")
@@ -263,6 +266,12 @@ def plot_idd(trim, models, processes, window_ma, sources):
 
 
 def main(argv):
+    # --run NAME names the run in each picture's stamp
+    if argv[:1] == ["--run"]:
+        if len(argv) < 2:
+            raise MissingInput("--run needs the run's name")
+        RUN_NAME.append(argv[1])
+        argv = argv[2:]
     folders = [Path(folder) for folder in argv] or [ROOT / DEFAULT_FOLDER]
     for folder in folders:
         if not folder.is_dir():
@@ -278,20 +287,9 @@ def main(argv):
         log = run_folder(trim_bench, corner) / "command.log"
         trim[corner] = trim_points(read_printed(log), log)
 
-    # The model bench comes later, so its curve is drawn only where its files exist.
-    models, sources = {}, [trim_bench.parent]
-    model_bench = bench_folder(folders, "model", optional=True)
-    if model_bench is None:
-        print(f"no model run folder under {', '.join(map(str, folders))}; the model's curve is left out",
-              file=sys.stderr)
-    else:
-        for corner in corners:
-            try:
-                models[corner] = read_model(need(run_folder(model_bench, corner) / "model_idd.csv"))
-            except MissingInput as reason:
-                print(f"{reason}; the model's curve at {corner} is left out", file=sys.stderr)
-        if models and model_bench.parent not in sources:
-            sources.append(model_bench.parent)
+    model_bench = bench_folder(folders, "model")
+    models = {corner: read_model(need(run_folder(model_bench, corner) / "model_idd.csv")) for corner in corners}
+    sources = [trim_bench.parent] + ([model_bench.parent] if model_bench.parent != trim_bench.parent else [])
 
     plot_gain_nf(rf, rf_bench.parent)
     plot_s11(rf, s11_max_db, rf_bench.parent)
