@@ -109,6 +109,20 @@ gives 1, the pair 1.21, Lg's loss 0.37, Rf 0.06, L3 0.11, lna_gm2 0.79, Ld and l
 schematic of the same circuit gives 4.87 dB at tt, and doc/design_notes.md records what extraction
 moved, the attempts at nf and s11, and the crossings of the ranges.
 
+## Model
+
+eisvogel/model.py predicts gain, noise figure and supply current against the trim code at any corner.
+It solves the chain's nodal equations at 2.44 GHz with each block as the two-port that its own
+simulation measured: lna_in alone at codes 0, 4, 8, 12 and 15, lna_gm2 and lna_buf alone, the
+inductors alone, and every leg beside the pair (bias, DAC, follower, gain stages at DC) at all 16 codes
+for the supply current and the p-well voltage. The `model` bench runs those block simulations
+through signoff's header and netlist at the corner, runs the transistor trim first, and compares the
+model with the whole chain at the code that the transistors chose (gain_err_db, nf_err_db,
+idd_err_pct, and the model's own trimmed code). It then runs the production trim of eisvogel/trim.py
+on the model over 200 draws of the blocks' mismatch spread (20 fixed-seed samples of lna_in and the
+legs) and prints trim_yield_pct with the supply current's spread before and after trim.
+doc/design_notes.md gives the equations' sources and the figures.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its
@@ -117,7 +131,7 @@ that failed stands in signoff/pending with its reason. There are three configura
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/eisvogel.toml | models | the whole chain at the three corners of the specification, with 20 fixed-seed mismatch samples for the trimmed current, against the locked rows of signoff/eisvogel.limits.toml and the project's own rows; lna_in and lna_gm2 from their extracted layouts; the planted DAC fault |
+| signoff/eisvogel.toml | models | the whole chain at the three corners of the specification, with 20 fixed-seed mismatch samples for the trimmed current, against the locked rows of signoff/eisvogel.limits.toml and the project's own rows; lna_in and lna_gm2 from their extracted layouts; the planted DAC fault and bias-sink fault |
 | signoff/lna_in.toml | analog | DRC, LVS and the input capacitance of extracted lna_in alone; the planted layout fault (the deep n-well left out) |
 | signoff/lna_gm2.toml | analog | DRC, LVS and the mirror current of extracted lna_gm2 alone |
 
@@ -127,7 +141,9 @@ Run everything as CI does:
 make test        # pytest, then the layouts, then signoff run on each configuration, then the pending list
 make demo        # the whole chain at typical: gain, NF, S11 and supply current after the trim
 make crossings   # each block's shortest bench at the crossings of the ranges, outside CI
+make sweeps      # runs too long for CI, outside CI; results in doc/design_notes.md
 make pictures    # the layout pictures in doc/, with $PYTHON_EXE (it has the klayout module)
+make datasheet   # the datasheet's plots in doc/ from the last whole signoff run
 ```
 
 `bash .ci/run` checks for ngspice, Magic, Netgen, KLayout and signoff and for the kit under PDK_ROOT,
@@ -149,6 +165,7 @@ installs the pinned Python packages of requirements.txt, and calls `make test`.
 | `mirror` | benches/lna_gm2_mirror.sp, lna_gm2 alone (signoff/lna_gm2.toml) | m2_id_ua |
 | `in_op` | benches/in_op.sp, lna_in on its schematic at codes 0, 8 and 15 (crossings only) | id, gm/id and input capacitance of MN1 and MP1 |
 | `startup_slow` | benches/startup_slow.sp, a 100 us supply ramp (crossings only) | as `startup` |
+| `model` | trim, then benches/rf.sp and the block decks benches/model_legs.sp, model_in.sp, model_in_idle.sp and model_stages.sp; 20 mismatch samples of the legs and lna_in | gain_err_db, nf_err_db, idd_err_pct, code and model_code, trim_yield_pct, IDD's spread before and after trim; model_idd.csv with the model against the code |
 
 The command benches live in eisvogel/benches.py. They find the pair's, M2's and the sink's devices
 in the netlist that signoff hands them, because an extracted cell splits and renames its devices.
@@ -167,7 +184,8 @@ A test case that fails stays in the suite as an expected miss and does not fail 
 
 ## Documents
 
-doc/design_review.rst tables the faults found in the plan and in its revision, and the bench that
-covers each. doc/design_notes.md keeps every design failure met so far with its cause and fix, the
+doc/datasheet.md is the macro's datasheet, with its plots made by doc/plot_datasheet.py from the run
+folders of a whole signoff run. doc/design_review.rst tables the faults found in the plan and in its
+revision, and the bench that covers each. doc/design_notes.md keeps every design failure met so far with its cause and fix, the
 attempts at the rows still missed, what extraction moved and the crossings of the ranges. What is not
 met or not built yet is listed in signoff/pending.

@@ -79,8 +79,24 @@ drain at a high real impedance, which multiplies Cgd and turns the input conduct
 ff_hot (review findings V1 to V3), as attempts 2 and 3 show in S11 at ff_hot. So nf at ss_cold is
 out of reach with this architecture.
 
-At tt the schematic reaches 4.9 dB, and the drawn cells cost about 0.6 dB (the bottom plate of the
-on-chip DC block at the gate and the interstage wiring), which no retune recovers. For S11 the
+At tt the schematic of the same circuit reaches 4.87 dB, and the drawn cells cost about 0.75 dB
+(the bottom plate of the on-chip DC block at the gate and the interstage wiring), which no retune
+recovers. To see which wiring capacitance costs the most, the tt deck of `signoff sim
+signoff/eisvogel.toml rf --corner tt` on commit 1e5ae01 (the circuit of the CI run) was run again by
+hand in ngspice with groups of the extracted cells' wire capacitors left out and nothing retuned:
+
+| left out | NF at tt |
+|---|---|
+| nothing | 5.62 dB |
+| the gate's 65 fF to vdd and vss, most of it Cdc's bottom plate | 5.16 dB |
+| the pair's drain, 33 fF | 5.52 dB |
+| lna_gm2's cascode node, 68 fF | 5.55 dB |
+| every wire capacitor of lna_gm2 | 5.45 dB |
+| every wire capacitor of both cells | 4.80 dB |
+
+So even a drawn core without wiring capacitance would meet nf at tt by only 0.2 dB. The gate's
+bottom plate is the largest single part, and the pair's own noise (1.0 of F with every wire
+capacitor gone) and Lg's loss (0.37) leave little room with the pair at 131 uA. For S11 the
 gate's capacitance spreads by about 8% either side of tt over the corners while the input resistance
 at ss_cold is about 8.5 kohm, so the reactance alone moves S11 past -8 dB at one end. Lowering Rf
 helps S11 at ss_cold only a little, because the input resistance there is not set by Rf alone, and
