@@ -55,3 +55,25 @@ crossings:
 	done; wait
 	@signoff sim signoff/eisvogel.toml trim --corner ff_hot --samples 20 > build/crossings/trim.ff_samples.log 2>&1 || true
 	@for log in build/crossings/*.log; do echo "== $$log"; grep -E '^(row|[a-z_0-9]+ [a-z_0-9]+.*: )' $$log | cut -c1-400; done
+
+# the trim over many mismatch samples and IIP3 at the end codes and the trimmed code, outside CI;
+# logs in build/sweeps
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_SAMPLES := 150
+# the model's trim yield over more draws, once the model bench exists
+SWEEP_MODEL :=
+
+# One pipeline per corner with -j 1 keeps three simulations at once, because signoff sim otherwise
+# starts every sample together.
+sweeps: layout
+	@rm -rf build/sweeps && mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+	  ( signoff sim signoff/eisvogel.toml trim --corner $$corner --samples $(SWEEP_SAMPLES) -j 1 \
+	      --out build/sweeps/trim.$$corner > build/sweeps/trim.$$corner.log 2>&1; \
+	    signoff sim signoff/eisvogel.toml iip3 --corner $$corner -j 1 --out build/sweeps/iip3.$$corner \
+	      --at code=$$($(PYTHON) -m eisvogel.sweeps codes build/sweeps/trim.$$corner) \
+	      > build/sweeps/iip3.$$corner.log 2>&1 ) & \
+	done; wait
+	$(SWEEP_MODEL)
+	@for log in build/sweeps/*.log; do echo "== $$log"; grep -E '^row ' $$log | cut -c1-300; done
+	@$(PYTHON) -m eisvogel.sweeps summary build/sweeps $(SWEEP_CORNERS) | tee build/sweeps/summary.txt
