@@ -110,6 +110,72 @@ The wider mismatch spread of the drawn lna_gm2 adds to it. Both are listed in si
 The slow ramp misses because the start-up hold is lifted by the ramp's slope, which a 100 us ramp
 does not give. The overshoot stays far below the body junction's turn-on, and it is listed too.
 
+### Sweeps
+
+`make sweeps` runs what is too long for CI. It repeats the production trim over 150 mismatch
+samples with each corner's process and passives (always at 1.2 V and 27 C), and then runs the
+two-tone IIP3 bench at each corner at codes 0 and 15 and at that corner's trimmed code. The run
+recorded here is `make sweeps` on commit bd35961, with lna_in and lna_gm2 extracted as in CI. It took
+2151 s of wall time (36 minutes), and its logs and summary are in build/sweeps/.
+
+Each corner is one pipeline, the trim and then IIP3, and every `signoff sim` in it gets `-j 1`.
+Without `-j`, `signoff sim signoff/eisvogel.toml trim --corner tt --samples 3` started four trim
+processes at once (the nominal run and the three samples), as ps showed. The trim bench runs ngspice
+as a shared library inside its Python process, so each of those processes is one simulation. With
+`-j 1` ps showed exactly one trim process or one ngspice per pipeline, so the target never has more
+than three simulations running. N was chosen from a timing run. The nominal run and two samples at
+each corner, all three corners at once with `-j 1`, took 39 to 41 s, about 13 s per trim run, and
+one IIP3 run took 107 s at tt, 124 s at ss_cold and 137 s at ff_hot. The tt pipeline is the longest
+(N + 1 trim runs and three IIP3 runs), and N = 150 puts it near 40 minutes. In the recorded run a
+trim run took about 12.3 s, the trims ended after 31 minutes and the IIP3 runs after 36.
+
+The trim, over 150 samples a corner (sigma is the sample standard deviation):
+
+| process and passives | nominal code | IDD after trim | sigma | samples 1 to 20 | below 1.26 mA | above 1.54 mA | code | code sigma | trim_reached = 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 1.300 to 1.501 mA | 0.024 mA | 1.361 to 1.485 mA | 0 | 0 | 0 to 15 | 5.38 | 52 |
+| ss, res and cap high (ss_cold) | 15 | 1.202 to 1.439 mA | 0.045 mA | 1.262 to 1.424 mA | 6 | 0 | 0 to 15 | 3.08 | 136 |
+| ff, res and cap low (ff_hot) | 0 | 1.396 to 1.667 mA | 0.054 mA | 1.423 to 1.651 mA | 0 | 46 | 0 to 4 | 0.34 | 148 |
+
+Every sample ran. Samples 1 to 20 are the same draws as CI's, and at tt they give CI's 1.361 to
+1.485 mA again. The samples that leave the window are those with the largest error in M2's mirror.
+Reading i_gm2_ma, idd_code0_ma and idd_code15_ma from the same logs, M2's current spreads from 0.44
+to 0.73 mA at tt (sigma 0.052 mA), and about as much at ss and ff, while codes 0 to 15 move the
+supply current by only 0.096 mA at tt, 0.050 mA at ss and 0.183 mA at ff on average. At ss and ff
+the nominal trim already sits at an end code, so M2's error reaches the supply current untrimmed.
+The 46 samples above the window at ff have M2 at 0.62 to 0.75 mA, the 6 below it at ss have M2 at
+0.44 to 0.49 mA, and the supply current follows M2's current with a correlation of 0.99 at ff and
+0.98 at ss.
+
+The IIP3 bench takes its code from `--at code=...`, so benches/iip3.sp and eisvogel/ are left as
+they are. The deck still carries its own `.param code=8` after the line that signoff writes, so
+the table gives the p-well voltage from ngspice's initial transient solution in each run's log, which
+shows that the requested code took effect. At ss_cold and ff_hot the trimmed code is an end code, so
+those corners have two runs.
+
+| corner | code | p-well at the start | IIP3 |
+|---|---|---|---|
+| tt | 0 | 0.026 V | -27.3 dBm |
+| tt | 9 (trimmed) | 0.251 V | -29.5 dBm |
+| tt | 15 | 0.402 V | -31.2 dBm |
+| ss_cold | 0 | 0.027 V | -23.9 dBm |
+| ss_cold | 15 (trimmed) | 0.431 V | -23.2 dBm |
+| ff_hot | 0 (trimmed) | 0.024 V | -37.3 dBm |
+| ff_hot | 15 | 0.369 V | -37.7 dBm |
+
+The code moves IIP3 by 3.9 dB at tt and by less than 1 dB at ss_cold and ff_hot, and the CI run's
+figures at code 8 fall within the span of the end codes at every corner. The stretch row's -15 dBm at tt is
+missed at every code by at least 12 dB.
+
+For idd_trim_mismatch, which CI judges on 20 samples at tt, the 150 samples at tt all hold, but
+they reach 0.06 mA lower and 0.02 mA higher than CI's 20, and 52 of them trim to an end code with
+trim_reached = 0, so the margin left at tt is about 0.04 mA at either edge. For crossing_trim_window
+in signoff/pending the sweep confirms the miss with more samples. At the ff process 46 of 150 (31%)
+are above 1.54 mA, up to 1.667 mA, where 8 of the first 20 were, and at the ss process with res and
+cap high 6 of 150 are below 1.26 mA, down to 1.202 mA, although none of the first 20 is. That row
+stays open until M2's mirror spreads less or the trim reaches further. The model's trim yield over
+more draws has its place in the target (SWEEP_MODEL), and stays empty until the model bench exists.
+
 ## First cut at the corners
 
 The first transistor cut was judged by `signoff run signoff/eisvogel.toml` on the schematic, the run
