@@ -61,10 +61,10 @@ and `make pictures` draws doc/lna_in_layout.png and doc/lna_gm2_layout.png with 
 
 ## Results
 
-The tables hold the figures of `bash .ci/run` in a clean clone of commit a3847b8 with the shared
-folder beside it and an empty HOME, on 2026-12-24. That run took about 4 minutes, and earlier runs
-of commits ce32943 and 5ef87c8, whose circuits and benches are the same, gave the same figures. Its verdicts were
-SIGNOFF OPEN for signoff/eisvogel.toml and SIGNOFF PASS for signoff/lna_in.toml and
+The tables hold the figures of `bash .ci/run` in a clean clone of commit 65f4d25 with the shared
+folder beside it and an empty HOME, on 2026-12-24. That run took 5.6 minutes. Its verdicts were
+SIGNOFF OPEN for signoff/eisvogel.toml (25 of 28 spec items, both planted faults caught) and SIGNOFF
+PASS for signoff/lna_in.toml and
 signoff/lna_gm2.toml. In the chain's rows lna_in and lna_gm2 are the extracted layouts (capacitance
 only) and the other four leaves are schematics. signoff's own table calls every row of this
 configuration "on the schematic", because its leaves are mixed. Each corner uses the code that the
@@ -73,40 +73,45 @@ and 0 at ff, both of the last with trim_reached = 0.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 28.98 | 17.60 | 39.71 | met |
-| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 5.62 | 8.82 | 3.41 | missed, out of reach after three attempts, pending |
-| nf_typ (stretch) (dB) | <= 4.0 at tt | 5.62 | | | missed |
-| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -8.45 | -6.97 | -8.05 | missed at ss_cold, out of reach after three attempts, pending |
-| k_min, 0.1 to 10 GHz | >= 1 | 130 | 379 | 42.3 | met |
+| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 30.01 | 19.80 | 37.80 | met |
+| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 5.61 | 8.74 | 3.41 | missed, out of reach after three attempts, pending |
+| nf_typ (stretch) (dB) | <= 4.0 at tt | 5.61 | | | missed |
+| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -8.32 | -6.98 | -8.13 | missed at ss_cold, out of reach after three attempts, pending |
+| k_min, 0.1 to 10 GHz | >= 1 | 125 | 381 | 38.0 | met |
 | delta_max, 0.1 to 10 GHz | <= 1 | 0.682 | 0.681 | 0.686 | met |
-| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.398 | 1.345 | 1.511 | met |
+| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.398 | 1.346 | 1.511 | met |
 | idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.361 to 1.485 | | | met |
-| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.391 | 1.315 | 1.591 | shown |
+| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.392 | 1.315 | 1.591 | shown |
 | power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.678 | | | met |
-| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 28.42 | 17.55 | 35.00 | met |
+| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 29.40 | 19.72 | 34.64 | met |
 | opamp_pm, worst of codes 0, 8, 15 (deg) | >= 60 | 73.5 | 75.6 | 71.1 | met |
 | startup, slowest of codes 0, 8, 15 (us) | <= 20 | 9.69 | 11.24 | 8.72 | met |
-| model_gain, trim_yield | | | | | not built, pending |
-| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -29.2 | -23.9 | -37.6 | missed |
+| model_gain, model against transistors at the trimmed code (dB) | <= 1 | 0.07 | 0.07 | 0.09 | met |
+| trim_yield (stretch), model, 200 draws (%) | shown | 100 | 98.5 | 61 | shown |
+| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -30.5 | -24.4 | -37.0 | missed |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.458 | 0.426 | 0.499 | met |
-| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.83 | 6.07 | 0.22 | missed at ss_cold, pending |
-| quiet, ringing 15 to 25 ns after a kick with no input (mV) | <= 1 | 0.013 | 0.007 | 0.008 | met |
+| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.458 | 0.426 | 0.495 | met |
+| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.82 | 5.93 | 0.22 | missed at ss_cold, pending |
+| quiet, ringing 15 to 25 ns after a kick with no input (mV) | <= 1 | 0.012 | 0.007 | 0.007 | met |
 | follower_error, worst abs(v(pw) - v(tap)) (mV) | <= 2 | 0.54 | 0.43 | 1.16 | met |
 | dac_step, least tap step between codes (mV) | >= 12 | 25.2 | 27.0 | 23.1 | met |
 | follower_tail (stretch), least tail V_SD (V) | >= 0.1 | 0.281 | 0.101 | 0.506 | met |
 | opamp_ugf (MHz) | <= 1.5 | 0.61 | 0.51 | 0.71 | met |
-| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | below 1e-5 | below 1e-5 | below 1e-5 | met |
+| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | 1.2e-5 | 4.8e-6 | 3.2e-6 | met |
 | sp_bias_idd, sp_bias_vout (%, mV) | <= 1, <= 1 | 0, 0 | 0, 0 | 0, 0 | met |
 | trim_same_sample, 20 samples (uV) | <= 10 | below 2.6e-6 | | | met |
+| model_nf, model against transistors (dB) | <= 0.5 | 0.024 | 0.095 | 0.007 | met |
+| model_idd, model against transistors (%) | <= 2 | 0.012 | 0.0001 | 0.00003 | met |
+| model_code, model's trimmed code against the transistors' | <= 1 | 0 | 0 | 0 | met |
+| trim_yield_typ, model, 200 draws (%) | >= 90 at tt | 100 | | | met |
 
-The rf bench also prints each block's part of the noise factor F. At tt F = 3.65, of which the source
-gives 1, the pair 1.21, Lg's loss 0.37, Rf 0.06, L3 0.11, lna_gm2 0.79, Ld and lna_buf 0.11. The
-schematic of the same circuit gives 4.87 dB at tt, and doc/design_notes.md records what extraction
+The rf bench also prints each block's part of the noise factor F. At tt F = 3.64, of which the source
+gives 1, the pair 1.21, Lg's loss 0.37, Rf 0.06, L3 0.11, lna_gm2 0.79, Ld and lna_buf 0.10. The
+schematic of the same circuit (with Ld at 9 nH) gives 4.87 dB at tt, and doc/design_notes.md records what extraction
 moved, the attempts at nf and s11, and the crossings of the ranges.
 
 ## Model

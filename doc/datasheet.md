@@ -1,8 +1,8 @@
-# eisvogel-front datasheet (draft)
+# eisvogel-front datasheet
 
 eisvogel-front is the 2.4 GHz low-noise amplifier of an always-on OOK wake-up receiver, a hard macro
 on SKY130 for one 1.2 V rail. It takes the antenna from a 50 ohm port and drives the 200 fF input of
-the envelope detector, with about 29 dB of gain at 2.44 GHz for 1.68 mW at typical. The input pair
+the envelope detector, with about 30 dB of gain at 2.44 GHz for 1.68 mW at typical. The input pair
 is a current-reuse complementary stage, self-biased at its trip point by a shunt resistor. Its NMOS
 (MN1, nfet_01v8_lvt) sits in an isolated p-well over deep n-well, and a 4-bit code on pins sets the
 forward bias of that p-well. The body bias moves MN1's threshold and with it the pair's current, and
@@ -35,7 +35,7 @@ inductors are lumped models with a Q of 8 at 2.44 GHz and are placed outside the
 | pin | direction | level |
 |---|---|---|
 | rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 4.2 pF) and tested with the source at 0 V |
-| out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot (sim rf) |
+| out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot |
 | iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias |
 | b3, b2, b1, b0 | digital inputs | static CMOS levels (0 V or vdd), b3 the MSB, held by the SoC at the trimmed code |
 | vdd | supply | 1.14 to 1.26 V, the only rail, which also biases the deep n-well under MN1 |
@@ -61,49 +61,48 @@ at 1.2 V and 27 C for that corner's process and passives: 9 at tt, 15 at ss and 
 
 ## Electrical characteristics
 
-The figures come from two runs, both with lna_in and lna_gm2 from their extracted layouts
-(capacitance only), the other four leaves as schematics and the inductors as Q = 8 models. We call
-this netlist "extracted core" below. CI is `bash .ci/run` in a clean clone of commit a3847b8, the
-run named in the project README (section Results). sim is `signoff sim signoff/eisvogel.toml BENCH`
-on commit 4aa9761, whose circuits are those of a3847b8 and whose figures at 2.44 GHz equal CI's.
-No figure of the table comes from the schematic alone or from the model. Min and max are over the
-three corners and typ is tt.
+Every figure comes from one run, `bash .ci/run` in a clean clone of commit 65f4d25 with the shared
+folder beside it and an empty HOME (the run named in the project README, section Results). lna_in
+and lna_gm2 are their extracted layouts (capacitance only), the other four leaves are schematics and
+the inductors are Q = 8 models. We call this netlist "extracted core" below. The model's figures are
+marked as such. Min and max are over the three corners and typ is tt.
 
-| parameter | condition | min | typ | max | unit | netlist, run |
+| parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 17.60 (ss_cold) | 28.98 | 39.71 (ff_hot) | dB | extracted core, CI |
-| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 16.41 (ss_cold) | 27.64 | 38.89 (ff_hot) | dB | extracted core, sim rf |
-| gain of a -40 dBm tone | 2.44 GHz, transient | 17.55 (ss_cold) | 28.42 | 35.00 (ff_hot) | dB | extracted core, CI |
-| noise figure | 2.44 GHz, source at 290 K | 3.41 (ff_hot) | 5.62 | 8.82 (ss_cold) | dB | extracted core, CI |
-| S11, worst in band | 2.40 to 2.48 GHz | -8.45 (tt) | -8.45 | -6.97 (ss_cold) | dB | extracted core, CI |
-| input capacitance at the gate | 2.44 GHz, Miller included | 0.426 (ss_cold) | 0.458 | 0.499 (ff_hot) | pF | extracted core, CI |
-| IIP3 | two tones, code 8 | -37.6 (ff_hot) | -29.2 | -23.9 (ss_cold) | dBm | extracted core, CI |
-| Rollett K, least | 0.1 to 10 GHz | 42.3 (ff_hot) | 130 | 379 (ss_cold) | | extracted core, CI |
-| abs(Delta), largest | 0.1 to 10 GHz | 0.681 (ss_cold) | 0.682 | 0.686 (ff_hot) | | extracted core, CI |
-| supply current | at the corner | 1.235 (ss_cold) | 1.398 | 2.176 (ff_hot) | mA | extracted core, sim rf |
-| supply current after trim | 1.2 V, 27 C, corner's process | 1.345 (ss) | 1.398 | 1.511 (ff) | mA | extracted core, CI |
-| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.361 | | 1.485 | mA | extracted core, CI |
-| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.315 (ss) | 1.391 | 1.591 (ff) | mA | extracted core, CI |
-| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.678 | | mW | extracted core, CI |
-| follower phase margin, worst of codes 0, 8, 15 | into pw | 71.1 (ff_hot) | 73.5 | 75.6 (ss_cold) | deg | extracted core, CI |
-| follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.51 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | extracted core, CI |
-| follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.43 (ss_cold) | 0.54 | 1.16 (ff_hot) | mV | extracted core, CI |
-| DAC step, least between codes | codes 0 to 15 | 23.1 (ff_hot) | 25.2 | 27.0 (ss_cold) | mV | extracted core, CI |
-| start-up, slowest of codes 0, 8, 15 | 1 us supply ramp | 8.72 (ff_hot) | 9.69 | 11.24 (ss_cold) | us | extracted core, CI |
+| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 19.80 (ss_cold) | 30.01 | 37.80 (ff_hot) | dB | extracted core |
+| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 18.49 (ss_cold) | 29.56 | 36.53 (ff_hot) | dB | extracted core |
+| gain of a -40 dBm tone | 2.44 GHz, transient | 19.72 (ss_cold) | 29.40 | 34.64 (ff_hot) | dB | extracted core |
+| noise figure | 2.44 GHz, source at 290 K | 3.41 (ff_hot) | 5.61 | 8.74 (ss_cold) | dB | extracted core |
+| S11, worst in band | 2.40 to 2.48 GHz | -8.32 (tt) | -8.32 | -6.98 (ss_cold) | dB | extracted core |
+| input capacitance at the gate | 2.44 GHz, Miller included | 0.426 (ss_cold) | 0.458 | 0.495 (ff_hot) | pF | extracted core |
+| IIP3 | two tones, code 8 | -37.0 (ff_hot) | -30.5 | -24.4 (ss_cold) | dBm | extracted core |
+| Rollett K, least | 0.1 to 10 GHz | 38.0 (ff_hot) | 125 | 381 (ss_cold) | | extracted core |
+| abs(Delta), largest | 0.1 to 10 GHz | 0.681 (ss_cold) | 0.682 | 0.686 (ff_hot) | | extracted core |
+| supply current | at the corner | 1.235 (ss_cold) | 1.398 | 2.176 (ff_hot) | mA | extracted core |
+| supply current after trim | 1.2 V, 27 C, corner's process | 1.346 (ss) | 1.398 | 1.511 (ff) | mA | extracted core |
+| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.361 | | 1.485 | mA | extracted core |
+| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.315 (ss) | 1.392 | 1.591 (ff) | mA | extracted core |
+| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.678 | | mW | extracted core |
+| follower phase margin, worst of codes 0, 8, 15 | into pw | 71.1 (ff_hot) | 73.5 | 75.6 (ss_cold) | deg | extracted core |
+| follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.51 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | extracted core |
+| follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.43 (ss_cold) | 0.54 | 1.16 (ff_hot) | mV | extracted core |
+| DAC step, least between codes | codes 0 to 15 | 23.1 (ff_hot) | 25.2 | 27.0 (ss_cold) | mV | extracted core |
+| start-up, slowest of codes 0, 8, 15 | 1 us supply ramp | 8.72 (ff_hot) | 9.69 | 11.24 (ss_cold) | us | extracted core |
+| model gain error | 2.44 GHz, trimmed code | 0.07 (tt) | 0.07 | 0.09 (ff_hot) | dB | model against extracted core |
+| model noise figure error | 2.44 GHz, trimmed code | 0.007 (ff_hot) | 0.024 | 0.095 (ss_cold) | dB | model against extracted core |
+| trim yield, 200 draws | 1.2 V, 27 C, corner's process | 61 (ff) | 100 | 100 (tt) | % | model |
 
 Every ss_cold figure rests on code 15, where the p-well sits at 0.43 V, beyond the 0.3 V to which
-the kit validates the nfet_01v8_lvt model (see Body bias). The model of eisvogel-front itself, with
-its gain error against the transistors and the trim yield over 200 draws, is not built yet, and its
-figures will come with the model bench.
+the kit validates the nfet_01v8_lvt model (see Body bias).
 
 ![Gain and noise figure against frequency at the three corners](datasheet_gain_nf.png)
 
 ![S11 against frequency at the three corners](datasheet_s11.png)
 
-The gain peaks below the band at tt (about 2.38 GHz) and ss_cold (about 2.28 GHz), so there it falls
-across the band by about 2.3 and 2.4 dB. At ff_hot the match is centred near 2.27 GHz, and its upper
-edge sets the worst S11 in band. These curves come from sim rf, and in band they agree with the
-finer sweep of the same runs within 0.02 dB in S11.
+The tank peaks at 2.45 GHz at tt, so the gain stays within 0.45 dB across the band there. With
+res and cap high it peaks at 2.35 GHz (ss_cold), and with them low at 2.53 GHz (ff_hot), which costs
+up to 2.5 dB at one band edge. At ff_hot the match is centred near 2.27 GHz, and its upper edge sets
+the worst S11 in band.
 
 ## Trim
 
@@ -119,18 +118,35 @@ puts 1.40 mA at code 8.83, so the trim picks code 9 and the part draws 1.398 mA.
 
 | corner (trim at 1.2 V, 27 C) | IDD at code 4 | IDD at code 12 | code | trim_reached | IDD after trim | tone gain at the code |
 |---|---|---|---|---|---|---|
-| tt | 1.370 mA | 1.420 mA | 9 | 1 | 1.398 mA | 28.39 dB |
-| ss_cold (ss, res and cap high) | 1.304 mA | 1.330 mA | 15 | 0 | 1.345 mA | 22.01 dB |
-| ff_hot (ff, res and cap low) | 1.547 mA | 1.645 mA | 0 | 0 | 1.511 mA | 32.61 dB |
+| tt | 1.370 mA | 1.420 mA | 9 | 1 | 1.398 mA | 29.36 dB |
+| ss_cold (ss, res and cap high) | 1.304 mA | 1.330 mA | 15 | 0 | 1.346 mA | 24.12 dB |
+| ff_hot (ff, res and cap low) | 1.547 mA | 1.645 mA | 0 | 0 | 1.511 mA | 31.35 dB |
 
-These come from sim trim, on the extracted core. The trim moves the supply current by only about
+These come from the CI run, on the extracted core. The trim moves the supply current by only about
 0.1 mA from code 0 to code 15, so the ss and ff processes end at an end code. Their current still
 lands in the 1.26 to 1.54 mA window, because every mirror holds its current over the process and
 only the pair's current moves. Over the 20 fixed-seed mismatch samples at tt the trimmed code
-spreads over the whole range. Eight samples end at code 0 or 15 with trim_reached = 0 (sim trim),
-and every sample lands between 1.361 and 1.485 mA.
+spreads over the whole range. Eight samples end at code 0 or 15 with trim_reached = 0, and every
+sample lands between 1.361 and 1.485 mA. Over 150 samples (`make sweeps`, design notes section
+Sweeps) every tt sample stays inside the window, while 46 of 150 are above it at the ff process and
+6 of 150 below it at the ss process.
 
 ![Supply current against trim code at 1.2 V and 27 C](datasheet_idd.png)
+
+The dashed curves are the model of eisvogel/model.py at every code. It takes each block's two-port
+and currents from the block's own simulation at the corner and solves the chain's nodal equations.
+Against the whole chain at the trimmed code it is within 0.09 dB in gain, 0.10 dB in noise figure and
+0.02% in supply current at every corner, and its own trim picks the same code as the transistors'.
+
+The trim yield runs the same trim on the model over 200 draws (seed 2440) of the spread that 20
+fixed-seed mismatch samples of lna_in and the other legs give. A draw passes when its current after
+trim is within 10% of 1.40 mA and the gain check passes.
+
+| process | IDD at code 8 before trim | IDD after trim | trim yield |
+|---|---|---|---|
+| tt | 1.266 to 1.558 mA (sigma 51 uA) | 1.323 to 1.519 mA (sigma 22 uA) | 100% |
+| ss, res and cap high | 1.193 to 1.476 mA (sigma 49 uA) | 1.224 to 1.457 mA (sigma 43 uA) | 98.5% |
+| ff, res and cap low | 1.460 to 1.766 mA (sigma 53 uA) | 1.406 to 1.685 mA (sigma 53 uA) | 61% |
 
 ## Body bias
 
@@ -152,7 +168,7 @@ on an extrapolated model.
 | 7 | 0 1 1 1 | 0.200 | | 15 | 1 1 1 1 | 0.400, above 0.3 V |
 
 The resistor corners scale the whole range, because the string carries a mirrored current. The
-p-well at codes 0, 8 and 15 after start-up (sim startup at each corner) is given below. The other
+p-well at codes 0, 8 and 15 after start-up (startup bench at each corner) is given below. The other
 codes follow code 15 along the string, which gives the last column.
 
 | corner | code 0 | code 8 | code 15 | codes above 0.3 V |
@@ -167,11 +183,11 @@ there.
 
 ## Stability
 
-The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 42.3 and
+The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 38.0 and
 abs(Delta) at most 0.686. The S-parameters come from an .sp analysis in its own netlist with port 2
 DC-blocked on the bench side. L3 is kept below the series resonance of its branch, so the pair's
 drain sees a capacitive load and the input conductance stays positive. As a check in the time
-domain, a 50 ps kick with no input leaves at most 0.013 mV peak-to-peak at out from 15 to 25 ns
+domain, a 50 ps kick with no input leaves at most 0.012 mV peak-to-peak at out from 15 to 25 ns
 after it, at codes 0, 8 and 15 (CI).
 
 The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phase margin is at least
@@ -184,7 +200,7 @@ the follower's output nfet, so that it conducts before the pull-up does, and cla
 filtered tap to 0 V until the loop has closed. A 0.5 uA bleed releases the hold within a few
 microseconds. With a 1 us supply ramp the supply current
 and pw settle within 11.24 us at codes 0, 8 and 15 at every corner, and pw never rises above its
-final value by more than 1e-5 mV (CI). A slow ramp does not lift the hold (see below).
+final value by more than 2e-5 mV (CI). A slow ramp does not lift the hold (see below).
 
 ## Crossings of the ranges
 
@@ -208,14 +224,15 @@ the row names the crossings.
 
 | row | figure | limit | reason |
 |---|---|---|---|
-| nf | 5.62 dB at tt, 8.82 dB at ss_cold (3.41 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach after three recorded attempts. The schematic of the same circuit gives 4.87 dB at tt, and the drawn cells add the rest (Cdc's bottom plate at the gate and the interstage wiring). At ss_cold the pair carries about 20 uA, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
-| nf_typ (stretch) | 5.62 dB at tt | at most 4.0 dB at tt | As nf. A stretch row gates nothing. |
-| s11 | -6.97 dB at ss_cold (-8.45 dB at tt, -8.05 dB at ff_hot) | at most -8 dB from 2.40 to 2.48 GHz at every corner | Out of reach after three recorded attempts. The gate's capacitance spreads from 0.43 to 0.50 pF over the corners while the input resistance at ss_cold is about 8.5 kohm, so one Lg cannot hold all three corners inside -8 dB. |
-| noise_after_pair (own row) | 6.07 at ss_cold | at most 1 | Tied to nf at ss_cold, where stage 1 loses about 6 dB at 20 uA of pair current. |
-| iip3 (stretch) | -29.2 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
-| model_gain, trim_yield | not measured | model gain within 1 dB of the transistors | The model and its bench are not built yet. |
-| crossing_trim_window | 8 of 20 samples above 1.54 mA at the ff process (up to 1.650 mA), 11 of 20 with res and cap high, 4 of 20 below 1.26 mA at ss with res and cap low | 1.26 to 1.54 mA | At the ff process the pair's current at code 0 sits near the top of the window, lna_bias's 90 uA legs rise about 2.4% with res high, and the drawn lna_gm2 spreads M2's current more than its schematic. Not mended yet. |
+| nf | 5.61 dB at tt, 8.74 dB at ss_cold (3.41 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach after three recorded attempts. The schematic of the same circuit (with Ld 9 nH) gives 4.87 dB at tt, and the drawn cells add the rest (Cdc's bottom plate at the gate and the interstage wiring). At ss_cold the pair carries about 20 uA, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
+| nf_typ (stretch) | 5.61 dB at tt | at most 4.0 dB at tt | As nf. A stretch row gates nothing. |
+| s11 | -6.98 dB at ss_cold (-8.32 dB at tt, -8.13 dB at ff_hot) | at most -8 dB from 2.40 to 2.48 GHz at every corner | Out of reach after three recorded attempts. The gate's capacitance spreads from 0.43 to 0.50 pF over the corners while the input resistance at ss_cold is about 8.5 kohm, so one Lg cannot hold all three corners inside -8 dB. |
+| noise_after_pair (own row) | 5.93 at ss_cold | at most 1 | Tied to nf at ss_cold, where stage 1 loses about 6 dB at 20 uA of pair current. |
+| iip3 (stretch) | -30.5 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
+| crossing_trim_window | 8 of 20 samples above 1.54 mA at the ff process (up to 1.650 mA), 11 of 20 with res and cap high, 4 of 20 below 1.26 mA at ss with res and cap low; over 150 samples (make sweeps) 46 above at the ff process and 6 below at the ss process | 1.26 to 1.54 mA | At the ff process the pair's current at code 0 sits near the top of the window, lna_bias's 90 uA legs rise about 2.4% with res high, and the drawn lna_gm2 spreads M2's current more than its schematic. Not mended yet. |
 | crossing_slow_ramp | pw overshoots by 58 to 157 mV at code 0 (peak 0.18 V) | at most 25 mV | The start-up hold is lifted by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. Not mended yet. |
 
-The plots were made by doc/plot_datasheet.py from the sim rf and sim trim run folders, and
-`make datasheet` makes them again from a whole `signoff run signoff/eisvogel.toml`.
+The plots were made by doc/plot_datasheet.py from the rf, trim and model run folders of the CI run
+of commit 65f4d25, and `make datasheet` makes them again from a whole `signoff run
+signoff/eisvogel.toml`. The crossings and sweeps ran with Ld at 9 nH, which moves neither the trim
+nor the supply current.

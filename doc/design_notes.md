@@ -132,7 +132,9 @@ does not give. The overshoot stays far below the body junction's turn-on, and it
 samples with each corner's process and passives (always at 1.2 V and 27 C), and then runs the
 two-tone IIP3 bench at each corner at codes 0 and 15 and at that corner's trimmed code. The run
 recorded here is `make sweeps` on commit bd35961, with lna_in and lna_gm2 extracted as in CI. It took
-2151 s of wall time (36 minutes), and its logs and summary are in build/sweeps/.
+2151 s of wall time (36 minutes), and its logs and summary are in build/sweeps/. That commit still
+has Ld at 9 nH. The trim does not see Ld, but the IIP3 figures predate the change to 8.5 nH, after
+which CI gives -30.5 dBm at tt and code 8.
 
 Each corner is one pipeline, the trim and then IIP3, and every `signoff sim` in it gets `-j 1`.
 Without `-j`, `signoff sim signoff/eisvogel.toml trim --corner tt --samples 3` started four trim
@@ -214,16 +216,16 @@ The imaginary part of each block's noise correlation is not measured (ngspice gi
 spectrum) and is taken as zero, because only the difference of the two port currents is measured.
 At tt, leaving lna_in's measured correlation out moves F from 3.674 to 3.654, so the unmeasured part is small. The model's noise budget at tt (pair with Rf 1.27, Lg 0.37, L3 0.11, lna_gm2 0.81, Ld 0.06, lna_buf 0.05) agrees with the chain's .noise contributions block by block.
 
-`signoff sim signoff/eisvogel.toml model` on the working tree that followed commit ee9b0f3 (lna_in and
-lna_gm2 extracted) compared the model with the chain at the code that the transistor trim picked:
+The CI run named in the README (`bash .ci/run` on commit 65f4d25, lna_in and lna_gm2 extracted)
+compared the model with the chain at the code that the transistor trim picked:
 
 | corner | code (chain, model) | gain, chain / model | NF, chain / model | IDD, chain / model |
 |---|---|---|---|---|
-| tt | 9, 9 | 28.98 / 28.95 dB | 5.62 / 5.64 dB | 1.3980 / 1.3981 mA |
-| ss_cold | 15, 15 | 17.60 / 17.55 dB | 8.82 / 8.91 dB | 1.2346 / 1.2346 mA |
-| ff_hot | 0, 0 | 39.71 / 39.63 dB | 3.41 / 3.40 dB | 2.1756 / 2.1756 mA |
+| tt | 9, 9 | 30.01 / 29.94 dB | 5.61 / 5.63 dB | 1.3980 / 1.3982 mA |
+| ss_cold | 15, 15 | 19.80 / 19.73 dB | 8.74 / 8.84 dB | 1.2346 / 1.2346 mA |
+| ff_hot | 0, 0 | 37.80 / 37.72 dB | 3.41 / 3.41 dB | 2.1756 / 2.1756 mA |
 
-So model_gain is met with a 0.08 dB worst error against its 1 dB limit.
+So model_gain is met with a 0.09 dB worst error against its 1 dB limit.
 
 ### Trim yield on the model
 
@@ -233,7 +235,7 @@ current and the log shift of the pair's current at each of the two codes. The 20
 are normal with the samples' mean and covariance. For each draw the production trim of
 eisvogel/trim.py runs on the model, with the pair's mismatch entered as a shift of its code for the
 gain check. A draw passes when the trimmed current is within 10% of 1.40 mA and the gain check
-passes.
+passes. The CI run gave:
 
 | process | IDD at code 8 before trim | IDD after trim | trim yield |
 |---|---|---|---|
@@ -241,7 +243,8 @@ passes.
 | ss | 1.193 to 1.476 mA (sigma 49 uA) | 1.224 to 1.457 mA (sigma 43 uA) | 98.5% |
 | ff | 1.460 to 1.766 mA (sigma 53 uA) | 1.406 to 1.685 mA (sigma 53 uA) | 61% |
 
-At ss and ff most draws trim to an end code, so the trim takes little of the spread out there.
+At ss and ff the nominal part already trims to an end code, so the trim takes little of the
+spread out there, and the sigma after trim is nearly the sigma before.
 The ff figure agrees with the 12 of 20 transistor samples inside the window in the crossings run
 (crossing_trim_window in signoff/pending). The own row trim_yield_typ asks for 90% at the typical
 process, and the planted fault bias_sink_half (the large mirror's reference sink drawn at the size of
