@@ -255,9 +255,9 @@ def _top_parts():
 def _sample_header(corner, seed):
     """The corner's header with the kit's mismatch switched on and the sample's seed."""
     text = corner.header.read_text()
-    for old, new in (("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), (".option seed=", ".option seed=%d " % seed)):
-        if old not in text:
-            raise spice.SpiceError(f"{corner.header}: no {old!r} to set a mismatch sample")
+    for needed in ("MC_MM_SWITCH=0", ".option seed="):
+        if needed not in text:
+            raise spice.SpiceError(f"{corner.header}: no {needed!r} to set a mismatch sample")
     text = text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
     text = "\n".join(".option seed=%d" % seed if line.startswith(".option seed=") else line
                      for line in text.splitlines()) + "\n"

@@ -15,7 +15,8 @@ impedance, and the source, its 50 ohm and the 200 fF load as the specification g
     IDD  = I_legs(code) + I_pair(code) + I_well(code)
 
 lna_in is measured at a few codes only; between them its admittances are interpolated in the code and
-its currents log-linearly, as the pair's current is exponential in the body bias.
+the pair's current log-linearly, as it is exponential in the body bias. The well's current, which
+changes sign near code 0, is interpolated linearly.
 """
 
 import math
@@ -106,7 +107,7 @@ class Model:
                  for name in ("s1", "s2", "c12")}
         return PairAtCode(TwoPort(y, float(np.real(noise["s1"])), float(np.real(noise["s2"])), noise["c12"]),
                           _interpolate(self.codes, [p.i_pair for p in at], code, log=True),
-                          _interpolate(self.codes, [max(p.i_well, 1e-15) for p in at], code, log=True))
+                          _interpolate(self.codes, [p.i_well for p in at], code))
 
     # supply current
 
