@@ -168,8 +168,8 @@ on an extrapolated model.
 | 7 | 0 1 1 1 | 0.200 | | 15 | 1 1 1 1 | 0.400, above 0.3 V |
 
 The resistor corners scale the whole range, because the string carries a mirrored current. The
-p-well at codes 0, 8 and 15 after start-up (startup bench at each corner) is given below. The other
-codes follow code 15 along the string, which gives the last column.
+p-well at codes 0, 8 and 15 after start-up (startup bench of the CI run, extracted core) is given
+below. The other codes follow code 15 along the string, which gives the last column.
 
 | corner | code 0 | code 8 | code 15 | codes above 0.3 V |
 |---|---|---|---|---|

@@ -356,7 +356,7 @@ schematic while designing, unless a bullet names another run or the extracted ce
   tt trim at code 9.
 - The tank was centred on 2.38 GHz at tt, so the gain fell by 2.1 dB across 2.40 to 2.48 GHz, and
   on 2.28 GHz at ss_cold. Ld went from 9 to 8.5 nH (`signoff sim signoff/eisvogel.toml rf` on commit
-  fc5dba1 with the change): the tank now peaks at 2.45 GHz at tt with 0.42 dB across the band, and
+  fc5dba1 with the change, lna_in and lna_gm2 extracted): the tank now peaks at 2.45 GHz at tt with 0.42 dB across the band, and
   the gain at 2.44 GHz rose from 17.6 to 19.8 dB at ss_cold and from 28.98 to 30.01 dB at tt
   (ff_hot 39.71 to 37.80 dB). S11 moved from -8.45 to -8.32 dB at tt and from -8.05 to -8.13 dB at
   ff_hot, and k_min stays above 38. 8.2 nH would centre ss_cold better but moves tt off centre again.
