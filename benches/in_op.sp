@@ -1,15 +1,17 @@
 * eisvogel in_op: input pair operating point and input capacitance at codes 0, 8 and 15
 .include ip/ind_q8.spice
+.include ip/eisvogel.spice
 
 .param code=8
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* 50 ohm source and the gate inductor of the top
+* 50 ohm source, the top's DC block and a gate inductor
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-XLg rfin gate ind_q8 l=9.4n
+Xdcb rfin rfdc rf_dcblock
+XLg rfdc gate ind_q8 l=9.8n
 Vmeas gate gin dc 0
 Xin gin stage1 pw vdd vss lna_in
 
@@ -18,10 +20,10 @@ Vpw pwsrc 0 {(code+1)*25m}
 Rpw pwsrc pw 1k
 
 * interstage and next stage as the load, lna_gm2 fed by a bench 10 uA
-XL3 stage1 inter ind_q8 l=18n
+XL3 stage1 inter ind_q8 l=30n
 Xgm2 inter tank ibg vdd vss lna_gm2
 Ig vdd ibg 10u
-XLd vdd tank ind_q8 l=9n
+XLd vdd tank ind_q8 l=8.5n
 
 .control
 set num_threads=1
@@ -44,8 +46,8 @@ foreach k 0 8 15
 
   * stage gain and gate-node admittance at the carrier
   ac lin 1 2.44e9 2.44e9
-  let gain = mag(v(stage1)/v(xin.g))
-  let cin = real(imag(i(vmeas)/v(xin.g))/(2*pi*2.44e9)*1e12)
+  let gain = mag(v(stage1)/v(gin))
+  let cin = real(imag(i(vmeas)/v(gin))/(2*pi*2.44e9)*1e12)
   set gainv = "$&gain"
   set cinv = "$&cin"
 

@@ -1,13 +1,15 @@
 * lna_in alone: input capacitance at the gate node at 2.44 GHz
 .include ip/ind_q8.spice
+.include ip/eisvogel.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* 50 ohm source and the gate inductor of the top
+* 50 ohm source, the top's DC block and a gate inductor
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-XLg rfin gate ind_q8 l=9.4n
+Xdcb rfin rfdc rf_dcblock
+XLg rfdc gate ind_q8 l=9.8n
 Vmeas gate gin dc 0
 Xin gin stage1 pw vdd vss lna_in
 
@@ -16,14 +18,14 @@ Vpw pwsrc 0 0.225
 Rpw pwsrc pw 1k
 
 * the interstage inductor into lna_gm2's input (Cc of 1.6 pF in series with M2's gate)
-XL3 stage1 inter ind_q8 l=18n
+XL3 stage1 inter ind_q8 l=30n
 Cload inter vss 200f
 
 .control
 set num_threads=1
 ac lin 1 2.44e9 2.44e9
-let cin = real(imag(i(vmeas)/v(xin.g))/(2*pi*2.44e9)*1e12)
-let gain = mag(v(stage1)/v(xin.g))
+let cin = real(imag(i(vmeas)/v(gin))/(2*pi*2.44e9)*1e12)
+let gain = mag(v(stage1)/v(gin))
 echo "cin_pf = $&cin"
 echo "stage_gain = $&gain"
 .endc

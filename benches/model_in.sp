@@ -6,13 +6,16 @@
 Vdd vdd 0 {vdd}
 Vpw pw 0 {pw_v}
 
-* copy a drives port 1 and copy b port 2; the other port is an AC short (1 uF) that leaves the DC free
+* copy a drives port 1 and copy b port 2, each port through 1 uF that leaves the DC free; the other
+* port is an AC short
 Xa ina outa pw vdd 0 lna_in
-V1a ina 0 dc 0 ac 1
+C1a ina p1a 1u
+V1a p1a 0 dc 0 ac 1
 C2a outa p2a 1u
 V2a p2a 0 dc 0 ac 0
 Xb inb outb pw vdd 0 lna_in
-V1b inb 0 dc 0 ac 0
+C1b inb p1b 1u
+V1b p1b 0 dc 0 ac 0
 C2b outb p2b 1u
 V2b p2b 0 dc 0 ac 1
 
@@ -20,7 +23,9 @@ V2b p2b 0 dc 0 ac 1
 H1 n1 0 V1a 1
 H2 n2 0 V2a 1
 
-* the top's inductors, each alone, for their impedance at the carrier
+* the top's DC block and inductors, each alone, for their impedance at the carrier
+Xdcb dcb 0 rf_dcblock
+VDcb dcb 0 dc 0 ac 1
 XLg lg 0 ind_q8 l={{lg}}
 VLg lg 0 dc 0 ac 1
 XL3 l3 0 ind_q8 l={{l3}}

@@ -6,9 +6,8 @@
 Vdd vdd 0 {vdd}
 Vpw pw 0 {pw_v}
 
-* the source's 50 ohm at the input, the output open at DC as behind L3 and Cc
+* input and output open at DC, as behind the DC block and behind L3 and Cc
 Xin in out pwi vddi 0 lna_in
-Rsource in 0 50
 * ammeters for the pair's current and the forward-biased well's, both paid from vdd in the top
 Vddi vdd vddi 0
 Vpwi pw pwi 0

@@ -28,7 +28,7 @@ CHECK_CYCLES = 10
 # branches beside the supply current: cell, instance path, model, gate net, drain net
 # The devices are looked up in the netlist, because an extracted cell splits and renames them.
 BRANCHES = {
-    "i_pair_ma": ("lna_in", "xdut.xcore.xin", "sky130_fd_pr__nfet_01v8_lvt", "g", "out"),
+    "i_pair_ma": ("lna_in", "xdut.xcore.xin", "sky130_fd_pr__nfet_01v8_lvt", "in", "out"),
     "i_gm2_ma": ("lna_gm2", "xdut.xcore.xgm2", "sky130_fd_pr__nfet_01v8", "g2", "cas"),
     "i_buf_ma": ("lna_buf", "xdut.xcore.xbuf", "sky130_fd_pr__nfet_01v8", "ib", "out"),
 }
@@ -341,7 +341,7 @@ def _blocks(corner, overrides=None):
 
     idle = _pair_idle(corner, {code: legs[code][1] for code in MODEL_CODES}, overrides, tag="_in_idle")
     runs = ["ac lin 1 %g %g" % (F_CARRIER, F_CARRIER)]
-    for name in ("lg", "l3", "ld"):
+    for name in ("dcb", "lg", "l3", "ld"):
         runs += ["let part = real(1 / (-i(v%s)))" % name, 'echo "z%s_re = $&part"' % name,
                  "let part = imag(1 / (-i(v%s)))" % name, 'echo "z%s_im = $&part"' % name]
     for code in MODEL_CODES:
@@ -362,11 +362,11 @@ def _blocks(corner, overrides=None):
 
     pair = {code: model.PairAtCode(_two_port(pair_figures, "c%d" % code), *idle[code]) for code in MODEL_CODES}
     impedance = {name: complex(pair_figures["z%s_re" % name], pair_figures["z%s_im" % name])
-                 for name in ("lg", "l3", "ld")}
+                 for name in ("dcb", "lg", "l3", "ld")}
     return model.Blocks(temp_c=temp, pair=pair, gm2=_two_port(stage_figures, "gm2"),
                         buf=_two_port(stage_figures, "buf"), z_lg=impedance["lg"], z_l3=impedance["l3"],
                         z_ld=impedance["ld"], i_legs={code: value[0] for code, value in legs.items()},
-                        pw={code: value[1] for code, value in legs.items()}, wire_f=wires)
+                        z_dcb=impedance["dcb"], pw={code: value[1] for code, value in legs.items()}, wire_f=wires)
 
 
 def _mismatch_samples(corner, count):

@@ -4,8 +4,9 @@ The chain is solved as nodal equations at one frequency. Each block enters as th
 own simulation measured (admittances Y and short-circuit noise currents), each inductor as its
 impedance, and the source, its 50 ohm and the 200 fF load as the specification gives them.
 
-    nodes   gate, stage1, inter, tank, out
-    source  EMF Vs through Rs + Z_Lg into gate (Norton: Vs / (Rs + Z_Lg), admittance 1 / (Rs + Z_Lg))
+    nodes   rfin, rfdc, gate, stage1, inter, tank, out
+    source  EMF Vs through Rs into rfin (Norton: Vs / Rs, admittance 1 / Rs)
+    DC block  1 / Z_dcb between rfin and rfdc   Lg  1 / Z_Lg between rfdc and gate
     lna_in  Y_in between gate and stage1        L3  1 / Z_L3 between stage1 and inter
     lna_gm2 Y_gm2 between inter and tank        Ld  1 / Z_Ld from tank to AC ground
     lna_buf Y_buf between tank and out          load  j w C_load at out, wire loads at their nets
@@ -30,7 +31,7 @@ SOURCE_OHM = 50.0
 LOAD_F = 200e-15
 F_CARRIER = 2.44e9
 
-NODES = ("gate", "stage1", "inter", "tank", "out")
+NODES = ("rfin", "rfdc", "gate", "stage1", "inter", "tank", "out")
 
 
 @dataclass
@@ -71,6 +72,7 @@ class Blocks:
     z_l3: complex
     z_ld: complex
     i_legs: dict               # code -> supply current of every leg beside the pair (A)
+    z_dcb: complex             # the DC block ahead of Lg
     pw: dict = field(default_factory=dict)           # code -> p-well voltage (V)
     wire_f: dict = field(default_factory=dict)       # net -> wire load (F)
     frequency: float = F_CARRIER
@@ -133,8 +135,10 @@ class Model:
         def series(node1, node2, z):
             two_port(node1, node2, np.array([[1, -1], [-1, 1]]) / z)
 
-        y_source = 1 / (SOURCE_OHM + b.z_lg)
-        matrix[index["gate"], index["gate"]] += y_source
+        y_source = 1 / SOURCE_OHM
+        matrix[index["rfin"], index["rfin"]] += y_source
+        series("rfin", "rfdc", b.z_dcb)
+        series("rfdc", "gate", b.z_lg)
         two_port("gate", "stage1", self.pair(code).two_port.y)
         series("stage1", "inter", b.z_l3)
         two_port("inter", "tank", b.gm2.y)
@@ -150,7 +154,7 @@ class Model:
         """Node voltages for a 1 V source EMF, and the transimpedances from each node to out."""
         matrix, index, y_source = self._matrix(code)
         drive = np.zeros(len(NODES), dtype=complex)
-        drive[index["gate"]] = y_source
+        drive[index["rfin"]] = y_source
         nodes = np.linalg.solve(matrix, drive)
         # row `out` of the inverse: v(out) for 1 A into each node
         to_out = np.linalg.solve(matrix.T, np.eye(len(NODES))[index["out"]])
@@ -161,7 +165,7 @@ class Model:
         return 20 * math.log10(abs(nodes["out"]) / 0.5)
 
     def noise_parts(self, code):
-        """Each source's output noise density (V^2/Hz): the source, Lg, L3, Ld and the three blocks."""
+        """Each source's output noise density (V^2/Hz): the source, the DC block with Lg, L3, Ld and the three blocks."""
         b = self.blocks
         kelvin = b.temp_c + 273.15
         nodes, to_out, y_source = self.response(code)
@@ -177,7 +181,7 @@ class Model:
 
         return {
             "source": 4 * BOLTZMANN * T0_KELVIN * SOURCE_OHM * series_gain,
-            "lg": 4 * BOLTZMANN * kelvin * b.z_lg.real * series_gain,
+            "lg": series_branch("rfin", "rfdc", b.z_dcb) + series_branch("rfdc", "gate", b.z_lg),
             "pair": block("gate", "stage1", self.pair(code).two_port),
             "l3": series_branch("stage1", "inter", b.z_l3),
             "gm2": block("inter", "tank", b.gm2),

@@ -1,15 +1,30 @@
 * eisvogel: 2.4 GHz LNA with forward body bias of the input NMOS
 
+* DC block ahead of Lg, about 6.3 pF, as six 22.5 um units (a MIM side stops at 30 um in the kit's
+* generator). The bottom plates face rfin, where their load to the substrate sits across 50 ohm
+* instead of across the gate.
+.subckt rf_dcblock rfin out
+XCdc1 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCdc2 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCdc3 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCdc4 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCdc5 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCdc6 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+.ends rf_dcblock
+
 * the chain with the follower's feedback open, for the loop bench
 .subckt eisvogel_open rfin out iref b3 b2 b1 b0 pw inn vdd vss
 
 * gain chain
-* Lg resonates the extracted gate's 0.43 to 0.50 pF over the corners, centred between them
-XLg rfin gate ind_q8 l=9.4n
+* Lg, less the DC block's reactance, resonates the extracted gate's 0.41 to 0.51 pF over the corners,
+* centred so that S11 holds at both ends
+Xdcb rfin rfdc rf_dcblock
+XLg rfdc gate ind_q8 l=10.8n
 Xin gate stage1 pw vdd vss lna_in
-* L3 sits just below its series resonance with Cc and M2's gate, so the pair's drain sees a low,
-* slightly capacitive load (no Miller gain, no negative input conductance) while M2's gate swings.
-XL3 stage1 inter ind_q8 l=18n
+* L3 sits just below its series resonance with Cc and M2's gate, so the pair's current flows into
+* M2's gate while the drain stays low (4.5 dB below the gate at tt). At ff_hot the drain swings 6 dB
+* above the gate, and the match and K still hold there.
+XL3 stage1 inter ind_q8 l=30n
 Xgm2 inter tank ib_gm2 vdd vss lna_gm2
 * Ld centres the tank (Ct, lna_buf's gate and the wiring) on 2.44 GHz at tt
 XLd vdd tank ind_q8 l=8.5n
@@ -21,6 +36,9 @@ Xdac ib_dac tap b3 b2 b1 b0 vdd vss fbb_dac
 Xamp tap inn pw ib_amp vdd vss fbb_amp
 
 * estimated wire loads of the undrawn leaves, one line a net
+* The DC block's bottom plates load rfin with about 11 fF a unit.
+Cw_rfin rfin vss 70f
+Cw_rfdc rfdc vss 10f
 * lna_in and lna_gm2 are drawn, so their own nets (gate, stage1, inter) carry none here.
 Cw_tank tank vss 15f
 Cw_out out vss 10f

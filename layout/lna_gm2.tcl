@@ -1,10 +1,10 @@
 # lna_gm2 layout: cascoded common-source stage, its mirror interdigitated with the diode
 
 # sizes, as in the schematic (total gate width in um)
-set finger 1.0
+set finger 3.0
 set mirror_l 0.15
-set md_fingers 17
-set m2_fingers 110
+set md_fingers 3
+set m2_fingers 19
 set mdc_w 35
 set mdc_nf 7
 set mc_w 160
@@ -216,7 +216,7 @@ set cc_width [expr {$cc_side + 1.86}]
 set cc [place XCc sky130_fd_pr__cap_mim_m3_1 [expr {$x_g2 + 2.5 - $cc_width}] [expr {$y_g2 + 3}] w $cc_side l $cc_side]
 
 # substrate ring on vss around the row and Rb
-set ring [list [expr {$x_ibr - 2}] $y_vss [expr {$row_x1 + 1.2}] $y_ring]
+set ring [list [expr {$x_ibr - 2}] $y_vss [expr {max($row_x1, [lindex $rb 2]) + 1.2}] $y_ring]
 box values {*}[lmap v $ring {um $v}]
 sky130::subconn_guard_draw
 box values [um [expr {[lindex $ring 0] + 0.6}]] [um [expr {$y_vss - 0.085}]] [um [expr {[lindex $ring 2] - 0.6}]] [um [expr {$y_vss + 0.085}]]
@@ -260,7 +260,7 @@ rect m2 [expr {$x_xd - 0.2}] [expr {$y_xd - 0.15}] [expr {[lindex $md_pads end] 
 via via2 $x_xd $y_xd 0.28 0.28
 rect m3 [expr {$x_xd - 0.3}] [expr {$y_xd - 0.3}] [expr {$x_xd + 0.3}] [expr {$y_xd_strap + 0.3}]
 via via2 $x_xd $y_xd_strap 0.4 0.6
-rect m3 [expr {[lindex $m2_pads 0] + 0.07}] [expr {$y_drain - 0.15}] [expr {[lindex $m2_pads end] + 0.37}] [expr {$y_drain + 0.15}]
+rect m3 [expr {[lindex $m2_pads 0] + 0.07}] [expr {$y_drain - 0.15}] [expr {max([lindex $m2_pads end] + 0.37, $x_cas + 0.3)}] [expr {$y_drain + 0.15}]
 rect m3 [expr {$x_cas - 0.3}] [expr {$y_drain - 0.15}] [expr {$x_cas + 0.3}] [expr {$y_cas_strap + 0.3}]
 via via2 $x_cas $y_cas_strap 0.4 0.6
 

@@ -7,9 +7,7 @@ set mn1_nf 24
 set mp1_w 240
 set mp1_l 0.15
 set mp1_nf 48
-set rf_l 80
-set cdc_side 22.5
-set cdc_units 4
+set rf_l 20
 set cpw_side 22
 set cpw_units 4
 
@@ -86,9 +84,8 @@ drc off
 load lna_in
 cellname delete (UNNAMED)
 
-# Cdc column, then Rf beside its bottom plate
-set cdc [place XCdc sky130_fd_pr__cap_mim_m3_1 0 0 w $cdc_side l $cdc_side nx 1 ny $cdc_units]
-set rf [place XRf sky130_fd_pr__res_high_po_1p41 [expr {[lindex $cdc 2] + 3}] 0 l $rf_l viagb 100]
+# Rf left of the pair
+set rf [place XRf sky130_fd_pr__res_high_po_0p35 0 0 l $rf_l viagb 100]
 
 # input pair: MN1 in deep n-well, MP1 above it
 # With viasrc -30 and viadrn +30 the sources' m1 covers the lower 30% of each finger and the
@@ -110,7 +107,6 @@ set x_out $xr
 set x_vss [expr {$xr + 2.5}]
 set x_vdd [expr {$xr + 5}]
 set x_gate [expr {$xl - 1.45}]
-set y_gate -3
 set y_pw -6
 set y_vss -9
 
@@ -122,15 +118,16 @@ lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [li
 lassign [strap $mp1 [expr {$mp1_w / double($mp1_nf)}] $mp1_l $mp1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vdd + 0.5}]]] ydp ysp ygp
 
 # out: Rf's lower end level with MN1's drain strap, so that out stays next to the pair
-set y_rf_bot [expr {[lindex $rf 1] + 1.91}]
+set rf_head 1.08
+set y_rf_bot [expr {[lindex $rf 1] + $rf_head}]
 select cell XRf
 move to [um [lindex $rf 0]] [um [expr {[lindex $rf 1] + $ydn + 0.4 - $y_rf_bot}]]
 select cell XRf
 set rf [lmap v [box values] {magic::i2u $v}]
 select clear
 set x_rf [expr {([lindex $rf 0] + [lindex $rf 2]) / 2}]
-set y_rf_top [expr {[lindex $rf 3] - 1.91}]
-set y_rf_bot [expr {[lindex $rf 1] + 1.91}]
+set y_rf_top [expr {[lindex $rf 3] - $rf_head}]
+set y_rf_bot [expr {[lindex $rf 1] + $rf_head}]
 set x_drain [expr {($n0 + $n2) / 2 - $mn1_nf * [pitch $mn1_l] / 2 + 0.4}]
 rect m3 [expr {$x_out - 0.3}] [expr {$ydn - 0.4}] [expr {$x_out + 0.3}] [expr {$ydp + 0.4}]
 via via2 $x_out $ydn 0.4 0.6
@@ -141,19 +138,12 @@ via via2 $x_rf $ydn
 rect m3 [expr {$x_rf - 0.2}] [expr {$ydn - 0.2}] $x_drain [expr {$ydn + 0.2}]
 via via2 $x_drain $ydn
 
-# gate: Rf's upper end into Cdc's top unit, the pair from the column's foot
-# The hop must land on a unit's plate, not in the gap between two units.
-set y_hop [expr {$y_rf_top + 0.4}]
-set unit_pitch [expr {([lindex $cdc 3] - [lindex $cdc 1] + 1.2) / $cdc_units}]
-set y_unit [expr {fmod($y_hop - [lindex $cdc 1], $unit_pitch)}]
-if {$y_unit < 0.5 || $y_unit > $unit_pitch - 1.7} { error "Rf's upper end falls between two Cdc units" }
+# gate: the pair's gate bars and Rf's upper end on one m2 trunk
+set y_gate [expr {([lindex $mn1 1] + [lindex $mn1 3]) / 2 - $mn1_w / double($mn1_nf) / 2 - 0.305}]
 via via1 $x_rf [expr {$y_rf_top - 0.4}]
-rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_top - 0.7}] [expr {$x_rf + 0.3}] [expr {$y_rf_top + 0.7}]
-via via2 $x_rf $y_hop
-rect m3 [expr {[lindex $cdc 2] - 0.6}] [expr {$y_hop - 0.2}] [expr {$x_rf + 0.2}] [expr {$y_hop + 0.2}]
-rect m2 [expr {$x_gate - 0.2}] [expr {$y_gate - 0.2}] [expr {$x_gate + 0.2}] [expr {$ygp + 0.18}]
-rect m2 [expr {[lindex $cdc 2] - 0.52}] [expr {$y_gate - 0.2}] [expr {$x_gate + 0.2}] [expr {$y_gate + 0.2}]
-cap_drop [expr {[lindex $cdc 2] - 0.52}] [lindex $cdc 2] [lindex $cdc 1] $y_gate
+rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_top - 0.7}] [expr {$x_rf + 0.3}] [expr {$y_rf_top + 0.2}]
+rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_top - 0.2}] [expr {$x_gate + 0.2}] [expr {$y_rf_top + 0.2}]
+rect m2 [expr {$x_gate - 0.2}] [expr {$y_gate - 0.18}] [expr {$x_gate + 0.2}] [expr {max($ygp, $y_rf_top) + 0.18}]
 
 # p-well tie ring to Cpw's top plate
 set x_ring [expr {$n2 - 0.265}]
@@ -203,18 +193,11 @@ proc port_label {name layer x y index} {
     port make $index
 }
 select top cell
-set ytop_cdc [lindex $cdc 3]
-set x_in [expr {[lindex $cdc 0] + 0.2 + $cdc_side / 2.0}]
-rect m4 [expr {$x_in - 0.26}] $ytop_cdc [expr {$x_in + 0.26}] [expr {$ytop_cdc + 2}]
-port_label in metal4 $x_in [expr {$ytop_cdc + 1}] 1
+port_label in metal2 $x_gate [expr {($y_gate + $ygp) / 2}] 1
 port_label out metal3 $x_out [expr {($ydn + $ydp) / 2}] 2
 port_label pw metal2 [expr {$x_ring + 2}] $y_pw 3
 port_label vdd metal3 $x_vdd [expr {$y_dnw + 3}] 4
 port_label vss metal3 $x_vss [expr {$y_vss + 2}] 5
-
-# The gate node is named for the bench's probe.
-box values [um $x_gate] [um [expr {$y_gate + 1}]] [um $x_gate] [um [expr {$y_gate + 1}]]
-label g c metal2
 
 select top cell
 writeall force

@@ -18,14 +18,14 @@ def follower(g):
     return model.TwoPort(np.array([[0, 0], [-g, g]]), **QUIET)
 
 
-def simple_blocks(gm_by_code=None, r_lg=10.0, noise=None, wires=None):
+def simple_blocks(gm_by_code=None, r_lg=10.0, noise=None, wires=None, z_dcb=-1e-6j):
     gm_by_code = gm_by_code or {0: 5e-3, 15: 5e-3}
     pair = {code: model.PairAtCode(noise.get(code) if noise else transconductor(gm, 1e-3, 1e-3),
                                    i_pair=1e-4 * math.exp(0.1 * code), i_well=0.0)
             for code, gm in gm_by_code.items()}
     return model.Blocks(temp_c=27.0, pair=pair, gm2=transconductor(10e-3, 2e-3), buf=follower(5e-3),
                         z_lg=complex(r_lg, 0), z_l3=1e-6 + 0j, z_ld=1e12 + 0j,
-                        i_legs={0: 1.2e-3, 15: 1.2e-3}, wire_f=wires or {})
+                        i_legs={0: 1.2e-3, 15: 1.2e-3}, z_dcb=z_dcb, wire_f=wires or {})
 
 
 def closed_form_gain(gm, r_lg=10.0, wires=None):
@@ -50,6 +50,29 @@ def test_wire_load_at_out_adds_to_the_load():
     assert chain.gain_db(8) == pytest.approx(closed_form_gain(5e-3, wires=wires), abs=1e-3)
 
 
+def test_dc_block_in_series_with_lg():
+    # the DC block's reactance cancels as much of Lg's: the chain sees only Lg's loss
+    plain = model.Model(simple_blocks(r_lg=10.0))
+    blocks = simple_blocks(r_lg=10.0, z_dcb=-150j)
+    blocks.z_lg = complex(10.0, 150.0)
+    tuned = model.Model(blocks)
+    assert tuned.gain_db(8) == pytest.approx(plain.gain_db(8), abs=1e-6)
+    assert tuned.noise_factor(8) == pytest.approx(plain.noise_factor(8), rel=1e-6)
+
+
+def test_wire_load_at_rfin_divides_the_source():
+    farad = 1e-12
+    chain = model.Model(simple_blocks(wires={"rfin": farad}))
+    # Thevenin of the source with the shunt: Vs / (1 + j w C Rs) behind Rs / (1 + j w C Rs)
+    divider = 1 / (1 + 1j * W * farad * 50)
+    y_source = 1 / (50 * divider + 10.0)
+    gate = divider * y_source / (y_source + 1e-3)
+    inter = -5e-3 * gate / 1e-3
+    tank = -10e-3 * inter / 2e-3
+    out = 5e-3 * tank / (5e-3 + 1j * W * model.LOAD_F)
+    assert chain.gain_db(8) == pytest.approx(20 * math.log10(abs(out) / 0.5), abs=1e-3)
+
+
 def test_noise_factor_of_a_lossy_gate_inductor_alone():
     chain = model.Model(simple_blocks(r_lg=20.0))
     expected = 1 + 20.0 * (27.0 + 273.15) / (50 * model.T0_KELVIN)
@@ -59,7 +82,7 @@ def test_noise_factor_of_a_lossy_gate_inductor_alone():
 def test_pair_noise_counts_by_its_transimpedance():
     s2 = 4 * model.BOLTZMANN * 300 * 5e-3
     noisy = model.TwoPort(np.array([[1e-3, 0], [5e-3, 1e-3]]), 0.0, s2, 0j)
-    chain = model.Model(simple_blocks(noise={0: noisy, 15: noisy}, r_lg=0.0))
+    chain = model.Model(simple_blocks(noise={0: noisy, 15: noisy}, r_lg=1e-6))
     parts = chain.noise_parts(8)
     # the drain noise current sees the same load as the signal current gm v(gate)
     gate_per_volt = (1 / 50) / (1 / 50 + 1e-3)
