@@ -17,9 +17,10 @@ Xin gin stage1 pw vdd vss lna_in
 Vpw pwsrc 0 0.225
 Rpw pwsrc pw 1k
 
-* the interstage inductor into lna_gm2's input (Cc of 1.6 pF in series with M2's gate)
+* the interstage inductor into lna_gm2's input, Cc of 1.6 pF in series with M2's gate and wiring
+* (0.106 pF at 2.44 GHz in the model's two-port of extracted lna_gm2 at every corner)
 XL3 stage1 inter ind_q8 l=30n
-Cload inter vss 200f
+Cload inter vss 106f
 
 .control
 set num_threads=1
