@@ -144,8 +144,9 @@ Findings on the revision after the first cut
 The first transistor cut missed the noise figure because the pair's drain drove a mostly capacitive
 node, so stage 1 had almost no gain and M2 set much of the noise. The revision was reviewed in the same
 way, by hand from the kit's model cards and the first cut's measured figures.
-Figures in the fix column come from the CI run named in the README, with lna_in and lna_gm2
-extracted, unless they are marked as the schematic's.
+Figures in the fix column come from the CI run of commit 65f4d25, with lna_in and lna_gm2
+extracted, unless they are marked as the schematic's. The change reviewed in the next section moved
+several of them, and its own table gives the new figures.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +183,8 @@ extracted, unless they are marked as the schematic's.
      - L3 is kept below the series resonance of its branch, so the drain load is capacitive and the
        input conductance from Cgd is positive at every corner. Longer L3 values that gave more noise
        margin were refused for this reason (on the schematic, Rin turned negative at ff_hot with L3 of
-       35 nH or more).
+       35 nH or more). With the narrower M2 of W3, L3 is 30 nH and the gate's conductance is slightly
+       negative at ss_cold (W4).
      - ``rf`` prints k_min from 0.1 to 10 GHz at every corner; own row ``quiet``: a transient with no
        input after a 50 ps kick, whose output must ring down below 1 mV, at codes 0, 8 and 15.
    * - V4
@@ -228,3 +230,78 @@ extracted, unless they are marked as the schematic's.
        20 samples. With lna_gm2 drawn, M2's current spreads more (0.50 to 0.71 mA), which the trim
        still absorbs at tt (1.361 to 1.485 mA).
      - ``trim`` with 20 samples (locked row ``idd_trim_mismatch``).
+
+Findings on the input DC block and the narrower M2
+--------------------------------------------------
+
+With the whole specification built, nf at tt (5.61 dB) was taken up again. The change moves the DC
+block out of lna_in into the top, ahead of Lg, with its bottom plates on rfin, narrows M2 to 19
+fingers of 3 um with a diode of 3, puts Rf on a 0.35 um body, and retunes L3 (30 nH) and Lg (10.8 nH).
+lna_in keeps its ports, and its input is now the pair's gate. The change was reviewed in the same way,
+by hand from the what-if runs in the design notes. Figures in the fix column come from the CI run
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - test or run
+   * - W1
+     - Without the DC block inside lna_in, every bench that drives lna_in from a grounded source
+       (the model's two-port and idle decks, in_op, lna_in_cin) shorts the gate to 0 V through Lg
+       and the source, and the pair loses its bias.
+     - serious
+     - The DC block is the subcircuit ``rf_dcblock`` in ip/eisvogel.spice. The top, in_op and
+       lna_in_cin put it ahead of Lg, the two-port deck drives each port through 1 uF, and the idle
+       deck leaves the input open as the DC block does.
+     - ``model`` (model_idd, model_nf), ``in_cin`` in signoff/lna_in.toml, ``in_op`` with the
+       crossings.
+   * - W2
+     - The DC block's bottom plates (about 70 fF) now load rfin, across the 50 ohm source, and the
+       model would miss both them and the block's reactance, which Lg must make up.
+     - moderate
+     - Cw_rfin (70 fF) and Cw_rfdc (10 fF) stand for them among the estimated wire loads, and the
+       model solves rfin and rfdc as nodes, with the DC block's measured impedance in series before
+       Lg. Lg is tuned with them: S11 is -10.40, -8.68 and -8.65 dB at tt, ss_cold and ff_hot.
+     - ``rf`` (locked row ``s11``), ``model`` (model_gain, model_nf); tests/test_model.py for the
+       DC block and the shunt at rfin.
+   * - W3
+     - A smaller M2 needs a smaller diode for the same ratio, and the mirror's mismatch then moves
+       M2's current beyond the trim's reach (with 1 um fingers, halving both spreads M2 by 9 to 10%
+       sigma over 20 seeds in the kit's model).
+     - serious
+     - Fingers of 3 um, which the kit's model spreads less than 1 um ones: 6.7% sigma over 60 seeds
+       against 8.6% for the old cell. Over CI's 20 samples the trimmed current spans 1.352 to
+       1.414 mA (it was 1.361 to 1.485 mA).
+     - ``trim`` with 20 samples (locked row ``idd_trim_mismatch``); the mirror row of
+       signoff/lna_gm2.toml; ``make sweeps``.
+   * - W4
+     - L3 at 30 nH sits closer to its branch's series resonance. At ff_hot the drain swings 5.9 dB
+       above the gate, so Miller adds to C_in (0.498 pF), and at ss_cold the gate's conductance turns
+       slightly negative (about -20 uS against the 2.4 mS that the source gives there through Lg).
+     - moderate
+     - Accepted. K stays above 1 from 0.1 to 10 GHz at every corner (35 at ff_hot, 306 at ss_cold) and
+       abs(Delta) below 0.69, so the chain is unconditionally stable with any passive source. L3 at
+       34 nH was refused because S11 at ff_hot fell to -6.0 dB.
+     - ``rf`` (k_min, delta_max, s11) and own row ``quiet`` at codes 0, 8 and 15.
+   * - W5
+     - M2 draws a little less, so the tt trim moves from code 9 to code 11, three codes above
+       mid-scale, and the ss process loses margin at code 15.
+     - minor
+     - Accepted, because the pair's extra current (146 uA against 131 uA) is part of the noise
+       margin. At code 8 the tt part draws 1.377 mA, 1.6% under the target, and the ss process trims
+       to 1.333 mA at code 15 against the window's 1.26 mA. Code 11 puts the p-well at 0.30 V at
+       typical, the top of the range where the kit validates nfet_01v8_lvt, and tt parts with
+       mismatch that trim higher rest on the extrapolated model, as the datasheet marks.
+     - ``trim`` at every process corner (locked rows ``idd_trim``, ``idd_untrimmed``); trim_yield on
+       the model.
+   * - W6
+     - The higher stage-1 gain lowers IIP3.
+     - minor
+     - Accepted. IIP3 at tt and code 8 falls from -30.5 to -34.3 dBm. The stretch row was missed by
+       more than 15 dB before.
+     - ``iip3`` (stretch row).

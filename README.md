@@ -8,11 +8,11 @@ threshold. Because the complementary input pair is self-biased at its trip point
 sets the pair's current.
 
 ```
-  rfin --Lg--+                             L3                     vdd --Ld--+
-  (50 ohm)   |  lna_in                  +--ind--+    lna_gm2                |  lna_buf
-             +--Cdc--+--[MN1 lvt / MP1]-+       +--Cc--[M2 + cascode]-------+--[source follower]-- out
-                     |                  |                            Ct     |                     200 fF
-                     +------- Rf -------+
+  rfin --Cdc--Lg--+                        L3                     vdd --Ld--+
+  (50 ohm)        |  lna_in             +--ind--+    lna_gm2                |  lna_buf
+                  +--[MN1 lvt / MP1]----+       +--Cc--[M2 + cascode]-------+--[source follower]-- out
+                  |                     |                            Ct     |                     200 fF
+                  +-------- Rf ---------+
                 MN1 body = pw <-- fbb_amp follower <-- fbb_dac <-- b3 b2 b1 b0
                 Cpw decap on pw                          ^
                          lna_bias: iref 10 uA --> ib_gm2 ib_buf (90 uA) ib_dac ib_amp (10 uA)
@@ -28,17 +28,20 @@ and stay outside the drawn core.
 | cell | ports, in order | contents |
 |---|---|---|
 | `eisvogel` | rfin out iref b3 b2 b1 b0 vdd vss | `eisvogel_open` with the follower's output wired to its inverting input |
-| `eisvogel_open` | rfin out iref b3 b2 b1 b0 pw inn vdd vss | the leaves, Lg (9.4 nH), L3 (18 nH), Ld (8.5 nH), estimated wire loads of the undrawn leaves |
-| `lna_in` | in out pw vdd vss | Cdc (four MIM units), MN1 (nfet_01v8_lvt 120/0.25, body on pw), MP1 (240/0.15), Rf (20 kohm), Cpw (four MIM units); drawn |
-| `lna_gm2` | in out ib vdd vss | Cc (1.6 pF), Rb, 90 uA mirror diode with a replica of the cascode, M2 (110 fingers) with its cascode, Ct; drawn |
+| `eisvogel_open` | rfin out iref b3 b2 b1 b0 pw inn vdd vss | the leaves, the DC block `rf_dcblock` (six MIM units, 6.3 pF), Lg (10.8 nH), L3 (30 nH), Ld (8.5 nH), estimated wire loads of the undrawn parts |
+| `lna_in` | in out pw vdd vss | MN1 (nfet_01v8_lvt 120/0.25, body on pw), MP1 (240/0.15), Rf (20 kohm on a 0.35 um body), Cpw (four MIM units); in is the pair's gate; drawn |
+| `lna_gm2` | in out ib vdd vss | Cc (1.6 pF), Rb, 90 uA mirror diode (3 fingers of 3 um) with a replica of the cascode, M2 (19 fingers of 3 um) with its cascode, Ct; drawn |
 | `lna_buf` | in out ib vdd vss | nfet source follower, its 90 uA diode with a replica of the follower, and the mirror sink |
 | `lna_bias` | iref ib_gm2 ib_buf ib_dac ib_amp vdd vss | reference and sinks at L = 8, a pfet mirror of 90 uA legs and one of 10 uA legs |
 | `fbb_dac` | itop vout b3 b2 b1 b0 vdd vss | 16-segment res_high_po string, tap k at (k + 1) x 25 mV, nfet_01v8_lvt pass-gate tree |
 | `fbb_amp` | inp inn out ib vdd vss | two-stage Miller op-amp with an 800 um pfet input pair in its own n-well, a tap low-pass and a start-up hold |
 
-The interstage inductor L3 runs from the pair's drain to lna_gm2's coupling capacitor, just below its
-series resonance with Cc and M2's gate. The pair's drain then sees a low, slightly capacitive load,
-so Cgd is not multiplied and the input conductance stays positive, while M2's gate swings. The
+The DC block sits ahead of Lg, in the top, with its bottom plates on rfin. There their capacitance
+to the substrate loads the 50 ohm side, where it costs little, instead of the pair's gate. The
+interstage inductor L3 runs from the pair's drain to lna_gm2's coupling capacitor, just below its
+series resonance with Cc and M2's gate. The pair's current then flows into M2's gate while the drain
+stays low (4.5 dB below the gate at tt), so Cgd is hardly multiplied. M2 is kept narrow (57 um),
+because the voltage that the pair's current makes at its gate falls with the gate's capacitance. The
 mirrors of lna_gm2 and lna_buf hold their ratio over process because a replica of the output device
 holds each diode's drain at the output's V_DS, so the trim moves the pair and not the mirrors.
 
@@ -56,70 +59,69 @@ and `make pictures` draws doc/lna_in_layout.png and doc/lna_gm2_layout.png with 
 
 | cell | area | DRC | LVS | own row, extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|
-| lna_in | 10290 um2 | clean | match | input capacitance at the gate, 0.507, 0.449 and 0.569 pF (at most 0.65) |
-| lna_gm2 | 5311 um2 | clean | match | M2's current with 90 uA in, 586, 580 and 603 uA (557 to 616) |
+| lna_in | 6955 um2 | clean | match | input capacitance at the gate, 0.444, 0.386 and 0.522 pF (at most 0.65) |
+| lna_gm2 | 2792 um2 | clean | match | M2's current with 90 uA in, 573, 568 and 586 uA (557 to 616) |
 
 ## Results
 
-The tables hold the figures of `bash .ci/run` in a clean clone of commit 65f4d25 with the shared
-folder beside it and an empty HOME, on 2026-12-24. That run took 5.6 minutes. Its verdicts were
-SIGNOFF OPEN for signoff/eisvogel.toml (25 of 28 spec items, both planted faults caught) and SIGNOFF
-PASS for signoff/lna_in.toml and
-signoff/lna_gm2.toml. In the chain's rows lna_in and lna_gm2 are the extracted layouts (capacitance
-only) and the other four leaves are schematics. signoff's own table calls every row of this
-configuration "on the schematic", because its leaves are mixed. Each corner uses the code that the
-production trim picks at 1.2 V and 27 C for that corner's process and passives: 9 at tt, 15 at ss
-and 0 at ff, both of the last with trim_reached = 0.
+The tables hold the figures of `bash .ci/run` in a clean clone of commit cef48ba with the shared
+folder beside it and an empty HOME, on 2026-12-24. That run took 5.3 minutes. Its verdicts were SIGNOFF OPEN for
+signoff/eisvogel.toml (26 of 28 spec items, both planted faults caught) and SIGNOFF PASS for
+signoff/lna_in.toml and signoff/lna_gm2.toml. In the chain's rows lna_in and lna_gm2 are the
+extracted layouts (capacitance only) and the other four leaves are schematics. signoff's own table
+calls every row of this configuration "on the schematic", because its leaves are mixed. Each corner
+uses the code that the production trim picks at 1.2 V and 27 C for that corner's process and
+passives: 11 at tt, 15 at ss and 0 at ff, both of the last with trim_reached = 0.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 30.01 | 19.80 | 37.80 | met |
-| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 5.61 | 8.74 | 3.41 | missed, out of reach after three attempts, pending |
-| nf_typ (stretch) (dB) | <= 4.0 at tt | 5.61 | | | missed |
-| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -8.32 | -6.98 | -8.13 | missed at ss_cold, out of reach after three attempts, pending |
-| k_min, 0.1 to 10 GHz | >= 1 | 125 | 381 | 38.0 | met |
-| delta_max, 0.1 to 10 GHz | <= 1 | 0.682 | 0.681 | 0.686 | met |
-| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.398 | 1.346 | 1.511 | met |
-| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.361 to 1.485 | | | met |
-| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.392 | 1.315 | 1.591 | shown |
-| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.678 | | | met |
-| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 29.40 | 19.72 | 34.64 | met |
+| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 34.39 | 23.91 | 40.21 | met |
+| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 4.82 | 6.78 | 3.43 | missed at ss_cold, out of reach after three attempts, pending |
+| nf_typ (stretch) (dB) | <= 4.0 at tt | 4.82 | | | missed |
+| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -10.40 | -8.68 | -8.65 | met |
+| k_min, 0.1 to 10 GHz | >= 1 | 103 | 306 | 35.1 | met |
+| delta_max, 0.1 to 10 GHz | <= 1 | 0.682 | 0.682 | 0.687 | met |
+| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.398 | 1.333 | 1.494 | met |
+| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.352 to 1.414 | | | met |
+| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.377 | 1.302 | 1.574 | shown |
+| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.677 | | | met |
+| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 32.46 | 23.67 | 35.40 | met |
 | opamp_pm, worst of codes 0, 8, 15 (deg) | >= 60 | 73.5 | 75.6 | 71.1 | met |
 | startup, slowest of codes 0, 8, 15 (us) | <= 20 | 9.69 | 11.24 | 8.72 | met |
-| model_gain, model against transistors at the trimmed code (dB) | <= 1 | 0.07 | 0.07 | 0.09 | met |
-| trim_yield (stretch), model, 200 draws (%) | shown | 100 | 98.5 | 61 | shown |
-| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -30.5 | -24.4 | -37.0 | missed |
+| model_gain, model against transistors at the trimmed code (dB) | <= 1 | 0.08 | 0.08 | 0.09 | met |
+| trim_yield (stretch), model, 200 draws (%) | shown | 100 | 97 | 85.5 | shown |
+| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -34.3 | -26.8 | -37.8 | missed |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.458 | 0.426 | 0.495 | met |
-| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.82 | 5.93 | 0.22 | missed at ss_cold, pending |
-| quiet, ringing 15 to 25 ns after a kick with no input (mV) | <= 1 | 0.012 | 0.007 | 0.007 | met |
+| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.449 | 0.407 | 0.498 | met |
+| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.52 | 3.56 | 0.22 | missed at ss_cold, pending |
+| quiet, ringing 15 to 25 ns after a kick with no input (mV) | <= 1 | 0.012 | 0.005 | 0.010 | met |
 | follower_error, worst abs(v(pw) - v(tap)) (mV) | <= 2 | 0.54 | 0.43 | 1.16 | met |
 | dac_step, least tap step between codes (mV) | >= 12 | 25.2 | 27.0 | 23.1 | met |
 | follower_tail (stretch), least tail V_SD (V) | >= 0.1 | 0.281 | 0.101 | 0.506 | met |
 | opamp_ugf (MHz) | <= 1.5 | 0.61 | 0.51 | 0.71 | met |
-| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | 1.2e-5 | 4.8e-6 | 3.2e-6 | met |
+| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | 1.3e-5 | 2.9e-6 | 8.3e-6 | met |
 | sp_bias_idd, sp_bias_vout (%, mV) | <= 1, <= 1 | 0, 0 | 0, 0 | 0, 0 | met |
-| trim_same_sample, 20 samples (uV) | <= 10 | below 2.6e-6 | | | met |
-| model_nf, model against transistors (dB) | <= 0.5 | 0.024 | 0.095 | 0.007 | met |
-| model_idd, model against transistors (%) | <= 2 | 0.012 | 0.0001 | 0.00003 | met |
+| trim_same_sample, 20 samples (uV) | <= 10 | below 3.3e-6 | | | met |
+| model_nf, model against transistors (dB) | <= 0.5 | 0.009 | 0.015 | 0.016 | met |
+| model_idd, model against transistors (%) | <= 2 | 0.013 | 0.0001 | 0.000002 | met |
 | model_code, model's trimmed code against the transistors' | <= 1 | 0 | 0 | 0 | met |
 | trim_yield_typ, model, 200 draws (%) | >= 90 at tt | 100 | | | met |
 
-The rf bench also prints each block's part of the noise factor F. At tt F = 3.64, of which the source
-gives 1, the pair 1.21, Lg's loss 0.37, Rf 0.06, L3 0.11, lna_gm2 0.79, Ld and lna_buf 0.10. The
-schematic of the same circuit (with Ld at 9 nH) gives 4.87 dB at tt, and doc/design_notes.md records what extraction
-moved, the attempts at nf and s11, and the crossings of the ranges.
+The rf bench also prints each block's part of the noise factor F. At tt F = 3.03, of which the source
+gives 1, the pair 1.02, Lg's loss 0.43, Rf 0.05, L3 0.15, lna_gm2 0.34, Ld and lna_buf 0.04. The
+schematic of the same circuit gives 4.50 dB at tt, and doc/design_notes.md records what extraction
+moved, the attempts at nf and s11, the change that met nf at tt, and the crossings of the ranges.
 
 ## Model
 
 eisvogel/model.py predicts gain, noise figure and supply current against the trim code at any corner.
 It solves the chain's nodal equations at 2.44 GHz with each block as the two-port that its own
 simulation measured: lna_in alone at codes 0, 4, 8, 12 and 15, lna_gm2 and lna_buf alone, the
-inductors alone, and every leg beside the pair (bias, DAC, follower, gain stages at DC) at all 16 codes
+DC block and the inductors alone, and every leg beside the pair (bias, DAC, follower, gain stages at DC) at all 16 codes
 for the supply current and the p-well voltage. The `model` bench runs those block simulations
 through signoff's header and netlist at the corner, runs the transistor trim first, and compares the
 model with the whole chain at the code that the transistors chose (gain_err_db, nf_err_db,

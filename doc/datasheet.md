@@ -2,7 +2,7 @@
 
 eisvogel-front is the 2.4 GHz low-noise amplifier of an always-on OOK wake-up receiver, a hard macro
 on SKY130 for one 1.2 V rail. It takes the antenna from a 50 ohm port and drives the 200 fF input of
-the envelope detector, with about 30 dB of gain at 2.44 GHz for 1.68 mW at typical. The input pair
+the envelope detector, with about 34 dB of gain at 2.44 GHz for 1.68 mW at typical. The input pair
 is a current-reuse complementary stage, self-biased at its trip point by a shunt resistor. Its NMOS
 (MN1, nfet_01v8_lvt) sits in an isolated p-well over deep n-well, and a 4-bit code on pins sets the
 forward bias of that p-well. The body bias moves MN1's threshold and with it the pair's current, and
@@ -11,30 +11,32 @@ a production trim uses this to set the supply current of each part at 1.2 V and 
 ## Block diagram
 
 ```
-                                                       vdd
-                                                        |
-                                                      Ld 8.5 nH
-                                                        |
-  rfin --Lg 9.4 nH--[ lna_in ]--L3 18 nH--[ lna_gm2 ]---+--[ lna_buf ]-- out
-                        ^ pw (MN1 body, Cpw)                              200 fF
-                        |
-                   [ fbb_amp ]   two-stage follower
-                        ^ tap, (code + 1) x 25 mV at typical
-                        |
-  b3 b2 b1 b0 ---> [ fbb_dac ]   16-segment res_high_po string, pass-gate tree
+                                                              vdd
+                                                               |
+                                                             Ld 8.5 nH
+                                                               |
+  rfin --Cdc--Lg 10.8 nH--[ lna_in ]--L3 30 nH--[ lna_gm2 ]---+--[ lna_buf ]-- out
+                               ^ pw (MN1 body, Cpw)                              200 fF
+                               |
+                          [ fbb_amp ]   two-stage follower
+                               ^ tap, (code + 1) x 25 mV at typical
+                               |
+  b3 b2 b1 b0 ----------> [ fbb_dac ]   16-segment res_high_po string, pass-gate tree
 
   iref 10 uA ----> [ lna_bias ] --> ib_gm2 and ib_buf (90 uA each), ib_dac and ib_amp (10 uA each)
 ```
 
-lna_in (Cdc, the MN1 and MP1 pair, Rf and the p-well decap Cpw) and lna_gm2 (Cc, M2 with its cascode
-and mirror, and the tank capacitor Ct) are drawn. lna_buf is an nfet source follower. The three
-inductors are lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn core.
+lna_in (the MN1 and MP1 pair, Rf and the p-well decap Cpw) and lna_gm2 (Cc, M2 with its cascode
+and mirror, and the tank capacitor Ct) are drawn. The DC block Cdc (six MIM units, 6.3 pF) sits
+ahead of Lg with its bottom plates on rfin, so that their capacitance to the substrate loads the
+50 ohm side and not the pair's gate. lna_buf is an nfet source follower. The three inductors are
+lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn core.
 
 ## Pins
 
 | pin | direction | level |
 |---|---|---|
-| rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 4.2 pF) and tested with the source at 0 V |
+| rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 6.3 pF, ahead of Lg) and tested with the source at 0 V |
 | out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot |
 | iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias |
 | b3, b2, b1, b0 | digital inputs | static CMOS levels (0 V or vdd), b3 the MSB, held by the SoC at the trimmed code |
@@ -57,11 +59,11 @@ tree only, so they draw no static current.
 
 The three corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res and cap high) and ff_hot (ff,
 1.26 V, 70 C, res and cap low). At every corner the code is the one that the production trim picks
-at 1.2 V and 27 C for that corner's process and passives: 9 at tt, 15 at ss and 0 at ff.
+at 1.2 V and 27 C for that corner's process and passives: 11 at tt, 15 at ss and 0 at ff.
 
 ## Electrical characteristics
 
-Every figure comes from one run, `bash .ci/run` in a clean clone of commit 65f4d25 with the shared
+Every figure comes from one run, `bash .ci/run` in a clean clone of commit cef48ba with the shared
 folder beside it and an empty HOME (the run named in the project README, section Results). lna_in
 and lna_gm2 are their extracted layouts (capacitance only), the other four leaves are schematics and
 the inductors are Q = 8 models. We call this netlist "extracted core" below. The model's figures are
@@ -69,28 +71,28 @@ marked as such. Min and max are over the three corners and typ is tt.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 19.80 (ss_cold) | 30.01 | 37.80 (ff_hot) | dB | extracted core |
-| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 18.49 (ss_cold) | 29.56 | 36.53 (ff_hot) | dB | extracted core |
-| gain of a -40 dBm tone | 2.44 GHz, transient | 19.72 (ss_cold) | 29.40 | 34.64 (ff_hot) | dB | extracted core |
-| noise figure | 2.44 GHz, source at 290 K | 3.41 (ff_hot) | 5.61 | 8.74 (ss_cold) | dB | extracted core |
-| S11, worst in band | 2.40 to 2.48 GHz | -8.32 (tt) | -8.32 | -6.98 (ss_cold) | dB | extracted core |
-| input capacitance at the gate | 2.44 GHz, Miller included | 0.426 (ss_cold) | 0.458 | 0.495 (ff_hot) | pF | extracted core |
-| IIP3 | two tones, code 8 | -37.0 (ff_hot) | -30.5 | -24.4 (ss_cold) | dBm | extracted core |
-| Rollett K, least | 0.1 to 10 GHz | 38.0 (ff_hot) | 125 | 381 (ss_cold) | | extracted core |
-| abs(Delta), largest | 0.1 to 10 GHz | 0.681 (ss_cold) | 0.682 | 0.686 (ff_hot) | | extracted core |
-| supply current | at the corner | 1.235 (ss_cold) | 1.398 | 2.176 (ff_hot) | mA | extracted core |
-| supply current after trim | 1.2 V, 27 C, corner's process | 1.346 (ss) | 1.398 | 1.511 (ff) | mA | extracted core |
-| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.361 | | 1.485 | mA | extracted core |
-| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.315 (ss) | 1.392 | 1.591 (ff) | mA | extracted core |
-| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.678 | | mW | extracted core |
+| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 23.91 (ss_cold) | 34.39 | 40.21 (ff_hot) | dB | extracted core |
+| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 22.61 (ss_cold) | 33.75 | 38.70 (ff_hot) | dB | extracted core |
+| gain of a -40 dBm tone | 2.44 GHz, transient | 23.67 (ss_cold) | 32.46 | 35.40 (ff_hot) | dB | extracted core |
+| noise figure | 2.44 GHz, source at 290 K | 3.43 (ff_hot) | 4.82 | 6.78 (ss_cold) | dB | extracted core |
+| S11, worst in band | 2.40 to 2.48 GHz | -10.40 (tt) | -10.40 | -8.65 (ff_hot) | dB | extracted core |
+| input capacitance at the gate | 2.44 GHz, Miller included | 0.407 (ss_cold) | 0.449 | 0.498 (ff_hot) | pF | extracted core |
+| IIP3 | two tones, code 8 | -37.8 (ff_hot) | -34.3 | -26.8 (ss_cold) | dBm | extracted core |
+| Rollett K, least | 0.1 to 10 GHz | 35.1 (ff_hot) | 103 | 306 (ss_cold) | | extracted core |
+| abs(Delta), largest | 0.1 to 10 GHz | 0.682 (ss_cold) | 0.682 | 0.687 (ff_hot) | | extracted core |
+| supply current | at the corner | 1.223 (ss_cold) | 1.398 | 2.156 (ff_hot) | mA | extracted core |
+| supply current after trim | 1.2 V, 27 C, corner's process | 1.333 (ss) | 1.398 | 1.494 (ff) | mA | extracted core |
+| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.352 | | 1.414 | mA | extracted core |
+| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.302 (ss) | 1.377 | 1.574 (ff) | mA | extracted core |
+| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.677 | | mW | extracted core |
 | follower phase margin, worst of codes 0, 8, 15 | into pw | 71.1 (ff_hot) | 73.5 | 75.6 (ss_cold) | deg | extracted core |
 | follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.51 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | extracted core |
 | follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.43 (ss_cold) | 0.54 | 1.16 (ff_hot) | mV | extracted core |
 | DAC step, least between codes | codes 0 to 15 | 23.1 (ff_hot) | 25.2 | 27.0 (ss_cold) | mV | extracted core |
 | start-up, slowest of codes 0, 8, 15 | 1 us supply ramp | 8.72 (ff_hot) | 9.69 | 11.24 (ss_cold) | us | extracted core |
-| model gain error | 2.44 GHz, trimmed code | 0.07 (tt) | 0.07 | 0.09 (ff_hot) | dB | model against extracted core |
-| model noise figure error | 2.44 GHz, trimmed code | 0.007 (ff_hot) | 0.024 | 0.095 (ss_cold) | dB | model against extracted core |
-| trim yield, 200 draws | 1.2 V, 27 C, corner's process | 61 (ff) | 100 | 100 (tt) | % | model |
+| model gain error | 2.44 GHz, trimmed code | 0.08 (ss_cold) | 0.08 | 0.09 (ff_hot) | dB | model against extracted core |
+| model noise figure error | 2.44 GHz, trimmed code | 0.009 (tt) | 0.009 | 0.016 (ff_hot) | dB | model against extracted core |
+| trim yield, 200 draws | 1.2 V, 27 C, corner's process | 85.5 (ff) | 100 | 100 (tt) | % | model |
 
 Every ss_cold figure rests on code 15, where the p-well sits at 0.43 V, beyond the 0.3 V to which
 the kit validates the nfet_01v8_lvt model (see Body bias).
@@ -99,10 +101,10 @@ the kit validates the nfet_01v8_lvt model (see Body bias).
 
 ![S11 against frequency at the three corners](datasheet_s11.png)
 
-The tank peaks at 2.45 GHz at tt, so the gain stays within 0.45 dB across the band there. With
-res and cap high it peaks at 2.35 GHz (ss_cold), and with them low at 2.53 GHz (ff_hot), which costs
-up to 2.5 dB at one band edge. At ff_hot the match is centred near 2.27 GHz, and its upper edge sets
-the worst S11 in band.
+The tank peaks at 2.45 GHz at tt, so the gain stays within 0.65 dB across the band there. With
+res and cap high it peaks at 2.35 GHz (ss_cold), and with them low at 2.55 GHz (ff_hot), which costs
+up to 2.9 dB at one band edge. The match is centred near 2.35 GHz at tt, near 2.2 GHz at ff_hot and
+near 2.5 GHz at ss_cold, and Lg is set so that both ends of that spread stay inside -8 dB in band.
 
 ## Trim
 
@@ -113,29 +115,30 @@ end code and reports trim_reached = 0. Last, a -40 dBm tone at 2.44 GHz checks t
 chosen code is at least 10 dB. The SoC then holds b3..b0 at that code. The procedure is in
 eisvogel/trim.py, and the trim bench runs it on the whole chain in one ngspice run.
 
-For example at tt the part draws 1.3695 mA at code 4 and 1.4204 mA at code 12. The interpolation
-puts 1.40 mA at code 8.83, so the trim picks code 9 and the part draws 1.398 mA.
+For example at tt the part draws 1.3548 mA at code 4 and 1.4057 mA at code 12. The interpolation
+puts 1.40 mA at code 11.12, so the trim picks code 11 and the part draws 1.398 mA.
 
 | corner (trim at 1.2 V, 27 C) | IDD at code 4 | IDD at code 12 | code | trim_reached | IDD after trim | tone gain at the code |
 |---|---|---|---|---|---|---|
-| tt | 1.370 mA | 1.420 mA | 9 | 1 | 1.398 mA | 29.36 dB |
-| ss_cold (ss, res and cap high) | 1.304 mA | 1.330 mA | 15 | 0 | 1.346 mA | 24.12 dB |
-| ff_hot (ff, res and cap low) | 1.547 mA | 1.645 mA | 0 | 0 | 1.511 mA | 31.35 dB |
+| tt | 1.355 mA | 1.406 mA | 11 | 1 | 1.398 mA | 32.43 dB |
+| ss_cold (ss, res and cap high) | 1.291 mA | 1.317 mA | 15 | 0 | 1.333 mA | 27.58 dB |
+| ff_hot (ff, res and cap low) | 1.529 mA | 1.628 mA | 0 | 0 | 1.494 mA | 33.43 dB |
 
 These come from the CI run, on the extracted core. The trim moves the supply current by only about
 0.1 mA from code 0 to code 15, so the ss and ff processes end at an end code. Their current still
 lands in the 1.26 to 1.54 mA window, because every mirror holds its current over the process and
-only the pair's current moves. Over the 20 fixed-seed mismatch samples at tt the trimmed code
-spreads over the whole range. Eight samples end at code 0 or 15 with trim_reached = 0, and every
-sample lands between 1.361 and 1.485 mA. Over 150 samples (`make sweeps`, design notes section
-Sweeps) every tt sample stays inside the window, while 46 of 150 are above it at the ff process and
-6 of 150 below it at the ss process.
+only the pair's current moves. The tt part trims three codes above mid-scale, where code 8 gives
+1.377 mA (1.6% under the target). Over the 20 fixed-seed mismatch samples at tt the trimmed code
+spreads over the whole range. Five samples end at code 0 or 15 with trim_reached = 0, and every
+sample lands between 1.352 and 1.414 mA. Over 150 samples (`make sweeps`, design notes section
+Sweeps) every tt sample stays inside the window, while 23 of 150 are above it at the ff process and
+3 of 150 below it at the ss process.
 
 ![Supply current against trim code at 1.2 V and 27 C](datasheet_idd.png)
 
 The dashed curves are the model of eisvogel/model.py at every code. It takes each block's two-port
 and currents from the block's own simulation at the corner and solves the chain's nodal equations.
-Against the whole chain at the trimmed code it is within 0.09 dB in gain, 0.10 dB in noise figure and
+Against the whole chain at the trimmed code it is within 0.09 dB in gain, 0.02 dB in noise figure and
 0.02% in supply current at every corner, and its own trim picks the same code as the transistors'.
 
 The trim yield runs the same trim on the model over 200 draws (seed 2440) of the spread that 20
@@ -144,9 +147,9 @@ trim is within 10% of 1.40 mA and the gain check passes.
 
 | process | IDD at code 8 before trim | IDD after trim | trim yield |
 |---|---|---|---|
-| tt | 1.266 to 1.558 mA (sigma 51 uA) | 1.323 to 1.519 mA (sigma 22 uA) | 100% |
-| ss, res and cap high | 1.193 to 1.476 mA (sigma 49 uA) | 1.224 to 1.457 mA (sigma 43 uA) | 98.5% |
-| ff, res and cap low | 1.460 to 1.766 mA (sigma 53 uA) | 1.406 to 1.685 mA (sigma 53 uA) | 61% |
+| tt | 1.282 to 1.482 mA (sigma 38 uA) | 1.339 to 1.442 mA (sigma 12 uA) | 100% |
+| ss, res and cap high | 1.209 to 1.403 mA (sigma 37 uA) | 1.240 to 1.407 mA (sigma 36 uA) | 97% |
+| ff, res and cap low | 1.477 to 1.686 mA (sigma 38 uA) | 1.405 to 1.603 mA (sigma 38 uA) | 85.5% |
 
 ## Body bias
 
@@ -177,18 +180,19 @@ below. The other codes follow code 15 along the string, which gives the last col
 | ss_cold (res high) | 0.027 V | 0.242 V | 0.431 V | 11 to 15 |
 | ff_hot (res low) | 0.024 V | 0.207 V | 0.369 V | 13 to 15 (code 12 at 0.30 V) |
 
-At the crossings with res high and 70 C, tap 15 reaches 0.459 V at ss and 1.14 V (schematic) and
-0.486 V at ff and 1.26 V with cap high, and the follower holds the p-well within 0.66 and 0.93 mV
-there.
+At the crossings with res high and 70 C, the p-well at code 15 reaches 0.459 V at ss and 1.14 V and
+0.486 V at ff and 1.26 V with cap high (startup_slow in `make crossings`), and the follower holds it
+within 0.67 and 0.93 mV of the tap there (amp_dc).
 
 ## Stability
 
-The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 38.0 and
-abs(Delta) at most 0.686. The S-parameters come from an .sp analysis in its own netlist with port 2
+The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 35.1 and
+abs(Delta) at most 0.687. The S-parameters come from an .sp analysis in its own netlist with port 2
 DC-blocked on the bench side. L3 is kept below the series resonance of its branch, so the pair's
-drain sees a capacitive load and the input conductance stays positive. As a check in the time
-domain, a 50 ps kick with no input leaves at most 0.012 mV peak-to-peak at out from 15 to 25 ns
-after it, at codes 0, 8 and 15 (CI).
+drain stays at a low impedance at tt. At ss_cold the gate's own conductance is slightly negative
+(about -20 uS, against the 2.4 mS that the source gives there through Lg), which K covers. As a check
+in the time domain, a 50 ps kick with no input leaves at most 0.012 mV peak-to-peak at out from 15
+to 25 ns after it, at codes 0, 8 and 15 (CI).
 
 The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phase margin is at least
 71.1 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
@@ -205,17 +209,17 @@ final value by more than 2e-5 mV (CI). A slow ramp does not lift the hold (see b
 ## Crossings of the ranges
 
 Each block's shortest bench ran once outside CI at five crossings of the specification's ranges
-(`make crossings` on commit 51aea93, extracted core), and the 100 us supply ramp ran on the schematic
-of commit 6927819 (Design notes, section Crossings).
+(`make crossings` on commit 2a693de, extracted core, the circuit of the CI run), with the 100 us
+supply ramp among them (Design notes, section Crossings).
 
 | crossing | missed | held |
 |---|---|---|
-| ss, 1.26 V, 0 C, res and cap high | NF 6.67 dB, noise after the pair 1.60 of the pair's own | S11 -8.04 dB, IDD after trim 1.345 mA, phase margin 75.7 deg, start-up 11.1 us |
-| ff, 1.14 V, 70 C, res and cap low | IDD after trim over mismatch at the ff process: 8 of 20 samples above 1.54 mA (up to 1.650 mA) | NF 4.41 dB, S11 -8.43 dB, follower error 1.21 mV, phase margin 71.1 deg |
-| ss, 1.14 V, 0 C, res and cap low | NF 9.04 dB, S11 -6.22 dB, noise after the pair 7.66, 4 of 20 mismatch samples below 1.26 mA | IDD after trim 1.303 mA, DAC step 20.5 mV, start-up 8.2 us |
-| ff, 1.26 V, 70 C, res and cap high | S11 -7.86 dB, IDD after trim 1.543 mA, 11 of 20 mismatch samples above 1.54 mA | NF 3.41 dB, tap 15 at 0.486 V held within 0.93 mV |
-| ss, 1.14 V, 70 C, res high | NF 6.60 dB, noise after the pair 1.18 | S11 -8.41 dB, follower error 0.66 mV, phase margin 73.7 deg, start-up 11.5 us |
-| 100 us supply ramp, every corner | pw overshoots its final value by 58 to 157 mV at code 0 (peak 0.18 V) | codes 8 and 15 (below 12 mV) |
+| ss, 1.26 V, 0 C, res and cap high | NF 5.55 dB, noise after the pair 1.01 of the pair's own, 1 of 20 mismatch samples below 1.26 mA | S11 -10.42 dB, IDD after trim 1.333 mA, phase margin 75.7 deg, start-up 11.1 us |
+| ff, 1.14 V, 70 C, res and cap low | IDD after trim over mismatch at the ff process: 2 of 20 samples above 1.54 mA (up to 1.571 mA) | NF 4.20 dB, S11 -9.81 dB, follower error 1.21 mV, phase margin 71.1 deg |
+| ss, 1.14 V, 0 C, res and cap low | NF 6.93 dB, S11 -7.57 dB, noise after the pair 4.54, 4 of 20 mismatch samples below 1.26 mA | IDD after trim 1.291 mA, DAC step 20.5 mV, start-up 8.2 us |
+| ff, 1.26 V, 70 C, res and cap high | S11 -7.70 dB, 5 of 20 mismatch samples above 1.54 mA (up to 1.602 mA) | NF 3.41 dB, IDD after trim 1.525 mA, tap 15 at 0.486 V held within 0.93 mV |
+| ss, 1.14 V, 70 C, res high | NF 5.67 dB, 1 of 20 mismatch samples below 1.26 mA | S11 -11.03 dB, follower error 0.67 mV, phase margin 73.6 deg, start-up 11.5 us |
+| 100 us supply ramp, every corner | pw overshoots its final value by 58 to 157 mV at code 0 (peak 0.18 V) | codes 8 and 15 (below 11 mV) |
 
 ## Rows not met
 
@@ -224,15 +228,14 @@ the row names the crossings.
 
 | row | figure | limit | reason |
 |---|---|---|---|
-| nf | 5.61 dB at tt, 8.74 dB at ss_cold (3.41 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach after three recorded attempts. The schematic of the same circuit (with Ld 9 nH) gives 4.87 dB at tt, and the drawn cells add the rest (Cdc's bottom plate at the gate and the interstage wiring). At ss_cold the pair carries about 20 uA, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
-| nf_typ (stretch) | 5.61 dB at tt | at most 4.0 dB at tt | As nf. A stretch row gates nothing. |
-| s11 | -6.98 dB at ss_cold (-8.32 dB at tt, -8.13 dB at ff_hot) | at most -8 dB from 2.40 to 2.48 GHz at every corner | Out of reach after three recorded attempts. The gate's capacitance spreads from 0.43 to 0.50 pF over the corners while the input resistance at ss_cold is about 8.5 kohm, so one Lg cannot hold all three corners inside -8 dB. |
-| noise_after_pair (own row) | 5.93 at ss_cold | at most 1 | Tied to nf at ss_cold, where stage 1 loses about 6 dB at 20 uA of pair current. |
-| iip3 (stretch) | -30.5 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
-| crossing_trim_window | 8 of 20 samples above 1.54 mA at the ff process (up to 1.650 mA), 11 of 20 with res and cap high, 4 of 20 below 1.26 mA at ss with res and cap low; over 150 samples (make sweeps) 46 above at the ff process and 6 below at the ss process | 1.26 to 1.54 mA | At the ff process the pair's current at code 0 sits near the top of the window, lna_bias's 90 uA legs rise about 2.4% with res high, and the drawn lna_gm2 spreads M2's current more than its schematic. Not mended yet. |
+| nf | 6.78 dB at ss_cold (4.82 dB at tt, 3.43 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. There the pair carries about 20 uA at code 15, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
+| nf_typ (stretch) | 4.82 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
+| noise_after_pair (own row) | 3.56 at ss_cold | at most 1 | Tied to nf at ss_cold, where stage 1 loses 1.8 dB at 20 uA of pair current. |
+| iip3 (stretch) | -34.3 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
+| crossing_trim_window | at the ff process 2 of 20 samples above 1.54 mA (up to 1.571 mA), 5 of 20 with res and cap high; at the ss process 1 of 20 below 1.26 mA, 4 of 20 with res and cap low; over 150 samples (make sweeps) 23 above at the ff process and 3 below at the ss process | 1.26 to 1.54 mA | At the ff process the pair's current at code 0 sits near the top of the window, lna_bias's 90 uA legs rise about 2.4% with res high, and M2's mirror still spreads 0.48 to 0.70 mA over the samples. Not mended yet. |
+| crossing_s11 | -7.57 dB at ss, 1.14 V, 0 C with res and cap low, -7.70 dB at ff, 1.26 V, 70 C with res and cap high | at most -8 dB | Lg centres the match on the locked corners, where res and cap move with the process. Not mended yet. |
 | crossing_slow_ramp | pw overshoots by 58 to 157 mV at code 0 (peak 0.18 V) | at most 25 mV | The start-up hold is lifted by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. Not mended yet. |
 
 The plots were made by doc/plot_datasheet.py from the rf, trim and model run folders of the CI run
-of commit 65f4d25, and `make datasheet` makes them again from a whole `signoff run
-signoff/eisvogel.toml`. The crossings and sweeps ran with Ld at 9 nH, which moves neither the trim
-nor the supply current.
+of commit cef48ba, and `make datasheet` makes them again from a whole `signoff run
+signoff/eisvogel.toml`.

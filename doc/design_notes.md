@@ -29,8 +29,11 @@ fixed by the Q of 8 and the trimmed current at mid-scale, and what follows the p
 
 ### What extraction moved
 
+This table is for the circuit before the DC block moved ahead of Lg. The section "nf at tt: the DC
+block moved ahead of Lg and M2 narrowed" below gives the same comparison for the present circuit.
+
 The same circuit (Lg 9.4 nH, L3 18 nH) on the schematic (`signoff sim signoff/eisvogel.toml rf
---schematic` on commit ce32943) and with lna_in and lna_gm2 extracted (the CI run named in the README):
+--schematic` on commit ce32943) and with lna_in and lna_gm2 extracted (the CI run of commit 65f4d25):
 
 | corner | NF | S11 | C_in | stage-1 gain | pair's part of F | lna_gm2's part of F |
 |---|---|---|---|---|---|---|
@@ -48,7 +51,9 @@ The drawn lna_gm2 also spreads M2's current more over the 20 mismatch samples: 0
 the CI run, against 0.52 to 0.62 mA on the schematic of the same circuit (`signoff sim
 signoff/eisvogel.toml trim --corner tt --schematic`). The trim absorbs it
 (idd_trim_mismatch 1.361 to 1.485 mA), but 9 of the 20 samples trim to an end code. A check of four
-separate 1 um fingers showed independent mismatch draws, so the cause is not found yet.
+separate 1 um fingers showed independent mismatch draws, so the cause was not found then. The
+study in the section on the narrower M2 below shows that the kit's mismatch model spreads separate
+1 um fingers more than one device of the same area.
 
 ### Noise figure and match: attempts
 
@@ -100,41 +105,124 @@ capacitor gone) and Lg's loss (0.37) leave little room with the pair at 131 uA. 
 gate's capacitance spreads by about 8% either side of tt over the corners while the input resistance
 at ss_cold is about 8.5 kohm, so the reactance alone moves S11 past -8 dB at one end. Lowering Rf
 helps S11 at ss_cold only a little, because the input resistance there is not set by Rf alone, and
-costs noise at tt. Both rows stay in signoff/pending with these figures.
+costs noise at tt. Both rows stayed in signoff/pending with these figures until the change of the
+next section met nf at tt and s11 at every corner. nf at ss_cold stays pending with the analysis
+above.
+
+### nf at tt: the DC block moved ahead of Lg and M2 narrowed
+
+With the whole specification built, nf at tt was taken up again. The budget of the CI run of
+commit f501582 at tt (F = 3.64) showed two parts that the circuit, not the kit, set. The gate
+carried 65 fF of wiring, 44 fF of it Cdc's bottom plate over the substrate, and everything after the
+pair gave 0.99 of F, of which M2 gave 0.63. Because L3 runs near its series resonance, the pair's
+current flows into M2's gate capacitance C2, so v(g2) is about i / (w C2) and M2's noise referred to
+the input grows with C2 squared while it falls only with M2's gm. M2 was 110 um wide, most of C2.
+
+The tt, ss_cold and ff_hot decks of that CI run were run again by hand in ngspice, at that run's
+codes (9, 15 and 0), with the extracted netlists and the top edited as the table says:
+
+| change | NF at tt | S11 at tt / ss_cold / ff_hot |
+|---|---|---|
+| none | 5.61 dB | -8.32 / -6.98 / -8.13 dB |
+| Cdc ahead of Lg with its bottom plates (44 fF) on rfin, Lg 10.2 nH | 5.34 dB | -9.58 / -7.14 / -9.12 dB |
+| and M2 at 55 of its 110 fingers with 9 of the diode's 17, L3 30 nH | 5.01 dB | -9.37 / -7.44 / -7.36 dB |
+| and instead M2 as 19 fingers of 3 um with a diode of 3, its cascode-node and gate wiring halved, L3 30 nH | 4.94 dB | -10.01 / -7.34 / -8.60 dB |
+| the same with L3 34 nH | 4.84 dB | -9.03 / -7.67 / -6.03 dB |
+
+L3 closer to resonance helps NF but moves the drain up in impedance, and at ff_hot Miller then pulls
+S11 past -8 dB, so L3 stays at 30 nH.
+
+M2 at half its width spreads its mirror more. A deck of lna_gm2 alone, fed 90 uA with its output
+held at vdd, was run by hand at tt over the mismatch seeds of the trim bench's sample header.
+Separate fingers of 1 um spread more in the kit's mismatch model than one device of the same area.
+Over seeds 1 to 20 the extracted cell of commit f501582 gave sigma 7.7% of M2's current, the same
+netlist with the diode's 17 fingers merged into one device 5.6%, and the schematic 5.6%. The table
+writes M2 and the diode out as separate fingers in that extracted netlist, with its wiring, over
+seeds 1 to 60. With wider fingers the smaller mirror spreads less than the old one:
+
+| M2 and diode fingers | sigma of M2's current, 60 seeds |
+|---|---|
+| 110 and 17 of 1 um (the old cell) | 8.6% |
+| 19 and 3 of 2 um | 7.7% |
+| 13 and 2 of 3 um | 7.0% |
+| 19 and 3 of 3 um (taken) | 6.7% |
+
+So the circuit changed in four ways (commit 2a693de). The DC block left lna_in and sits in the top
+ahead of Lg as six 22.5 um MIM units with their bottom plates on rfin (6.3 pF, estimated 70 fF to
+the substrate). M2 is 19 fingers of 3 um and the diode 3 of 3 um. Rf moved to a 0.35 um res_high_po
+body 20 um long, which has a sixteenth of the old body's area beside the gate and drain. L3 is 30 nH.
+The tt trim now picks code 11 (the pair at 146 uA instead of 131 uA), because M2 draws a little
+less. With both cells redrawn and extracted, Lg was swept with `signoff sim signoff/eisvogel.toml rf`
+at each corner on that tree:
+
+| Lg | NF at tt | S11 at tt / ss_cold / ff_hot |
+|---|---|---|
+| 9.8 nH | 4.63 dB | -10.73 / -6.07 / -12.01 dB |
+| 10.2 nH | 4.69 dB | -11.42 / -7.06 / -10.56 dB |
+| 10.6 nH | 4.77 dB | -10.85 / -8.14 / -9.24 dB |
+| 10.8 nH (taken) | 4.82 dB | -10.40 / -8.68 / -8.65 dB |
+
+Lg at 10.8 nH centres the match between ss_cold and ff_hot, so s11 is met at every corner, and nf
+keeps 0.18 dB of margin at tt. The CI run named in the README gives at tt F = 3.03, of which the
+source gives 1, the pair 1.02, Lg's loss 0.43, Rf 0.05, L3 0.15, lna_gm2 0.34, Ld and lna_buf 0.04,
+with the stage-1 gain to lna_gm2's input at +7.3 dB (it was +2.1 dB).
+
+What extraction moves now, from `signoff sim signoff/eisvogel.toml rf --schematic` at each corner on
+the tree of commit e4848c2 against the CI run:
+
+| corner | NF, schematic / extracted | S11, schematic / extracted | C_in, schematic / extracted | stage-1 gain, schematic / extracted |
+|---|---|---|---|---|
+| tt | 4.50 / 4.82 dB | -16.60 / -10.40 dB | 0.414 / 0.449 pF | 7.9 / 7.3 dB |
+| ss_cold | 6.47 / 6.78 dB | -6.97 / -8.68 dB | 0.375 / 0.407 pF | -1.7 / -1.8 dB |
+| ff_hot | 3.30 / 3.43 dB | -11.16 / -8.65 dB | 0.478 / 0.498 pF | 18.7 / 18.2 dB |
+
+Lg is tuned for the extracted cells, which is why the schematic column misses S11 at ss_cold.
+
+The change costs three things. IIP3 at tt and code 8 fell from -30.5 to -34.3 dBm, because the
+stage-1 gain rose by 5 dB. At ss_cold the gate's conductance is now slightly negative (Rin about
+-50 kohm, -20 uS against the 2.4 mS that the source presents there through Lg), while K stays above
+300 over 0.1 to 10 GHz. The tt trim sits at code 11, three codes above mid-scale (code 8 gives
+1.377 mA, 1.6% under the target). The design review records the change and these findings (W1 to
+W6). nf at ss_cold is still 6.78 dB and stays in signoff/pending with the analysis above.
 
 ### Crossings
 
-`make crossings` on commit 51aea93 ran in_op (schematic), amp_dc, loop, startup, trim (with 20
-samples), rf and quiet at five crossings, with lna_in and lna_gm2 extracted. startup_slow ran by hand
-(`signoff sim signoff/crossings/eisvogel.toml startup_slow`) on the schematic of commit 6927819 at
-the same five crossings and the three locked corners, and `make crossings` runs it too from now on.
+`make crossings` on commit 2a693de (the circuit of the CI run named in the README) ran in_op
+(schematic), amp_dc, loop, startup, startup_slow, trim (with 20 samples), rf and quiet at five
+crossings, with lna_in and lna_gm2 extracted, and the trim's 20 samples once more at the ff process.
 The corners are in signoff/crossings/eisvogel.toml.
 
 | crossing | what missed | what held |
 |---|---|---|
-| ss, 1.26 V, 0 C, res and cap high | nf 6.67 dB, noise_after_pair 1.60 | s11 -8.04 dB, idd_trim 1.345 mA, loop 75.7 deg, startup 11.1 us |
-| ff, 1.14 V, 70 C, res and cap low | idd_trim_mismatch at the ff process: 8 of 20 samples above 1.54 mA (up to 1.650 mA) | nf 4.41 dB, s11 -8.43 dB, follower error 1.21 mV, loop 71.1 deg |
-| ss, 1.14 V, 0 C, res and cap low | nf 9.04 dB, s11 -6.22 dB, noise_after_pair 7.66, idd_trim_mismatch 4 of 20 below 1.26 mA | idd_trim 1.303 mA, DAC step 20.5 mV, startup 8.2 us |
-| ff, 1.26 V, 70 C, res and cap high | s11 -7.86 dB, idd_trim 1.543 mA, idd_trim_mismatch 11 of 20 above 1.54 mA | nf 3.41 dB, tap 15 at 0.486 V held within 0.93 mV |
-| ss, 1.14 V, 70 C, res high | nf 6.60 dB, noise_after_pair 1.18 | s11 -8.41 dB, follower error 0.66 mV, loop 73.7 deg, startup 11.5 us |
-| 100 us supply ramp, every corner | the p-well overshoots its final value by 58 to 157 mV at code 0 (peak 0.18 V) | codes 8 and 15 (below 12 mV) |
+| ss, 1.26 V, 0 C, res and cap high | nf 5.55 dB, noise_after_pair 1.01, idd_trim_mismatch at the ss process: 1 of 20 samples below 1.26 mA (1.252 mA) | s11 -10.42 dB, idd_trim 1.333 mA, loop 75.7 deg, startup 11.1 us |
+| ff, 1.14 V, 70 C, res and cap low | idd_trim_mismatch at the ff process: 2 of 20 samples above 1.54 mA (up to 1.571 mA) | nf 4.20 dB, s11 -9.81 dB, follower error 1.21 mV, loop 71.1 deg |
+| ss, 1.14 V, 0 C, res and cap low | nf 6.93 dB, s11 -7.57 dB, noise_after_pair 4.54, idd_trim_mismatch 4 of 20 below 1.26 mA (down to 1.211 mA) | idd_trim 1.291 mA, DAC step 20.5 mV, startup 8.2 us |
+| ff, 1.26 V, 70 C, res and cap high | s11 -7.70 dB, idd_trim_mismatch 5 of 20 above 1.54 mA (up to 1.602 mA) | nf 3.41 dB, idd_trim 1.525 mA, tap 15 at 0.486 V held within 0.93 mV |
+| ss, 1.14 V, 70 C, res high | nf 5.67 dB, idd_trim_mismatch at the ss process: 1 of 20 below 1.26 mA | s11 -11.03 dB, noise_after_pair 0.76, follower error 0.67 mV, loop 73.6 deg, startup 11.5 us |
+| 100 us supply ramp, every corner | the p-well overshoots its final value by 58 to 157 mV at code 0 (peak 0.18 V) | codes 8 and 15 (below 11 mV) |
 
-The nf and s11 misses are the ones analysed above. The trim's current window is the tightest of
-these: at the ff process the pair's current at code 0 sits near the top of the window, and with
-res high lna_bias's 90 uA legs rise about 2.4%, because its references' V_SD is set by a resistor.
-The wider mismatch spread of the drawn lna_gm2 adds to it. Both are listed in signoff/pending.
-The slow ramp misses because the start-up hold is lifted by the ramp's slope, which a 100 us ramp
-does not give. The overshoot stays far below the body junction's turn-on, and it is listed too.
+The nf misses at ss are the ones analysed above. S11 misses at the two crossings where res and cap
+sit opposite to the process (ss with them low, ff with them high), because the match is centred on
+the locked corners, where they move together. The trim's current window is the tightest of the rest.
+At the ff process the pair's current at code 0 sits near the top of the window, and with res high
+lna_bias's 90 uA legs rise about 2.4%, because its references' V_SD is set by a resistor. The smaller
+M2 draws a little less than before, which moved the ff samples down (2 of 20 above the window where
+8 of 20 were on commit 51aea93) and the ss samples toward the lower edge. Both are listed in
+signoff/pending. The slow ramp misses because the start-up hold is lifted by the ramp's slope, which
+a 100 us ramp does not give. The overshoot stays far below the body junction's turn-on, and it is
+listed too.
 
 ### Sweeps
 
 `make sweeps` runs what is too long for CI. It repeats the production trim over 150 mismatch
 samples with each corner's process and passives (always at 1.2 V and 27 C), and then runs the
 two-tone IIP3 bench at each corner at codes 0 and 15 and at that corner's trimmed code. The run
-recorded here is `make sweeps` on commit bd35961, with lna_in and lna_gm2 extracted as in CI. It took
-2151 s of wall time (36 minutes), and its logs and summary are in build/sweeps/. That commit still
-has Ld at 9 nH. The trim does not see Ld, but the IIP3 figures predate the change to 8.5 nH, after
-which CI gives -30.5 dBm at tt and code 8.
+recorded here is `make sweeps` on commit 2a693de (the circuit of the CI run named in the README),
+with lna_in and lna_gm2 extracted as in CI. It took 1955 s of wall time (33 minutes), with
+`make crossings` running beside it for its first part. Its logs and summary went to build/sweeps/ of
+the tree it ran in, which is not committed.
+The run before it, on commit bd35961 (the circuit before the DC block moved and M2 narrowed), is
+given for comparison where it differs.
 
 Each corner is one pipeline, the trim and then IIP3, and every `signoff sim` in it gets `-j 1`.
 Without `-j`, `signoff sim signoff/eisvogel.toml trim --corner tt --samples 3` started four trim
@@ -144,57 +232,56 @@ as a shared library inside its Python process, so each of those processes is one
 than three simulations running. N was chosen from a timing run. The nominal run and two samples at
 each corner, all three corners at once with `-j 1`, took 39 to 41 s, about 13 s per trim run, and
 one IIP3 run took 107 s at tt, 124 s at ss_cold and 137 s at ff_hot. The tt pipeline is the longest
-(N + 1 trim runs and three IIP3 runs), and N = 150 puts it near 40 minutes. In the recorded run a
-trim run took about 12.3 s, the trims ended after 31 minutes and the IIP3 runs after 36.
+(N + 1 trim runs and three IIP3 runs), and N = 150 puts it near 40 minutes. In the run on commit
+bd35961 a trim run took about 12.3 s, the trims ended after 31 minutes and the IIP3 runs after 36.
 
 The trim, over 150 samples a corner (sigma is the sample standard deviation):
 
-| process and passives | nominal code | IDD after trim | sigma | samples 1 to 20 | below 1.26 mA | above 1.54 mA | code | code sigma | trim_reached = 0 |
+| process and passives | nominal code | IDD after trim | sigma | samples 1 to 20 | below 1.26 mA | above 1.54 mA | code | code sigma | at an end code |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 1.300 to 1.501 mA | 0.024 mA | 1.361 to 1.485 mA | 0 | 0 | 0 to 15 | 5.38 | 52 |
-| ss, res and cap high (ss_cold) | 15 | 1.202 to 1.439 mA | 0.045 mA | 1.262 to 1.424 mA | 6 | 0 | 0 to 15 | 3.08 | 136 |
-| ff, res and cap low (ff_hot) | 0 | 1.396 to 1.667 mA | 0.054 mA | 1.423 to 1.651 mA | 0 | 46 | 0 to 4 | 0.34 | 148 |
+| tt | 11 | 1.344 to 1.459 mA | 0.012 mA | 1.352 to 1.414 mA | 0 | 0 | 0 to 15 | 4.84 | 41 |
+| ss, res and cap high (ss_cold) | 15 | 1.243 to 1.407 mA | 0.036 mA | 1.252 to 1.406 mA | 3 | 0 | 1 to 15 | 1.34 | 143 |
+| ff, res and cap low (ff_hot) | 0 | 1.409 to 1.619 mA | 0.040 mA | 1.409 to 1.571 mA | 0 | 23 | 0 to 1 | 0.08 | 148 |
 
-Every sample ran. Samples 1 to 20 are the same draws as CI's, and at tt they give CI's 1.361 to
-1.485 mA again. The samples that leave the window are those with the largest error in M2's mirror.
-Reading i_gm2_ma, idd_code0_ma and idd_code15_ma from the same logs, M2's current spreads from 0.44
-to 0.73 mA at tt (sigma 0.052 mA), and about as much at ss and ff, while codes 0 to 15 move the
-supply current by only 0.096 mA at tt, 0.050 mA at ss and 0.183 mA at ff on average. At ss and ff
-the nominal trim already sits at an end code, so M2's error reaches the supply current untrimmed.
-The 46 samples above the window at ff have M2 at 0.62 to 0.75 mA, the 6 below it at ss have M2 at
-0.44 to 0.49 mA, and the supply current follows M2's current with a correlation of 0.99 at ff and
-0.98 at ss.
+Every sample ran. Samples 1 to 20 are the same draws as CI's, and at tt they give CI's 1.352 to
+1.414 mA again. The samples that leave the window are those with the largest error in M2's mirror.
+Reading i_gm2_ma, idd_code0_ma and idd_code15_ma from the same logs, M2's current spreads from 0.48
+to 0.69 mA at tt (sigma 0.039 mA, against 0.052 mA on commit bd35961), and about as much at ss and
+ff, while codes 0 to 15 move the supply current by only 0.096 mA at tt, 0.050 mA at ss and 0.183 mA
+at ff on average. At ss and ff the nominal trim already sits at an end code, so M2's error reaches
+the supply current untrimmed. The 23 samples above the window at ff have M2 at 0.62 to 0.70 mA, the
+3 below it at ss have M2 at 0.48 to 0.49 mA, and the supply current follows M2's current with a
+correlation of 0.99 at ff and 0.98 at ss.
 
-The IIP3 bench takes its code from `--at code=...`, so benches/iip3.sp and eisvogel/ are left as
-they are. The deck still carries its own `.param code=8` after the line that signoff writes, so
-the table gives the p-well voltage from ngspice's initial transient solution in each run's log, which
-shows that the requested code took effect. At ss_cold and ff_hot the trimmed code is an end code, so
-those corners have two runs.
+The IIP3 bench takes its code from `--at code=...`, and the p-well voltage in each run's log shows
+that the requested code took effect. At ss_cold and ff_hot the trimmed code is an end code, so those
+corners have two runs.
 
 | corner | code | p-well at the start | IIP3 |
 |---|---|---|---|
-| tt | 0 | 0.026 V | -27.3 dBm |
-| tt | 9 (trimmed) | 0.251 V | -29.5 dBm |
-| tt | 15 | 0.402 V | -31.2 dBm |
-| ss_cold | 0 | 0.027 V | -23.9 dBm |
-| ss_cold | 15 (trimmed) | 0.431 V | -23.2 dBm |
-| ff_hot | 0 (trimmed) | 0.024 V | -37.3 dBm |
-| ff_hot | 15 | 0.369 V | -37.7 dBm |
+| tt | 0 | 0.026 V | -32.8 dBm |
+| tt | 11 (trimmed) | 0.302 V | -34.9 dBm |
+| tt | 15 | 0.402 V | -35.6 dBm |
+| ss_cold | 0 | 0.027 V | -26.6 dBm |
+| ss_cold | 15 (trimmed) | 0.431 V | -26.7 dBm |
+| ff_hot | 0 (trimmed) | 0.024 V | -37.6 dBm |
+| ff_hot | 15 | 0.369 V | -37.9 dBm |
 
-The code moves IIP3 by 3.9 dB at tt and by less than 1 dB at ss_cold and ff_hot, and the CI run's
-figures at code 8 fall within the span of the end codes at every corner. The stretch row's -15 dBm at tt is
-missed at every code by at least 12 dB.
+The code moves IIP3 by 2.8 dB at tt and by less than 0.5 dB at ss_cold and ff_hot, and the CI run's
+figures at code 8 fall within the span of the end codes at every corner. The higher stage-1 gain
+of the present circuit costs up to 5.5 dB at tt, about 3 dB at ss_cold and less than 0.5 dB at
+ff_hot against the run on commit bd35961, and the stretch row's -15 dBm at tt is missed at every
+code by more than 17 dB.
 
-For idd_trim_mismatch, which CI judges on 20 samples at tt, the 150 samples at tt all hold, but
-they reach 0.06 mA lower and 0.02 mA higher than CI's 20, and 52 of them trim to an end code with
-trim_reached = 0, so the margin left at tt is about 0.04 mA at either edge. For crossing_trim_window
-in signoff/pending the sweep confirms the miss with more samples. At the ff process 46 of 150 (31%)
-are above 1.54 mA, up to 1.667 mA, where 8 of the first 20 were, and at the ss process with res and
-cap high 6 of 150 are below 1.26 mA, down to 1.202 mA, although none of the first 20 is. That row
-stays open until M2's mirror spreads less or the trim reaches further. The share inside the window
-on transistors (100%, 96% and 69% at tt, ss and ff) is close to the model's trim yield over 200
-draws (100%, 98.5% and 61%, section "Trim yield on the model"), which rests on only 20 samples of
-the blocks.
+For idd_trim_mismatch, which CI judges on 20 samples at tt, the 150 samples at tt all hold, with
+about 0.08 mA of margin at either edge (it was 0.04 mA), and 41 of them trim to an end code. For
+crossing_trim_window in signoff/pending the sweep confirms the miss with more samples, though
+smaller than before. At the ff process 23 of 150 (15%) are above 1.54 mA, up to 1.619 mA (46 of 150
+on commit bd35961), and at the ss process with res and cap high 3 of 150 are below 1.26 mA, down to
+1.243 mA (6 of 150). That row stays open until M2's mirror spreads less or the trim reaches further.
+The share inside the window on transistors (100%, 98% and 85% at tt, ss and ff) is close to the
+model's trim yield over 200 draws (100%, 97% and 85.5%, section "Trim yield on the model"), which
+rests on only 20 samples of the blocks.
 
 ## The model
 
@@ -207,25 +294,27 @@ two-port that its own simulation measured, so the model reads like the block dia
 | pair and well current | benches/model_in_idle.sp, the same codes, a transient | log-linear in the code |
 | lna_gm2, lna_buf | benches/model_stages.sp, fed the mirror currents that the legs deck measured | Y matrix and noise, between inter and tank, and tank and out |
 | every other leg | benches/model_legs.sp at all 16 codes (lna_bias, fbb_dac, fbb_amp, lna_gm2 and lna_buf at DC) | supply current and p-well voltage against the code |
-| Lg, L3, Ld and the wire loads | read from ip/eisvogel.spice, each inductor's impedance simulated alone | series branches, Ld to AC ground, shunt capacitors |
+| the DC block, Lg, L3, Ld and the wire loads | read from ip/eisvogel.spice, the DC block and each inductor simulated alone for its impedance | series branches (the DC block from rfin to rfdc, Lg from rfdc to the gate), Ld to AC ground, shunt capacitors |
 
 The gain is v(out) over half the source EMF. The noise factor adds each source's output density
 through the same matrix, with the source at 290 K and the blocks at the corner's temperature. Between
 the measured codes lna_in's admittances are interpolated linearly and its currents log-linearly.
 The imaginary part of each block's noise correlation is not measured (ngspice gives no cross
 spectrum) and is taken as zero, because only the difference of the two port currents is measured.
-At tt, leaving lna_in's measured correlation out moves F from 3.674 to 3.654, so the unmeasured part is small. The model's noise budget at tt (pair with Rf 1.27, Lg 0.37, L3 0.11, lna_gm2 0.81, Ld 0.06, lna_buf 0.05) agrees with the chain's .noise contributions block by block.
+On the circuit of commit 65f4d25 at tt, leaving lna_in's measured correlation out moved F from 3.674 to 3.654, so the unmeasured part is small, and the model's noise budget (pair with Rf 1.27, Lg 0.37, L3 0.11, lna_gm2 0.81, Ld 0.06, lna_buf 0.05) agreed with the chain's .noise contributions block by block.
 
-The CI run named in the README (`bash .ci/run` on commit 65f4d25, lna_in and lna_gm2 extracted)
+The CI run named in the README (`bash .ci/run` on commit cef48ba, lna_in and lna_gm2 extracted)
 compared the model with the chain at the code that the transistor trim picked:
 
 | corner | code (chain, model) | gain, chain / model | NF, chain / model | IDD, chain / model |
 |---|---|---|---|---|
-| tt | 9, 9 | 30.01 / 29.94 dB | 5.61 / 5.63 dB | 1.3980 / 1.3982 mA |
-| ss_cold | 15, 15 | 19.80 / 19.73 dB | 8.74 / 8.84 dB | 1.2346 / 1.2346 mA |
-| ff_hot | 0, 0 | 37.80 / 37.72 dB | 3.41 / 3.41 dB | 2.1756 / 2.1756 mA |
+| tt | 11, 11 | 34.39 / 34.31 dB | 4.82 / 4.81 dB | 1.3977 / 1.3979 mA |
+| ss_cold | 15, 15 | 23.91 / 23.83 dB | 6.78 / 6.80 dB | 1.2227 / 1.2227 mA |
+| ff_hot | 0, 0 | 40.21 / 40.12 dB | 3.43 / 3.41 dB | 2.1564 / 2.1564 mA |
 
-So model_gain is met with a 0.09 dB worst error against its 1 dB limit.
+So model_gain is met with a 0.09 dB worst error against its 1 dB limit. Before the DC block moved,
+the same comparison (CI run of commit 65f4d25) gave errors of at most 0.09 dB in gain and 0.10 dB in
+noise figure.
 
 ### Trim yield on the model
 
@@ -239,14 +328,14 @@ passes. The CI run gave:
 
 | process | IDD at code 8 before trim | IDD after trim | trim yield |
 |---|---|---|---|
-| tt | 1.266 to 1.558 mA (sigma 51 uA) | 1.323 to 1.519 mA (sigma 22 uA) | 100% |
-| ss | 1.193 to 1.476 mA (sigma 49 uA) | 1.224 to 1.457 mA (sigma 43 uA) | 98.5% |
-| ff | 1.460 to 1.766 mA (sigma 53 uA) | 1.406 to 1.685 mA (sigma 53 uA) | 61% |
+| tt | 1.282 to 1.482 mA (sigma 38 uA) | 1.339 to 1.442 mA (sigma 12 uA) | 100% |
+| ss | 1.209 to 1.403 mA (sigma 37 uA) | 1.240 to 1.407 mA (sigma 36 uA) | 97% |
+| ff | 1.477 to 1.686 mA (sigma 38 uA) | 1.405 to 1.603 mA (sigma 38 uA) | 85.5% |
 
 At ss and ff the nominal part already trims to an end code, so the trim takes little of the
 spread out there, and the sigma after trim is nearly the sigma before.
-The ff figure agrees with the 12 of 20 transistor samples inside the window in the crossings run
-(crossing_trim_window in signoff/pending). The own row trim_yield_typ asks for 90% at the typical
+The ff figure agrees with the 18 of 20 transistor samples inside the window at the ff process in
+the crossings run (crossing_trim_window in signoff/pending). The own row trim_yield_typ asks for 90% at the typical
 process, and the planted fault bias_sink_half (the large mirror's reference sink drawn at the size of
 the 10 uA sink beside it) takes it to 0%, because the gain stages then run at about half their
 current and no code brings the supply current back to the window.
@@ -255,15 +344,18 @@ current and no code brings the supply current back to the window.
 
 - The first lna_in two-port deck took its idle current from a transient of the same netlist that
   holds the 1 F port capacitors. At ss, sample 18, code 12 that transient crawled for minutes. The
-  idle current now comes from benches/model_in_idle.sp, lna_in with the source's 50 ohm and its output
-  open, and the port capacitors of the two-port decks are 1 uF.
+  idle current now comes from benches/model_in_idle.sp, lna_in with its output open, and the port
+  capacitors of the two-port decks are 1 uF.
+- Moving the DC block out of lna_in would have left the two-port deck driving the gate from a
+  grounded source and the idle deck holding it at 0 V through 50 ohm. Each port is now driven through
+  1 uF and the idle deck leaves the input open, as the DC block does in the top.
 - ngspice's `noise` with one point returns scalars that cannot be indexed, so every noise run takes
   two points and reads the first.
 
 ## First cut at the corners
 
 The first transistor cut was judged by `signoff run signoff/eisvogel.toml` on the schematic, the run
-recorded in the README. The trim runs at 1.2 V and 27 C with the corner's process and passives, and
+that the README recorded then. The trim runs at 1.2 V and 27 C with the corner's process and passives, and
 every corner row uses that code. The reach is the supply current from code 0 to code 15 at 1.2 V and
 27 C.
 
@@ -409,8 +501,8 @@ schematic while designing, unless a bullet names another run or the extracted ce
 - Magic waits on its console after a script error, so `make layout` closes its input and checks that
   the .mag appeared. A label counts as a port only after `port make`.
 - `save` of a subcell renamed the top cell, so the scripts use `writeall force`.
-- The kit's MIM generator stops at 30 um a side, so Cdc and Cpw are four equal units each in both the
-  script and the schematic.
+- The kit's MIM generator stops at 30 um a side, so Cpw is four equal units in both the script and
+  the schematic, and the DC block in the top is six.
 - lna_gm2's diode and M2 have odd finger counts, so they cannot share drain columns without joining
   xd to cas. Every finger is a device of its own on one row, interdigitated with a shorted dummy at
   each end (centroids 0.04 um apart).
@@ -419,8 +511,16 @@ schematic while designing, unless a bullet names another run or the extracted ce
   via1 drawing routine.
 - `$side / 2` is integer division in Tcl when the side is a whole number, which offset a stub when a
   MIM side was changed. Every halving uses `/ 2.0`.
+- When M2 shrank to 19 fingers of 3 um, the mirror row became shorter than the cascodes above it.
+  LVS then found cas split in two, because the m3 bar over M2's drains stopped before the cascode's
+  strap, and Rb measured 0.17 by 0.455 um, because the substrate ring, sized to the row, ran across
+  it. The bar now reaches the strap, and the ring spans the row or Rb, whichever is longer.
+- Rf on a 0.35 um body has a 1.08 um head where the 1.41 um body had 1.91 um, so the offsets to its
+  contacts are one variable.
 
 ### Benches and measurement
+- The pair's probe looked for MN1 with its gate on g, which no longer exists once lna_in's input is
+  the gate itself, so the rf bench stopped. The probe now looks for the gate on in.
 - An extracted cell has its devices split into fingers and renamed, so the benches' probes of MN1,
   M2 and the buffer's sink broke. The trim and rf benches now find the devices in the netlist by
   model, gate net and drain net, and add up the fingers. ngspice gives each finger's id in its
