@@ -5,11 +5,11 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* 50 ohm source, the top's DC block and a gate inductor
+* 50 ohm source, and the top's DC block and Lg
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
 Xdcb rfin rfdc rf_dcblock
-XLg rfdc gate ind_q8 l=9.8n
+XLg rfdc gate ind_q8 l=10.8n
 Vmeas gate gin dc 0
 Xin gin stage1 pw vdd vss lna_in
 

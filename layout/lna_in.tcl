@@ -77,7 +77,7 @@ proc strap {bbox finger l nf x_gate x_sd} {
     }
     rect m2 $xa [expr {$y_drain - $h / 2}] [lindex $x_sd 0] [expr {$y_drain + $h / 2}]
     rect m2 $xa [expr {$y_source - $h / 2}] [lindex $x_sd 1] [expr {$y_source + $h / 2}]
-    return [list $y_drain $y_source [expr {$yc + $f + 0.305}]]
+    return [list $y_drain $y_source [expr {$yc + $f + 0.305}] [expr {$yc - $f - 0.305}]]
 }
 
 drc off
@@ -114,7 +114,7 @@ set y_vss -9
 set cpw [place XCpw sky130_fd_pr__cap_mim_m3_1 [expr {$x_vdd + 3}] 0 w $cpw_side l $cpw_side nx 1 ny $cpw_units]
 
 # source and drain straps, gates to the left
-lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vss + 0.5}]]] ydn ysn
+lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vss + 0.5}]]] ydn ysn ygn_top y_gate
 lassign [strap $mp1 [expr {$mp1_w / double($mp1_nf)}] $mp1_l $mp1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vdd + 0.5}]]] ydp ysp ygp
 
 # out: Rf's lower end level with MN1's drain strap, so that out stays next to the pair
@@ -138,8 +138,7 @@ via via2 $x_rf $ydn
 rect m3 [expr {$x_rf - 0.2}] [expr {$ydn - 0.2}] $x_drain [expr {$ydn + 0.2}]
 via via2 $x_drain $ydn
 
-# gate: the pair's gate bars and Rf's upper end on one m2 trunk
-set y_gate [expr {([lindex $mn1 1] + [lindex $mn1 3]) / 2 - $mn1_w / double($mn1_nf) / 2 - 0.305}]
+# gate: the pair's gate bars, from MN1's lower one up, and Rf's upper end on one m2 trunk
 via via1 $x_rf [expr {$y_rf_top - 0.4}]
 rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_top - 0.7}] [expr {$x_rf + 0.3}] [expr {$y_rf_top + 0.2}]
 rect m2 [expr {$x_rf - 0.3}] [expr {$y_rf_top - 0.2}] [expr {$x_gate + 0.2}] [expr {$y_rf_top + 0.2}]
