@@ -239,7 +239,8 @@ block out of lna_in into the top, ahead of Lg, with its bottom plates on rfin, n
 fingers of 3 um with a diode of 3, puts Rf on a 0.35 um body, and retunes L3 (30 nH) and Lg (10.8 nH).
 lna_in keeps its ports, and its input is now the pair's gate. The change was reviewed in the same way,
 by hand from the what-if runs in the design notes. Figures in the fix column come from the CI run
-named in the README.
+named in the README, with lna_in and lna_gm2 extracted, unless they name a hand run of the design
+notes or the CI run of commit 65f4d25.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +276,7 @@ named in the README.
        sigma over 20 seeds in the kit's model).
      - serious
      - Fingers of 3 um, which the kit's model spreads less than 1 um ones: 6.7% sigma over 60 seeds
-       against 8.6% for the old cell. Over CI's 20 samples the trimmed current spans 1.352 to
+       against 8.6% for the old cell (hand runs of the extracted cell, design notes). Over CI's 20 samples the trimmed current spans 1.352 to
        1.414 mA (it was 1.361 to 1.485 mA).
      - ``trim`` with 20 samples (locked row ``idd_trim_mismatch``); the mirror row of
        signoff/lna_gm2.toml; ``make sweeps``.
@@ -286,7 +287,7 @@ named in the README.
      - moderate
      - Accepted. K stays above 1 from 0.1 to 10 GHz at every corner (35 at ff_hot, 306 at ss_cold) and
        abs(Delta) below 0.69, so the chain is unconditionally stable with any passive source. L3 at
-       34 nH was refused because S11 at ff_hot fell to -6.0 dB.
+       34 nH was refused because S11 at ff_hot fell to -6.0 dB (hand run of the design notes).
      - ``rf`` (k_min, delta_max, s11) and own row ``quiet`` at codes 0, 8 and 15.
    * - W5
      - M2 draws a little less, so the tt trim moves from code 9 to code 11, three codes above
@@ -302,6 +303,6 @@ named in the README.
    * - W6
      - The higher stage-1 gain lowers IIP3.
      - minor
-     - Accepted. IIP3 at tt and code 8 falls from -30.5 to -34.3 dBm. The stretch row was missed by
+     - Accepted. IIP3 at tt and code 8 falls from -30.5 dBm (CI run of commit 65f4d25) to -34.3 dBm. The stretch row was missed by
        more than 15 dB before.
      - ``iip3`` (stretch row).

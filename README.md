@@ -57,6 +57,8 @@ p-well tie ring on pw and the deep n-well's ring on vdd. lna_gm2's diode fingers
 M2's on one row with a dummy at each end, so the ratio holds. `make layout` builds build/layout/*.mag,
 and `make pictures` draws doc/lna_in_layout.png and doc/lna_gm2_layout.png with doc/plot_layout.py.
 
+The figures come from the CI run named in the next section.
+
 | cell | area | DRC | LVS | own row, extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|
 | lna_in | 6955 um2 | clean | match | input capacitance at the gate, 0.444, 0.386 and 0.522 pF (at most 0.65) |

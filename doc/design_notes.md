@@ -178,8 +178,9 @@ the tree of commit e4848c2 against the CI run:
 
 Lg is tuned for the extracted cells, which is why the schematic column misses S11 at ss_cold.
 
-The change costs three things. IIP3 at tt and code 8 fell from -30.5 to -34.3 dBm, because the
-stage-1 gain rose by 5 dB. At ss_cold the gate's conductance is now slightly negative (Rin about
+The change costs three things, all read from the CI runs of commits 65f4d25 and cef48ba with lna_in
+and lna_gm2 extracted. IIP3 at tt and code 8 fell from -30.5 to -34.3 dBm, because the stage-1 gain
+rose by 5 dB. At ss_cold the gate's conductance is now slightly negative (Rin about
 -50 kohm, -20 uS against the 2.4 mS that the source presents there through Lg), while K stays above
 300 over 0.1 to 10 GHz. The tt trim sits at code 11, three codes above mid-scale (code 8 gives
 1.377 mA, 1.6% under the target). The design review records the change and these findings (W1 to
