@@ -13,7 +13,7 @@ Rs src rfin 50
 Xdcb rfin rfdc rf_dcblock
 XLg rfdc gate ind_q8 l=10.8n
 Vmeas gate gin dc 0
-Xin gin stage1 pw vdd vss lna_in
+Xin gin stage1 pw vdd vdd vss lna_in
 
 * p-well at the DAC tap (k + 1) x 25 mV
 Vpw pwsrc 0 {(code+1)*25m}

@@ -11,7 +11,7 @@ Rs src rfin 50
 Xdcb rfin rfdc rf_dcblock
 XLg rfdc gate ind_q8 l=10.8n
 Vmeas gate gin dc 0
-Xin gin stage1 pw vdd vss lna_in
+Xin gin stage1 pw vdd vdd vss lna_in
 
 * p-well at code 8's DAC tap, 0.225 V
 Vpw pwsrc 0 0.225

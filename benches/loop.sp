@@ -13,7 +13,7 @@ Iref vdd iref 10u
 Rs rfin 0 50
 Cload out 0 200f
 
-Xdut rfin out iref b3 b2 b1 b0 pw inn vdd vss eisvogel_open
+Xdut rfin out iref vdd b3 b2 b1 b0 pw inn vdd vss eisvogel_open
 
 * loop probe: closed at DC, open from well below 1 Hz
 Lprobe pw inn 1e6

@@ -8,12 +8,12 @@ Vpw pw 0 {pw_v}
 
 * copy a drives port 1 and copy b port 2, each port through 1 uF that leaves the DC free; the other
 * port is an AC short
-Xa ina outa pw vdd 0 lna_in
+Xa ina outa pw vdd vdd 0 lna_in
 C1a ina p1a 1u
 V1a p1a 0 dc 0 ac 1
 C2a outa p2a 1u
 V2a p2a 0 dc 0 ac 0
-Xb inb outb pw vdd 0 lna_in
+Xb inb outb pw vdd vdd 0 lna_in
 C1b inb p1b 1u
 V1b p1b 0 dc 0 ac 0
 C2b outb p2b 1u

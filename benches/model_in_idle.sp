@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vpw pw 0 {pw_v}
 
 * input and output open at DC, as behind the DC block and behind L3 and Cc
-Xin in out pwi vddi 0 lna_in
+Xin in out pwi vddi vddi 0 lna_in
 * ammeters for the pair's current and the forward-biased well's, both paid from vdd in the top
 Vddi vdd vddi 0
 Vpwi pw pwi 0

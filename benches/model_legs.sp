@@ -8,9 +8,9 @@ Iref vdd iref 10u
 .include benches/code_pins.inc
 
 * bias and body-bias path, the follower closed on its output as in the top
-Xbias iref ib_gm2_m ib_buf_m ib_dac ib_amp vdd 0 lna_bias
+Xbias iref ib_gm2_m ib_buf_m ib_dac ib_amp vdd vdd 0 lna_bias
 Xdac ib_dac tap b3 b2 b1 b0 vdd 0 fbb_dac
-Xamp tap pw pw ib_amp vdd 0 fbb_amp
+Xamp tap pw pw ib_amp vdd vdd 0 fbb_amp
 
 * gain stages at their DC loads; the ammeters read the mirror currents that the two-port decks use
 Vgm2_ib ib_gm2_m ib_gm2 0

@@ -14,7 +14,7 @@ Vs src 0 dc 0 pulse(0 10m 0.5n 10p 10p 50p 1)
 Rs src rfin 50
 Cload out 0 200f
 
-Xdut rfin out iref b3 b2 b1 b0 vdd vss eisvogel
+Xdut rfin out iref vdd b3 b2 b1 b0 vdd vss eisvogel
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 
 .param code=8
 
-Xdut rfin out iref b3 b2 b1 b0 vdd vss eisvogel
+Xdut rfin out iref vdd b3 b2 b1 b0 vdd vss eisvogel
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 10u

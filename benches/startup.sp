@@ -21,7 +21,7 @@ Rb0 p0 b0 1k
 Rs rfin 0 50
 Cload out 0 200f
 
-Xdut rfin out iref b3 b2 b1 b0 vdd vss eisvogel
+Xdut rfin out iref vdd b3 b2 b1 b0 vdd vss eisvogel
 
 .control
 set num_threads=1

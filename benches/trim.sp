@@ -12,7 +12,7 @@ Rs src rfin 50
 
 .include benches/code_pins.inc
 
-Xdut rfin out iref b3 b2 b1 b0 vdd 0 eisvogel
+Xdut rfin out iref vdd b3 b2 b1 b0 vdd 0 eisvogel
 Cload out 0 200f
 
 * figures of the trim, and the branches beside the supply current

@@ -166,8 +166,17 @@ def read_rf(folder):
 # drawing
 
 def label(path):
+    """A path as seen from the root of the project that holds it, so that no machine's folders show.
+
+    A run made in another clone (CI's, say) is named from its build folder on.
+    """
     path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    if path.is_relative_to(ROOT):
+        return str(path.relative_to(ROOT))
+    if "build" not in path.parts:
+        raise MissingInput(f"{path} is neither in this project nor in a project's build folder")
+    last = len(path.parts) - 1 - path.parts[::-1].index("build")
+    return str(Path(*path.parts[last:]))
 
 
 RUN_NAME = []

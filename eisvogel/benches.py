@@ -237,6 +237,44 @@ def bench_tone(corner):
                                       F_CARRIER, CHECK_CYCLES))
 
 
+# one tone stepped upwards in level: the first step is longer, for the chain to settle from its
+# operating point, and each step is measured over its last whole periods
+P1DB_LEVELS_DBM = tuple(range(-64, -26, 2))
+P1DB_FIRST_S = 40e-9
+P1DB_STEP_S = 15e-9
+P1DB_CYCLES = 20
+
+
+def _p1db_schedule():
+    """The PWL of the source's EMF amplitude and the time at which each step ends."""
+    points, ends, start = [], [], 0.0
+    for number, level in enumerate(P1DB_LEVELS_DBM):
+        amplitude = math.sqrt(8 * 50 * 10 ** (level / 10) * 1e-3)
+        end = start + (P1DB_FIRST_S if number == 0 else P1DB_STEP_S)
+        points += [(start + (1e-12 if number else 0), amplitude), (end, amplitude)]
+        ends.append(end)
+        start = end
+    return " ".join("%.6g %.6g" % point for point in points), ends
+
+
+def p1db_figures(folder):
+    _, ends = _p1db_schedule()
+    record = measure.read_wrdata(Path(folder) / "p1db.dat")
+    levels, gains = measure.step_gains(record["time"], record["vs"], record["vout"], F_CARRIER, ends,
+                                       P1DB_CYCLES)
+    figures = {"p1db_dbm": measure.p1db_dbm(levels, gains), "gain_small_db": gains[0]}
+    figures.update({"gain_db_at_m%ddbm" % -round(level): gain for level, gain in zip(levels, gains)})
+    return figures
+
+
+def bench_p1db(corner):
+    code = _trimmed_code(corner)
+    steps, ends = _p1db_schedule()
+    spice.run_deck(corner.deck("p1db", params={"code": code}, fills={"steps": steps, "stop": "%g" % ends[-1]}),
+                   corner.folder)
+    _say(**p1db_figures(corner.folder))
+
+
 # --- block simulations that feed the model ---
 
 MODEL_CODES = (0, 4, 8, 12, 15)
@@ -454,7 +492,7 @@ def bench_model(corner):
          idd_trim_sigma_ma=after.std(ddof=1))
 
 
-BENCHES_BY_NAME = {"rf": bench_rf, "trim": bench_trim, "tone": bench_tone,
+BENCHES_BY_NAME = {"rf": bench_rf, "trim": bench_trim, "tone": bench_tone, "p1db": bench_p1db,
                    "model": bench_model}
 
 

@@ -366,6 +366,72 @@ def two_tone_iip3_dbm(t, vs, vout, window=200e-9, rs=50.0):
     return two_tone(t, vs, vout, window, rs).iip3_dbm
 
 
+# compression
+
+def step_gains(t, vs, vout, f, ends, cycles, rs=50.0):
+    """Available input power (dBm) and gain v(out) / (EMF / 2) (dB) of each step of a stepped tone.
+
+    Each step is measured over the `cycles` whole periods that end at its entry of `ends`.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError("cycles must be a positive whole number")
+    if not (f > 0 and rs > 0):
+        raise ValueError("f and rs must be positive")
+    t = _finite(t, "time").astype(float)
+    if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) < 0):
+        raise ValueError("time must be a non-decreasing vector of at least two points")
+    vs, vout = (_finite(signal, "signal").astype(float) for signal in (vs, vout))
+    _same_length(t, vs, vout)
+    ends = _finite(ends, "ends").astype(float)
+    if ends.ndim != 1:
+        raise ValueError("ends must be a list of times")
+
+    duration = cycles / f
+    levels, gains = [], []
+    for end in ends:
+        slack = duration * 1e-6
+        if end > t[-1] + slack or end - duration < t[0] - slack:
+            raise ValueError(f"step ending at {end:.4g} s lies outside the record")
+        # from the last point at or before the window's start, so that the piece spans it whole
+        first = max(int(np.searchsorted(t, end - duration + slack, side="right")) - 1, 0)
+        last = int(np.searchsorted(t, end + slack, side="right"))
+        piece = slice(first, last)
+        grid, (source, output) = _window(t[piece], [vs[piece], vout[piece]], duration)
+        amplitude = abs(_line(grid, source, f))
+        if amplitude == 0:
+            raise ValueError(f"no source tone in the step ending at {end:.4g} s")
+        levels.append(_dbm(amplitude**2 / (8 * rs)))
+        gains.append(20 * math.log10(abs(_line(grid, output, f)) / (amplitude / 2)))
+    return np.array(levels), np.array(gains)
+
+
+def p1db_dbm(levels_dbm, gains_db, flat_db=0.1):
+    """Input power where the gain has fallen 1 dB below its small-signal value.
+
+    The two lowest levels give the small-signal gain and must agree within flat_db. Between the last
+    level above the 1 dB point and the first below it the gain is taken as linear in dB.
+    """
+    levels = _finite(levels_dbm, "levels").astype(float)
+    gains = _finite(gains_db, "gains").astype(float)
+    if levels.ndim != 1 or levels.size < 3:
+        raise ValueError("need at least three levels")
+    _same_length(levels, gains)
+    order = np.argsort(levels)
+    levels, gains = levels[order], gains[order]
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("two steps at the same level")
+    if abs(gains[1] - gains[0]) > flat_db:
+        raise ValueError(f"the lowest levels are not small-signal: the gain moves {gains[1] - gains[0]:.3g} dB")
+
+    target = gains[0] - 1
+    below = np.nonzero(gains <= target)[0]
+    if below.size == 0:
+        raise ValueError(f"the gain never falls 1 dB (least drop {gains[0] - gains.min():.3g} dB)")
+    i = below[0]
+    share = (gains[i - 1] - target) / (gains[i - 1] - gains[i])
+    return float(levels[i - 1] + share * (levels[i] - levels[i - 1]))
+
+
 # loop gain
 
 def phase_margin(freq, lg_re, lg_im):

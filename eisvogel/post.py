@@ -1,4 +1,4 @@
-"""Post scripts for signoff's deck benches: python3 -m eisvogel.post iip3|loop|startup"""
+"""Post scripts for signoff's deck benches: python3 -m eisvogel.post iip3|loop|startup|wake"""
 
 import os
 import sys
@@ -50,7 +50,36 @@ def startup(folder):
     return figures
 
 
-KINDS = {"iip3": iip3, "loop": loop, "startup": startup}
+# when each case of the wake deck raises en, and when the reference returns
+WAKE_EN_S = {"steady": 1e-6, "ramp": 101e-6}
+WAKE_IREF_BACK_S = 105e-6
+
+
+def _after(t, signals, start):
+    keep = t >= start
+    if keep.sum() < 2:
+        raise ValueError(f"record ends before {start:.3g} s")
+    return [t[keep] - start] + [signal[keep] for signal in signals]
+
+
+def wake(folder):
+    figures = {}
+    for code in CODES:
+        for case, start in (*WAKE_EN_S.items(), ("iref", WAKE_IREF_BACK_S)):
+            t, idd, vpw = _columns(folder, f"wake_{case}_c{code}.dat", ("time", "idd", "vpw"))
+            t, idd, vpw = _after(t, (idd, vpw), start)
+            tag = f"{case}_c{code}"
+            if case != "iref":
+                figures[f"wake_us_{tag}"] = max(measure.settle_time(t, idd), measure.settle_time(t, vpw)) * 1e6
+            figures[f"pw_overshoot_mv_{tag}"] = (measure.peak(vpw) - vpw[-1]) * 1e3
+            figures[f"idd_final_ma_{tag}"] = idd[-1] * 1e3
+            figures[f"pw_final_v_{tag}"] = vpw[-1]
+    figures["wake_us"] = max(value for name, value in figures.items() if name.startswith("wake_us_"))
+    figures["pw_overshoot_mv"] = max(value for name, value in figures.items() if name.startswith("pw_overshoot_mv_"))
+    return figures
+
+
+KINDS = {"iip3": iip3, "loop": loop, "startup": startup, "wake": wake}
 
 
 def main(argv=None):

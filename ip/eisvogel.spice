@@ -13,14 +13,14 @@ XCdc6 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 .ends rf_dcblock
 
 * the chain with the follower's feedback open, for the loop bench
-.subckt eisvogel_open rfin out iref b3 b2 b1 b0 pw inn vdd vss
+.subckt eisvogel_open rfin out iref en b3 b2 b1 b0 pw inn vdd vss
 
 * gain chain
 * Lg, less the DC block's reactance, resonates the extracted gate's 0.41 to 0.51 pF over the corners,
 * centred so that S11 holds at both ends
 Xdcb rfin rfdc rf_dcblock
 XLg rfdc gate ind_q8 l=10.8n
-Xin gate stage1 pw vdd vss lna_in
+Xin gate stage1 pw en vdd vss lna_in
 * L3 sits just below its series resonance with Cc and M2's gate, so the pair's current flows into
 * M2's gate while the drain stays low (4.5 dB below the gate at tt). At ff_hot the drain swings 6 dB
 * above the gate, and the match and K still hold there.
@@ -31,9 +31,9 @@ XLd vdd tank ind_q8 l=8.5n
 Xbuf tank out ib_buf vdd vss lna_buf
 
 * body-bias path
-Xbias iref ib_gm2 ib_buf ib_dac ib_amp vdd vss lna_bias
+Xbias iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss lna_bias
 Xdac ib_dac tap b3 b2 b1 b0 vdd vss fbb_dac
-Xamp tap inn pw ib_amp vdd vss fbb_amp
+Xamp tap inn pw ib_amp en vdd vss fbb_amp
 
 * estimated wire loads of the undrawn leaves, one line a net
 * The DC block's bottom plates load rfin with about 11 fF a unit.
@@ -51,6 +51,6 @@ Cw_ib_amp ib_amp vss 5f
 .ends eisvogel_open
 
 * the macro: the follower's output wired back to its inverting input
-.subckt eisvogel rfin out iref b3 b2 b1 b0 vdd vss
-Xcore rfin out iref b3 b2 b1 b0 pw pw vdd vss eisvogel_open
+.subckt eisvogel rfin out iref en b3 b2 b1 b0 vdd vss
+Xcore rfin out iref en b3 b2 b1 b0 pw pw vdd vss eisvogel_open
 .ends eisvogel

@@ -1,11 +1,13 @@
 * fbb_amp: two-stage Miller op-amp, used as the p-well follower
-.subckt fbb_amp inp inn out ib vdd vss
+.subckt fbb_amp inp inn out ib en vdd vss
 
 * bias: ib into an nfet diode, mirrored to a pfet diode
 XMNB ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMNS pbias ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * L = 0.35, because longer pfets need more V_SG than the 1.14 V supply leaves
 XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
+* mirror off with en low, even if ib is still there (pbias within 15 mV of vdd against MNS)
+XMPO pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail, 1 uA (one tenth of the pfet diode)
 XMPT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
@@ -20,15 +22,35 @@ XMN3 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41
 XMN4 d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * start-up hold
-* CH lifts hold with the supply ramp. While hold is high, MNP charges d1 so that MN5 is on before
-* the pull-up, and the clamps keep pw and the filtered tap near 0 V. The bleed lets hold fall
-* within a few us, so the loop closes at 0 V and pw only tracks the tap upwards. Without this
-* the pull-up lifted pw to about 0.6 V before MN5 came on.
+* hold is set while en is low, and CH lifts it with the supply ramp when en is tied high. While hold
+* is high, MNP charges d1 so that MN5 is on before the pull-up, and the clamps keep pw and the
+* filtered tap near 0 V. Once ib flows, the bleed lets hold fall within a few us, so the loop closes
+* at 0 V and pw only tracks the tap upwards. Without this the pull-up lifted pw to about 0.6 V
+* before MN5 came on.
 XCH hold vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* set with en low, far stronger than the bleed
+XMPH hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The weak pull-up sets hold again whenever ib is missing, such as a reference that drops out with
+* en high. It gives 35 to 125 nA over the corners, a quarter of the bleed at most, so hold still
+* falls once ib is back. At ss_cold it takes about 100 us to reach the rail.
+XMPW hold vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bleed, one twentieth of MNB
 XMNH hold ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * d1 pre-charge, off once hold falls below d1 plus V_T
-XMNP vdd hold d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Low-threshold, so that d1 starts above the 0.43 V that MN5 needs at code 0 and ss_cold. With
+* nfet_01v8 the pre-charge stopped near 0.37 V there, and pw came within 2 to 5 mV of its final
+* value when the clamp let go.
+XMNP pre hold d1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Open with en low, because a pre-charged d1 pulls tail up through MP1 while both inputs sit at 0 V,
+* and the pair then draws about 3 uA into MN3. A pfet keeps MNP's drain at vdd during the 1 us ramp.
+* L = 0.5 keeps its leakage near 0.1 nA at ff_hot, where L = 0.15 leaked 7 nA.
+XMPE pre en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* en inverter, long for low leakage
+XMPI en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * clamps
 XMCL out hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * L = 1 keeps its leakage through RI far below a millivolt at 70 C

@@ -7,6 +7,9 @@ set mn1_nf 24
 set mp1_w 240
 set mp1_l 0.15
 set mp1_nf 48
+set footer_w 250
+set footer_l 0.15
+set footer_nf 20
 set rf_l 20
 set cpw_side 22
 set cpw_units 4
@@ -101,8 +104,14 @@ rect pwell {*}$dnw
 box values {*}[lmap v $dnw {um $v}]
 sky130::deep_nwell_draw
 
-# trunks on m3 right of the pair
-set xr [expr {max([lindex $dnw 2] + 1, [lindex $mp1 2]) + 1.5}]
+# footer in the substrate right of the deep n-well, level with MN1, so that its lower strap
+# continues MN1's source strap
+set footer [place Xfooter sky130_fd_pr__nfet_01v8 [expr {[lindex $dnw 2] + 1.9}] $n1 w [expr {$footer_w / double($footer_nf)}] l $footer_l nf $footer_nf guard 1 viagr 100]
+set x_en [expr {[lindex $footer 0] - 0.7}]
+set x_tail [expr {([lindex $footer 0] + [lindex $footer 2] + $footer_nf * [pitch $footer_l]) / 2}]
+
+# trunks on m3 right of the pair and the footer
+set xr [expr {max([lindex $dnw 2] + 1, [lindex $mp1 2], [lindex $footer 2]) + 1.5}]
 set x_out $xr
 set x_vss [expr {$xr + 2.5}]
 set x_vdd [expr {$xr + 5}]
@@ -114,8 +123,14 @@ set y_vss -9
 set cpw [place XCpw sky130_fd_pr__cap_mim_m3_1 [expr {$x_vdd + 3}] 0 w $cpw_side l $cpw_side nx 1 ny $cpw_units]
 
 # source and drain straps, gates to the left
-lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vss + 0.5}]]] ydn ysn ygn_top y_gate
+lassign [strap $mn1 [expr {$mn1_w / double($mn1_nf)}] $mn1_l $mn1_nf $x_gate [list [expr {$x_out + 0.5}] $x_tail]] ydn ysn ygn_top y_gate
 lassign [strap $mp1 [expr {$mp1_w / double($mp1_nf)}] $mp1_l $mp1_nf $x_gate [list [expr {$x_out + 0.5}] [expr {$x_vdd + 0.5}]]] ydp ysp ygp
+lassign [strap $footer [expr {$footer_w / double($footer_nf)}] $footer_l $footer_nf $x_en [list [expr {$x_vss + 0.5}] $x_tail]] y_foot_vss y_tail y_en_top y_en_bottom
+
+# en: the footer's two gate bars on one m3 run
+rect m3 [expr {$x_en - 0.3}] [expr {$y_en_bottom - 0.3}] [expr {$x_en + 0.3}] [expr {$y_en_top + 0.3}]
+via via2 $x_en $y_en_bottom
+via via2 $x_en $y_en_top
 
 # out: Rf's lower end level with MN1's drain strap, so that out stays next to the pair
 set rf_head 1.08
@@ -152,7 +167,7 @@ set x_stub [expr {[lindex $cpw 0] + 0.2 + $cpw_side / 2.0}]
 rect m2 [expr {$x_ring - 0.25}] [expr {$y_pw - 0.3}] [expr {$x_stub + 0.3}] [expr {$y_pw + 0.3}]
 cap_drop [expr {$x_stub - 0.26}] [expr {$x_stub + 0.26}] [lindex $cpw 1] $y_pw
 
-# vss: MN1 source, Cpw bottom plate, substrate rings around the pair and Rf
+# vss: footer source and guard, Cpw bottom plate, substrate rings around the pair and Rf
 set ring [list [expr {$xl - 4.4}] [expr {[lindex $dnw 1] - 1.9}] $x_vss [expr {[lindex $mp1 3] + 1.5}]]
 box values {*}[lmap v $ring {um $v}]
 sky130::subconn_guard_draw
@@ -163,8 +178,9 @@ rect m1 [expr {$x_vss - 0.15}] [expr {$y_ring - 0.36}] [expr {$x_vss + 0.15}] [e
 via via1 $x_vss [expr {$y_ring + 0.9}] 0.3 0.4
 rect m2 [expr {$x_vss - 0.3}] [expr {$y_ring + 0.6}] [expr {$x_vss + 0.3}] [expr {$y_ring + 2.2}]
 via via2 $x_vss [expr {$y_ring + 1.9}]
-rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.5}] [expr {$ysn + 0.4}]
-via via2 $x_vss $ysn 0.6 0.6
+rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss - 0.3}] [expr {$x_vss + 0.5}] [expr {$y_foot_vss + 0.4}]
+via via2 $x_vss $y_foot_vss 0.6 0.6
+via via1 [expr {[lindex $footer 2] - 0.265}] $y_foot_vss 0.26 0.7
 via via2 $x_vss $y_vss
 set x_sub [expr {$x_rf + 0.6}]
 rect m2 [expr {$x_sub - 0.2}] [expr {$y_vss - 0.3}] [lindex $cpw 2] [expr {$y_vss + 0.3}]
@@ -195,8 +211,13 @@ select top cell
 port_label in metal2 $x_gate [expr {($y_gate + $ygp) / 2}] 1
 port_label out metal3 $x_out [expr {($ydn + $ydp) / 2}] 2
 port_label pw metal2 [expr {$x_ring + 2}] $y_pw 3
-port_label vdd metal3 $x_vdd [expr {$y_dnw + 3}] 4
-port_label vss metal3 $x_vss [expr {$y_vss + 2}] 5
+port_label en metal3 $x_en [expr {($y_en_bottom + $y_en_top) / 2}] 4
+port_label vdd metal3 $x_vdd [expr {$y_dnw + 3}] 5
+port_label vss metal3 $x_vss [expr {$y_vss + 2}] 6
+
+# MN1's sources, named for the benches
+box values [um [expr {[lindex $dnw 2] + 0.9}]] [um $y_tail] [um [expr {[lindex $dnw 2] + 0.9}]] [um $y_tail]
+label tail c metal2
 
 select top cell
 writeall force

@@ -410,3 +410,83 @@ def test_raw_garbled(tmp_path, edit):
     path.write_text(edit(_raw(NAMES, [ROW])))
     with pytest.raises(ValueError):
         measure.read_raw_ascii(path)
+
+
+# compression
+
+def _tanh_compression_amplitude():
+    """EMF amplitude A at which tanh(A sin) has a fundamental 1 dB below A, from the describing function."""
+    from scipy import integrate, optimize
+
+    def fundamental(amplitude):
+        value, _ = integrate.quad(lambda theta: math.tanh(amplitude * math.sin(theta)) * math.sin(theta), 0, math.pi)
+        return 2 / math.pi * value
+
+    return optimize.brentq(lambda amplitude: fundamental(amplitude) / amplitude - 10 ** (-1 / 20), 0.1, 3)
+
+
+def _stepped_tone(levels_dbm, stage, f=2.44e9, step=8e-9, dt=2e-12):
+    """A record of a tone stepped through the levels (available dBm from 50 ohm) and a memoryless stage."""
+    count = round(step / dt)
+    t = np.arange(len(levels_dbm) * count + 1) * dt
+    amplitude = np.array([math.sqrt(8 * 50 * 10 ** (level / 10) * 1e-3) for level in levels_dbm])
+    envelope = amplitude[np.minimum(np.arange(t.size) // count, len(levels_dbm) - 1)]
+    vs = envelope * np.sin(2 * np.pi * f * t)
+    ends = step * np.arange(1, len(levels_dbm) + 1)
+    return t, vs, stage(vs), ends
+
+
+def test_step_gains_linear_stage():
+    levels = [-60, -50, -40]
+    t, vs, vout, ends = _stepped_tone(levels, lambda vs: 3 * vs)
+    measured, gains = measure.step_gains(t, vs, vout, 2.44e9, ends, 16)
+    assert measured == pytest.approx(levels, abs=1e-3)
+    assert gains == pytest.approx([20 * math.log10(6)] * 3, abs=1e-6)
+
+
+def test_p1db_tanh_stage_known_point():
+    # gain 2 g / scale = 20 (26 dB) from the EMF's half, compressing like tanh
+    scale = 0.05
+    expected = 10 * math.log10((scale * _tanh_compression_amplitude()) ** 2 / (8 * 50) / 1e-3)
+    levels = [-60, -50, -40, -32, -28, -26, -25.5, -25, -24.5, -24, -22, -18]
+    t, vs, vout, ends = _stepped_tone(levels, lambda vs: 0.5 * np.tanh(vs / scale))
+    measured, gains = measure.step_gains(t, vs, vout, 2.44e9, ends, 16)
+    assert gains[0] == pytest.approx(20 * math.log10(20), abs=1e-3)
+    assert measure.p1db_dbm(measured, gains) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_p1db_unequal_steps_either_order(reverse):
+    # a gain that falls 1 dB at exactly -30 dBm, linear in dB between the levels
+    levels = [-70, -60, -45, -34, -31, -27, -25]
+    gains = [20, 20, 19.9, 19.4, 19.1, 18.5, 18]
+    expected = -31 + (19.1 - 19) / (19.1 - 18.5) * 4
+    order = slice(None, None, -1) if reverse else slice(None)
+    assert measure.p1db_dbm(levels[order], gains[order]) == pytest.approx(expected, abs=1e-9)
+
+
+def test_p1db_never_compresses_fails():
+    with pytest.raises(ValueError, match="never falls"):
+        measure.p1db_dbm([-60, -50, -40, -30], [20, 20, 19.8, 19.5])
+
+
+def test_p1db_not_small_signal_at_the_bottom_fails():
+    with pytest.raises(ValueError, match="small-signal"):
+        measure.p1db_dbm([-40, -35, -30, -25], [20, 19.6, 19, 18])
+
+
+def test_p1db_repeated_level_fails():
+    with pytest.raises(ValueError, match="same level"):
+        measure.p1db_dbm([-60, -50, -50, -40], [20, 20, 20, 18])
+
+
+def test_step_outside_record_fails():
+    t, vs, vout, ends = _stepped_tone([-60, -50], lambda vs: vs)
+    with pytest.raises(ValueError, match="outside"):
+        measure.step_gains(t, vs, vout, 2.44e9, list(ends) + [ends[-1] + 8e-9], 16)
+
+
+def test_p1db_bench_missing_record_fails(tmp_path):
+    from eisvogel import benches
+    with pytest.raises(FileNotFoundError):
+        benches.p1db_figures(tmp_path)

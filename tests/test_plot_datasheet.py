@@ -138,3 +138,19 @@ def test_rf_missing_file(tmp_path):
 def test_codes_above_validated_body_bias():
     assert plot.tap_voltage(np.array([0, 8, 15])) == pytest.approx([0.025, 0.225, 0.400])
     assert plot.codes_above(0.3) == [12, 13, 14, 15]
+
+
+# stamps
+
+def test_label_inside_the_project():
+    assert plot.label(ROOT / "build" / "signoff" / "eisvogel" / "spec") == "build/signoff/eisvogel/spec"
+
+
+def test_label_of_another_clone_starts_at_its_build_folder(tmp_path):
+    run = tmp_path / "clean" / "build" / "signoff" / "eisvogel" / "spec"
+    assert plot.label(run) == "build/signoff/eisvogel/spec"
+
+
+def test_label_outside_any_build_folder_fails(tmp_path):
+    with pytest.raises(plot.MissingInput):
+        plot.label(tmp_path / "runs" / "spec")

@@ -1,0 +1,79 @@
+wake: power-down exit from en, and the reference dropping out with en high, at codes 0, 8 and 15
+.include ip/ind_q8.spice
+.include ip/eisvogel.spice
+
+* Each case is set by its times: the supply ramp (from v0 times vdd to vdd over t_ramp), en's rise at t_en and
+* the reference's dropout from t_drop to t_back.
+.param code=8
+.param v0=0 t_ramp=100u en0=0 t_en=101u t_drop=1 t_back=2
+
+Vdd vdd 0 pwl(0 {v0*vdd} {t_ramp} {vdd})
+Vss vss 0 0
+
+* en and the code pins follow the supply
+Venc enc 0 pwl(0 {en0} {t_en} {en0} {t_en + 1e-8} 1)
+Ben en 0 v = v(vdd)*v(enc)
+Bb3 b3 0 v = v(vdd)*{floor(code/8)}
+Bb2 b2 0 v = v(vdd)*{floor(code/4) - 2*floor(code/8)}
+Bb1 b1 0 v = v(vdd)*{floor(code/2) - 2*floor(code/4)}
+Bb0 b0 0 v = v(vdd)*{code - 2*floor(code/2)}
+
+* reference from the supply, saturating at vdd, switched off from t_drop to t_back
+Vrefc refc 0 pwl(0 1 {t_drop} 1 {t_drop + 1e-8} 0 {t_back} 0 {t_back + 1e-8} 1)
+Bref vdd iref i = 10u*v(refc)*(1 - exp(-max(v(vdd) - v(iref), 0)/50m))
+
+* RF port and detector load
+Rs rfin 0 50
+Cload out 0 200f
+
+Xdut rfin out iref en b3 b2 b1 b0 vdd vss eisvogel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(xdut.pw)
+foreach k 0 8 15
+  alterparam code=$k
+
+  * en rises 1 us into a steady supply
+  alterparam v0=1
+  alterparam t_ramp=1n
+  alterparam en0=0
+  alterparam t_en=1u
+  alterparam t_drop=1
+  alterparam t_back=2
+  reset
+  tran 10n 41u 0 20n
+  let idd = -i(vdd)
+  let vpw = v(xdut.pw)
+  set record = "wake_steady_c{$k}.dat"
+  wrdata $record idd vpw
+
+  * en rises 1 us after a 100 us supply ramp from zero
+  alterparam v0=0
+  alterparam t_ramp=100u
+  alterparam t_en=101u
+  reset
+  tran 20n 141u 0 50n
+  let idd = -i(vdd)
+  let vpw = v(xdut.pw)
+  set record = "wake_ramp_c{$k}.dat"
+  wrdata $record idd vpw
+
+  * en high throughout, the reference gone from 5 us to 105 us
+  alterparam v0=1
+  alterparam t_ramp=1n
+  alterparam en0=1
+  alterparam t_en=1u
+  alterparam t_drop=5u
+  alterparam t_back=105u
+  reset
+  tran 20n 145u 0 50n
+  let idd = -i(vdd)
+  let vpw = v(xdut.pw)
+  set record = "wake_iref_c{$k}.dat"
+  wrdata $record idd vpw
+end
+.endc
+.end

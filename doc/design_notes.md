@@ -52,19 +52,16 @@ the CI run, against 0.52 to 0.62 mA on the schematic of the same circuit (`signo
 signoff/eisvogel.toml trim --corner tt --schematic`). The trim absorbs it
 (idd_trim_mismatch 1.361 to 1.485 mA), but 9 of the 20 samples trim to an end code. A check of four
 separate 1 um fingers showed independent mismatch draws, so the cause was not found then. The
-study in the section on the narrower M2 below shows that the kit's mismatch model spreads separate
-1 um fingers more than one device of the same area.
+mismatch study in the record of attempt 2 at nf at ss_cold shows that the kit's mismatch model
+spreads separate 1 um fingers more than one device of the same area.
 
 ### Noise figure and match: attempts
 
-nf at ss_cold, on the schematic, each with the real trim (codes 9, 15 and 0), on the tree of commit
-6927819, `signoff sim signoff/eisvogel.toml rf`:
-
-| attempt | change | tt NF / S11 | ss_cold NF / S11 | ss_cold stage-1 gain | ff_hot NF / S11 |
-|---|---|---|---|---|---|
-| 1 | L3 23 nH (the design) | 4.89 / -10.5 dB | 7.14 / -8.38 dB | -4.25 dB | 3.38 / -8.94 dB |
-| 2 | L3 28 nH, closer to resonance | 4.76 / -8.97 dB | 6.66 / -8.66 dB | -2.81 dB | 3.36 / -6.09 dB |
-| 3 | L3 33 nH | 4.66 / -7.50 dB | 6.24 / -9.16 dB | -1.14 dB | 3.35 / -3.79 dB |
+nf at ss_cold has its own records, one attempt each, named in the locked nf row and in the
+noise_after_pair row: "nf at ss_cold, attempt 1: L3 toward its series resonance", "attempt 2: the DC
+block ahead of Lg and a narrower M2" and "attempt 3: MP1's n-well forward biased as well". The
+first holds the analysis of the stage-1 transimpedance that Q = 8 inductors
+allow at ss_cold's pair current.
 
 nf at tt and s11, with lna_in and lna_gm2 extracted, `signoff sim signoff/eisvogel.toml rf`:
 
@@ -74,15 +71,6 @@ nf at tt and s11, with lna_in and lna_gm2 extracted, `signoff sim signoff/eisvog
 | 2 | the wiring parasitics cut (commit a0213c0): out 87 to 33 fF, cas to out 33 to 12 fF, Cc's bottom plate moved to the interstage side; Lg 9.2 nH, L3 20 nH | 5.45 / -8.03 dB | 8.46 / -6.62 dB | 3.34 / -7.13 dB |
 | 3 | Rf 10 kohm to lower the input resistance (not kept) | 5.59 / -8.49 dB | 8.59 / -6.81 dB | 3.44 / -7.73 dB |
 | kept | Rf 20 kohm, Lg 9.4 nH, L3 18 nH (commit bf99fe5) | 5.62 / -8.45 dB | 8.82 / -6.97 dB | 3.41 / -8.05 dB |
-
-At ss_cold the pair carries about 20 uA (code 15, trimmed at 27 C), so its gm is about 0.83 mS.
-Without the stages after it, F would be about 2.3 there. For 5 dB the stages after the pair must add
-less than about 0.8 to F, which takes about 1.9 times the stage-1 gain, a transimpedance from the
-pair to M2's gate of about 1.4 kohm. Q = 8 inductors allow at most Q / (w C) at the two interstage
-nodes (about 0.37 pF together), about 1.4 kohm, and only with the drain at resonance. That puts the
-drain at a high real impedance, which multiplies Cgd and turns the input conductance negative at
-ff_hot (review findings V1 to V3), as attempts 2 and 3 show in S11 at ff_hot. So nf at ss_cold is
-out of reach with this architecture.
 
 At tt the schematic of the same circuit reaches 4.87 dB, and the drawn cells cost about 0.75 dB
 (the bottom plate of the on-chip DC block at the gate and the interstage wiring), which no retune
@@ -106,62 +94,18 @@ gate's capacitance spreads by about 8% either side of tt over the corners while 
 at ss_cold is about 8.5 kohm, so the reactance alone moves S11 past -8 dB at one end. Lowering Rf
 helps S11 at ss_cold only a little, because the input resistance there is not set by Rf alone, and
 costs noise at tt. Both rows stayed in signoff/pending with these figures until the change of the
-next section met nf at tt and s11 at every corner. nf at ss_cold stays pending with the analysis
-above.
+next section met nf at tt and s11 at every corner. nf at ss_cold stays pending with its three
+records.
 
 ### nf at tt: the DC block moved ahead of Lg and M2 narrowed
 
-With the whole specification built, nf at tt was taken up again. The budget of the CI run of
-commit f501582 at tt (F = 3.64) showed two parts that the circuit, not the kit, set. The gate
-carried 65 fF of wiring, 44 fF of it Cdc's bottom plate over the substrate, and everything after the
-pair gave 0.99 of F, of which M2 gave 0.63. Because L3 runs near its series resonance, the pair's
-current flows into M2's gate capacitance C2, so v(g2) is about i / (w C2) and M2's noise referred to
-the input grows with C2 squared while it falls only with M2's gm. M2 was 110 um wide, most of C2.
-
-The tt, ss_cold and ff_hot decks of that CI run were run again by hand in ngspice, at that run's
-codes (9, 15 and 0), with the extracted netlists and the top edited as the table says:
-
-| change | NF at tt | S11 at tt / ss_cold / ff_hot |
-|---|---|---|
-| none | 5.61 dB | -8.32 / -6.98 / -8.13 dB |
-| Cdc ahead of Lg with its bottom plates (44 fF) on rfin, Lg 10.2 nH | 5.34 dB | -9.58 / -7.14 / -9.12 dB |
-| and M2 at 55 of its 110 fingers with 9 of the diode's 17, L3 30 nH | 5.01 dB | -9.37 / -7.44 / -7.36 dB |
-| and instead M2 as 19 fingers of 3 um with a diode of 3, its cascode-node and gate wiring halved, L3 30 nH | 4.94 dB | -10.01 / -7.34 / -8.60 dB |
-| the same with L3 34 nH | 4.84 dB | -9.03 / -7.67 / -6.03 dB |
-
-L3 closer to resonance helps NF but moves the drain up in impedance, and at ff_hot Miller then pulls
-S11 past -8 dB, so L3 stays at 30 nH.
-
-M2 at half its width spreads its mirror more. A deck of lna_gm2 alone, fed 90 uA with its output
-held at vdd, was run by hand at tt over the mismatch seeds of the trim bench's sample header.
-Separate fingers of 1 um spread more in the kit's mismatch model than one device of the same area.
-Over seeds 1 to 20 the extracted cell of commit f501582 gave sigma 7.7% of M2's current, the same
-netlist with the diode's 17 fingers merged into one device 5.6%, and the schematic 5.6%. The table
-writes M2 and the diode out as separate fingers in that extracted netlist, with its wiring, over
-seeds 1 to 60. With wider fingers the smaller mirror spreads less than the old one:
-
-| M2 and diode fingers | sigma of M2's current, 60 seeds |
-|---|---|
-| 110 and 17 of 1 um (the old cell) | 8.6% |
-| 19 and 3 of 2 um | 7.7% |
-| 13 and 2 of 3 um | 7.0% |
-| 19 and 3 of 3 um (taken) | 6.7% |
-
-So the circuit changed in four ways (commit 2a693de). The DC block left lna_in and sits in the top
-ahead of Lg as six 22.5 um MIM units with their bottom plates on rfin (6.3 pF, estimated 70 fF to
-the substrate). M2 is 19 fingers of 3 um and the diode 3 of 3 um. Rf moved to a 0.35 um res_high_po
-body 20 um long, which has a sixteenth of the old body's area beside the gate and drain. L3 is 30 nH.
-The tt trim now picks code 11 (the pair at 146 uA instead of 131 uA), because M2 draws a little
-less. With both cells redrawn and extracted, Lg was swept with `signoff sim signoff/eisvogel.toml rf`
-at each corner on that tree:
-
-| Lg | NF at tt | S11 at tt / ss_cold / ff_hot |
-|---|---|---|
-| 9.8 nH | 4.63 dB | -10.73 / -6.07 / -12.01 dB |
-| 10.2 nH | 4.69 dB | -11.42 / -7.06 / -10.56 dB |
-| 10.6 nH | 4.77 dB | -10.85 / -8.14 / -9.24 dB |
-| 10.8 nH (taken) | 4.82 dB | -10.40 / -8.68 / -8.65 dB |
-
+The change is recorded whole, with the hand runs that chose it, the mismatch study of the narrower
+M2 and the Lg sweep, as attempt 2 at nf at ss_cold ("nf at ss_cold, attempt 2: the DC block ahead of
+Lg and a narrower M2"). In short, the DC block moved out of lna_in into the top ahead of Lg, with
+its bottom plates on rfin, M2 became 19 fingers of 3 um with a diode of 3, Rf moved to a 0.35 um
+body, L3 went to 30 nH and Lg to 10.8 nH (commit 2a693de). The 3 um fingers also match better than
+the old 1 um ones in the kit's mismatch model (6.7% against 8.6% sigma of M2's current over 60
+seeds, by hand on the extracted cell).
 Lg at 10.8 nH centres the match between ss_cold and ff_hot, so s11 is met at every corner, and nf
 keeps 0.18 dB of margin at tt. The CI run named in the README gives at tt F = 3.03, of which the
 source gives 1, the pair 1.02, Lg's loss 0.43, Rf 0.05, L3 0.15, lna_gm2 0.34, Ld and lna_buf 0.04,
