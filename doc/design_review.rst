@@ -306,3 +306,95 @@ notes or the CI run of commit 65f4d25.
      - Accepted. IIP3 at tt and code 8 falls from -30.5 dBm (CI run of commit 65f4d25) to -34.3 dBm. The stretch row was missed by
        more than 15 dB before.
      - ``iip3`` (stretch row).
+
+Findings on the second revision: power-down and the whole macro drawn
+--------------------------------------------------------------------
+
+With nf at ss_cold the only locked row still missed, the second revision gives the macro a
+power-down pin ``en``, measures its compression, and plans every leaf and the core drawn. X1 comes
+from a hand run of the ss_cold rf deck with MP1's n-well held below vdd. X2 to X8 were found by
+working the cases by hand from the netlists and the measured figures, and nothing was simulated in
+that part of the review. Figures in the fix column come from the CI run named in the README unless
+they name a hand run. X2 to X5 concern the drawn leaves and the core, which are not built yet, so
+their rows name the run that will cover them, and signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - test or run
+   * - X1
+     - ss_cold, code 15: the pair carries 19.9 uA and NF is 6.78 dB. With MP1's n-well forward
+       biased as well, the pair reaches 66.6 uA and 6.03 dB at 0.4 V and 166 uA and 4.86 dB at
+       0.6 V. 5 dB takes about 150 uA there.
+     - serious
+     - nf at ss_cold is out of reach with three records of attempts, which the locked row and the
+       own row noise_after_pair name. The 0 to 0.4 V body range stands, and no n-well bias is added.
+     - The record "nf at ss_cold, attempt 3: MP1's n-well forward biased as well", run again by the
+       project on the ss_cold deck of commit 0da6fd9 at 0 to 0.6 V (the figures equal X1's; 5 dB
+       needs about 149 uA). ``rf`` prints nf at ss_cold as unmet.
+   * - X2
+     - Every leaf extracted in the chain would make lna_bias about 1500 devices and fbb_amp about
+       480, and the iip3 and trim benches would pass CI's time.
+     - serious
+     - The chain will extract the RF leaves only (lna_in, lna_gm2, lna_buf, rf_dcblock), with wire
+       loads of the other three from their own extractions.
+     - Not built yet (the leaves are not drawn). One trim and one iip3 run at tt, timed before and
+       after, and CI's wall time in the README.
+   * - X3
+     - Chain rows on leaves alone never see the wiring between leaves: 10 fF at the gate moves
+       abs(S11) by up to 0.03, about the whole margin at ss_cold and ff_hot.
+     - serious
+     - gain, nf, s11, k_min and delta_max on the extracted core in its own configuration, with the
+       core's per-net wire loads in the top and the gate, stage1 and inter pins next to their leaves.
+     - Not built yet (the core is not drawn). ``rf`` on the core's configuration at the three
+       corners, beside the chain's figures.
+   * - X4
+     - The command benches find the branch devices through the subcircuit lna_in, which a flat,
+       renumbered core netlist does not have.
+     - moderate
+     - Find the devices by model and by the nets on their gate and drain.
+     - Not built yet. A unit test of the lookup on a flattened two-level netlist, then ``rf`` on the
+       core at tt.
+   * - X5
+     - The open top for the loop bench cannot be built from a drawn core with the follower's
+       feedback inside it, and rf_dcblock inside ip/eisvogel.spice has no schematic of its own.
+     - moderate
+     - An open core with pw and inn as ports, a closed core that joins them, one subcircuit of the
+       three inductors, and rf_dcblock in its own file.
+     - Not built yet. ``loop`` through the open core and ``startup`` through ``eisvogel``, both from
+       the same files.
+   * - X6
+     - Power-up with en tied high on a 100 us ramp: the hold's supply-slope lift needs a ramp faster
+       than about 4 us, so the p-well overshoots at code 0.
+     - moderate
+     - en is the power-up hold, and the datasheet requires en low until vdd is in range. The locked
+       start-up row keeps its 1 us ramp with en tied high. With the new hold, en tied high on a
+       100 us ramp still overshoots by 19.6 to 64.7 mV at code 0 (peak at most 0.089 V, hand runs of
+       startup_slow on commit ff5a588 at the three corners and five crossings), and it stays listed
+       as crossing_slow_ramp.
+     - ``wake`` (own rows wake_us and wake_pw_overshoot): en raised 1 us after a 100 us supply ramp
+       at every corner, codes 0, 8 and 15.
+   * - X7
+     - iref drops out and returns with en high: nothing re-arms the hold, and on return the pull-up
+       lifts the p-well before the tail recovers, as at the first cut's 0.62 V.
+     - moderate
+     - fbb_amp's hold has a weak pull-up (35 to 124 nA over the corners, a quarter of the bleed at
+       most) that sets it again whenever ib is missing, so the clamp holds the p-well until the bias
+       is back.
+     - ``wake``: iref removed for 100 us with en high and restored, at codes 0, 8 and 15, printing
+       the p-well's peak above its final value (own row wake_pw_overshoot).
+   * - X8
+     - A decap that shunts the footer at 2.44 GHz would need about 35 pF. Without one the footer
+       adds about 0.02 dB at tt.
+     - moderate
+     - The footer is sized by its drop alone (250 um, 4.8 ohm at ff_hot) and has no decap. Its cost
+       at tt is 0.048 dB, more than estimated, because its impedance in MN1's source also lowers
+       the chain's gain by 0.10 dB, which weighs the stages after the pair more. It stays inside the
+       0.05 dB budget, and its drop at ff_hot is 3.9 mV.
+     - ``rf`` at tt with the footer and, by hand, with it shorted on the extracted lna_in (design
+       notes, section "Power-down").

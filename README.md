@@ -27,14 +27,14 @@ and stay outside the drawn core.
 
 | cell | ports, in order | contents |
 |---|---|---|
-| `eisvogel` | rfin out iref b3 b2 b1 b0 vdd vss | `eisvogel_open` with the follower's output wired to its inverting input |
-| `eisvogel_open` | rfin out iref b3 b2 b1 b0 pw inn vdd vss | the leaves, the DC block `rf_dcblock` (six MIM units, 6.3 pF), Lg (10.8 nH), L3 (30 nH), Ld (8.5 nH), estimated wire loads of the undrawn parts |
-| `lna_in` | in out pw vdd vss | MN1 (nfet_01v8_lvt 120/0.25, body on pw), MP1 (240/0.15), Rf (20 kohm on a 0.35 um body), Cpw (four MIM units); in is the pair's gate; drawn |
+| `eisvogel` | rfin out iref en b3 b2 b1 b0 vdd vss | `eisvogel_open` with the follower's output wired to its inverting input |
+| `eisvogel_open` | rfin out iref en b3 b2 b1 b0 pw inn vdd vss | the leaves, the DC block `rf_dcblock` (six MIM units, 6.3 pF), Lg (10.8 nH), L3 (30 nH), Ld (8.5 nH), estimated wire loads of the undrawn parts |
+| `lna_in` | in out pw en vdd vss | MN1 (nfet_01v8_lvt 120/0.25, body on pw), MP1 (240/0.15), Rf (20 kohm on a 0.35 um body), Cpw (four MIM units), the power-down footer (nfet_01v8 250/0.15) under MN1; in is the pair's gate; drawn |
 | `lna_gm2` | in out ib vdd vss | Cc (1.6 pF), Rb, 90 uA mirror diode (3 fingers of 3 um) with a replica of the cascode, M2 (19 fingers of 3 um) with its cascode, Ct; drawn |
 | `lna_buf` | in out ib vdd vss | nfet source follower, its 90 uA diode with a replica of the follower, and the mirror sink |
-| `lna_bias` | iref ib_gm2 ib_buf ib_dac ib_amp vdd vss | reference and sinks at L = 8, a pfet mirror of 90 uA legs and one of 10 uA legs |
+| `lna_bias` | iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss | reference and sinks at L = 8, a pfet mirror of 90 uA legs and one of 10 uA legs, power-down switches and holds |
 | `fbb_dac` | itop vout b3 b2 b1 b0 vdd vss | 16-segment res_high_po string, tap k at (k + 1) x 25 mV, nfet_01v8_lvt pass-gate tree |
-| `fbb_amp` | inp inn out ib vdd vss | two-stage Miller op-amp with an 800 um pfet input pair in its own n-well, a tap low-pass and a start-up hold |
+| `fbb_amp` | inp inn out ib en vdd vss | two-stage Miller op-amp with an 800 um pfet input pair in its own n-well, a tap low-pass and a start-up hold that en sets |
 
 The DC block sits ahead of Lg, in the top, with its bottom plates on rfin. There their capacitance
 to the substrate loads the 50 ohm side, where it costs little, instead of the pair's gate. The
@@ -44,6 +44,13 @@ stays low (4.5 dB below the gate at tt), so Cgd is hardly multiplied. M2 is kept
 because the voltage that the pair's current makes at its gate falls with the gate's capacitance. The
 mirrors of lna_gm2 and lna_buf hold their ratio over process because a replica of the output device
 holds each diode's drain at the output's V_DS, so the trim moves the pair and not the mirrors.
+
+The pin en (static CMOS, high for on) powers the macro down. With en low the footer under MN1 is
+off, lna_bias cuts its reference from iref and holds every mirror at its off rail, and fbb_amp's
+start-up hold clamps the p-well to vss. en is also the power-up hold: it must stay low until vdd is
+in range. When it rises, the bias returns, the hold bleeds down and the p-well rises to the tap
+without overshoot. A weak pull-up sets the hold again whenever the op-amp's bias is missing, so a
+reference that drops out with en high does not lift the p-well past the tap when it returns.
 
 The code pins are static CMOS levels and the pass-gate tree is the decoder. The macro has no clocked
 logic, so trim storage belongs to the SoC, and the logic rows of the sign-off (a reset test in
@@ -140,7 +147,7 @@ that failed stands in signoff/pending with its reason. There are three configura
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/eisvogel.toml | models | the whole chain at the three corners of the specification, with 20 fixed-seed mismatch samples for the trimmed current, against the locked rows of signoff/eisvogel.limits.toml and the project's own rows; lna_in and lna_gm2 from their extracted layouts; the planted DAC fault and bias-sink fault |
+| signoff/eisvogel.toml | models | the whole chain at the three corners of the specification, with 20 fixed-seed mismatch samples for the trimmed current, against the locked rows of signoff/eisvogel.limits.toml and the project's own rows; lna_in and lna_gm2 from their extracted layouts; the planted DAC fault, bias-sink fault and power-down fault (lna_bias's reference switch with its gate on vdd) |
 | signoff/lna_in.toml | analog | DRC, LVS and the input capacitance of extracted lna_in alone; the planted layout fault (the deep n-well left out) |
 | signoff/lna_gm2.toml | analog | DRC, LVS and the mirror current of extracted lna_gm2 alone |
 
@@ -168,6 +175,9 @@ installs the pinned Python packages of requirements.txt, and calls `make test`.
 | `loop` | benches/loop.sp through `eisvogel_open`, loop gain at codes 0, 8 and 15 | pm_deg, ugf_mhz |
 | `startup` | benches/startup.sp, a 1 us supply ramp at codes 0, 8 and 15 | settle_us, vpw_peak_v, vpw_overshoot_mv |
 | `iip3` | benches/iip3.sp, two tones at the nominal code 8 | iip3_dbm |
+| `p1db` | trim, then benches/p1db.sp, one 2.44 GHz tone stepped from -64 to -28 dBm in 2 dB steps | p1db_dbm, the gain at each level |
+| `idd_off` | benches/idd_off.sp, en low at codes 0 and 15, the reference driven through a source that saturates at vdd | idd_off_ua (from vdd and into iref), the pin's and the p-well's voltage |
+| `wake` | benches/wake.sp, en rising into a steady supply and after a 100 us supply ramp, and the reference dropped for 100 us with en high, at codes 0, 8 and 15 | wake_us, pw_overshoot_mv |
 | `amp_dc` | benches/amp_dc.sp, codes 0 to 15 | worst abs(v(pw) - v(tap)), the tail's least V_SD, the least tap step |
 | `quiet` | benches/quiet.sp, a 50 ps kick with no input at codes 0, 8 and 15 | ring_mv |
 | `lna_in_cin` | benches/lna_in_cin.sp, lna_in alone (signoff/lna_in.toml) | cin_pf |

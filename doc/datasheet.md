@@ -38,13 +38,14 @@ lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn core.
 |---|---|---|
 | rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 6.3 pF, ahead of Lg) and tested with the source at 0 V |
 | out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot |
-| iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias |
+| iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias; with en low the pin draws nothing and rises to the reference's rail |
+| en | digital input | static CMOS, high for on; low powers the macro down and must stay low until vdd is in range (power-up hold); about 2.4 pF with en high and 1.1 pF with en low at 1 MHz (tt, schematic, hand run of the top) |
 | b3, b2, b1, b0 | digital inputs | static CMOS levels (0 V or vdd), b3 the MSB, held by the SoC at the trimmed code |
 | vdd | supply | 1.14 to 1.26 V, the only rail, which also biases the deep n-well under MN1 |
 | vss | ground | 0 V |
 
 The macro has no clock and no state. The code pins drive inverters and the gates of the pass-gate
-tree only, so they draw no static current.
+tree only, so they draw no static current, and they may stay at the trimmed code in power-down.
 
 ## Operating conditions
 
@@ -56,6 +57,10 @@ tree only, so they draw no static current.
 | load on out | | 200 | | fF |
 | source impedance at rfin | | 50 | | ohm |
 | code on b3..b0 | 0 | trimmed (8 before trim) | 15 | |
+| en | 0 (off) | | vdd (on) | V |
+
+en must be held low from the start of the supply ramp until vdd is within 1.14 to 1.26 V. Tying en
+to vdd is supported only for supply ramps of 1 us or faster (see Power-down and start-up).
 
 The three corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res and cap high) and ff_hot (ff,
 1.26 V, 70 C, res and cap low). At every corner the code is the one that the production trim picks

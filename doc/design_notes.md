@@ -5,6 +5,86 @@ at a row that is still missed. Every figure names the run that gave it and says 
 from the schematic or from the extracted lna_in and lna_gm2. Runs named `signoff sim` were made on
 the working tree while designing, one bench at a time.
 
+## Power-down
+
+The second revision adds the pin en (static CMOS, high for on), which the SoC holds low while the
+main radio runs and until vdd is in range at power-up. Three cells use it, each with its own
+inverter where it needs en's complement.
+
+| cell | with en low |
+|---|---|
+| lna_in | a 250 um nfet_01v8 footer under MN1's sources is off, so the pair and Rf carry no current (MP1 pulls out and, through Rf, the gate to vdd) |
+| lna_bias | a switch in the reference diode's drain opens, so iref draws nothing and rises to vdd; the sinks' gates are cut from the pin and held at vss, the pfet mirrors' gates at vdd, and ib_gm2 and ib_buf are pulled to vss |
+| fbb_amp | the start-up hold is set, so the p-well is clamped to vss; the op-amp's pfet diode is pulled to vdd; the d1 pre-charge is opened, because a pre-charged d1 lets the input pair conduct |
+
+When en rises, lna_bias's currents return within about 1.4 us (ss_cold), the bleed lets the hold
+fall over a few us, the pre-charged d1 turns on the output nfet before the pull-up, and the p-well
+rises from 0 V to the tap. A weak pull-up on the hold (a 0.42/20 pfet, 35 to 124 nA over the
+corners) sets it again whenever ib is missing, so a reference that drops out with en high cannot
+lift the p-well past the tap when it returns (review finding X7).
+
+### Footer cost
+
+The footer sits in the stage that sets the noise, so it was sized by its drop alone and its cost
+was measured on the chain with lna_in and lna_gm2 extracted (`signoff sim signoff/eisvogel.toml rf`
+on the working tree of commit ff5a588, then the tt deck of that run folder rerun by hand with one
+line, a 0 V source from the footer's drain net to vss, added to the extracted lna_in):
+
+| footer | NF at tt | gain at tt | S11 at tt |
+|---|---|---|---|
+| 250 um, 4.8 ohm at ff_hot (kept) | 4.877 dB | 34.26 dB | -10.64 dB |
+| shorted | 4.829 dB | 34.36 dB | -10.39 dB |
+
+The footer costs 0.048 dB, inside the 0.05 dB allowed for it but more than the 0.02 dB that design
+review finding X8 estimated. Its own noise is only about 0.006 of F. The larger part is its
+impedance in MN1's source at 2.44 GHz, which lowers the chain's gain by 0.10 dB, so the stages
+after the pair weigh more (F rises from 3.040 to 3.074). A decap does not help here, since even
+10 pF is 6.5 ohm at 2.44 GHz beside the footer's 4.8 ohm, so none was added. Its drop is 0.73 mV at
+tt (144.7 uA) and 3.92 mV at ff_hot's 0.82 mA (code 0), against the 5 mV allowed. The rf bench
+counts the footer's noise in the pair's part of F, because the extraction renumbers its devices.
+
+### Power-down and wake-up figures
+
+@@CI_TABLE@@
+
+With en low lna_bias alone draws 4.3 nA at ff_hot (0.11 nA from vdd and 4.15 nA into iref, most of
+it the off leakage of its two low-threshold switches), and the 2880 um pfet outputs leak only about
+15 pA each at L = 0.5, far less than the review feared. fbb_amp draws 0.09 nA (hand runs of lna_bias
+alone and of the idd_off decks with fbb_amp's pins moved onto their own sources, schematic).
+
+The wake bench drops the reference for 100 us. The weak pull-up needs about 100 us to bring the hold
+to the rail at ss_cold, so shorter dropouts re-arm it only partly. Hand reruns of the wake deck at
+code 0 on the schematic (the p-well's peak above its final value after the reference returns):
+
+| dropout | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 us | 16.5 mV | 9.2 mV | 0 |
+| 20 us | 1.3 mV | 11.7 mV | 0 |
+| 50 or 100 us | 0 | 0 | 0 |
+
+Code 15 gave no overshoot at any length, and every case stays inside 25 mV.
+
+en tied high on a slow supply ramp is not supported, because the hold's supply-slope lift needs a
+ramp faster than about 4 us (review finding X6). `signoff sim signoff/crossings/eisvogel.toml
+startup_slow` on commit ff5a588 at the three corners and the five crossings, with lna_in and
+lna_gm2 extracted, gives an overshoot of 19.6 to 64.7 mV at code 0 (peak 0.049 to 0.089 V) and under
+0.1 mV at codes 8 and 15. The new hold lowered it from the 58 to 157 mV of the previous one
+(make crossings on commit 2a693de). It stays listed as crossing_slow_ramp.
+
+### Compression
+
+The p1db bench steps a 2.44 GHz tone from -64 to -28 dBm in 2 dB steps within one transient at the
+trimmed code, 40 ns for the first step and 15 ns for each one after, and measures each step over its
+last 20 periods. A step of 15 ns is short against the bias networks' time constants (about 100 ns
+at M2's gate), so the stepped levels were checked against long single tones. On the schematic at
+tt (code 11, `signoff sim signoff/eisvogel.toml p1db --corner tt --schematic` on the working tree
+of commit ff5a588, then that run folder's deck rerun by hand with a constant tone for 200 ns), the
+gain of a steady tone at -42 dBm settles to 32.894 dB against 32.875 dB in the stepped run, and at
+-38 dBm to 31.353 against 31.334 dB, so the short steps read the compression within 0.02 dB. That run
+gave P1dB = -41.2 dBm. The output then swings about 118 mV, close to the 137 mV by which the
+buffer's 0.42 mA sink can pull the 200 fF load down at 2.44 GHz, so the sink sets the compression,
+as the plan expected.
+
 ## Revision after the first cut
 
 The revision adds the interstage inductor L3 between the pair's drain and lna_gm2, shrinks the pair
@@ -358,6 +438,9 @@ schematic while designing, unless a bullet names another run or the extracted ce
   of its current at 0.15 (`in_op` at tt, schematic). Both stay as they are.
 - Rf of 6.9 kohm set 0.19 of F at tt. It is now 20 kohm (0.06 of F), which raises the input
   resistance at ss_cold and narrows S11's margin there.
+- The power-down footer was first sized at 220 um on the kit's binned ff models, which give about
+  15% less on-resistance than the models in signoff's header. On signoff's models it dropped 4.9 mV
+  at 0.9 mA, so it went to 250 um (3.9 mV at ff_hot's 0.82 mA, extracted).
 
 ### Interstage and match
 - L3 at 40 nH, near the resonance of the drain's capacitance with M2's gate, gave 5.07 dB at tt but
@@ -409,6 +492,21 @@ schematic while designing, unless a bullet names another run or the extracted ce
 - The two 90 uA legs come from one pfet mirror at L = 0.5 with a 640 um reference, 2880 um outputs
   and a 21 kohm resistor that sets the reference's V_SD near the outputs'. The small mirror for the
   DAC and the op-amp is separate. The references' sinks are L = 8 for matching.
+- A power-down switch in series with iref, which carries the 10 uA at 0.62 to 0.68 V, found no
+  device that conducts well there at ss_cold. A pfet lifted the pin by 250 to 450 mV. The current
+  is now switched lower down, in the diode's drain path, where the channel sits near 0.45 V.
+- With the diode's own gate behind a switch too, the pin became a high-impedance node inside the
+  reference loop, and a 1% step of the reference overshot by 2.8% with 5 fF on the pin, 65% with
+  1 pF and 158% with 5 pF at ss_cold, and wake-up took 12 us. The diode now keeps its gate on the
+  pin, and only the sinks' gates are switched.
+- The sinks' gate switch at 8 um (about 1.2 Mohm at ss_cold, where its gate sees only 0.5 V of
+  drive) let the sinks' gates creep toward the pin for 17 us after en rose. It is 320 um (about
+  30 kohm).
+- The diode's switch as a 2/0.15 nfet_01v8 dropped 186 mV at ss_cold, and every mirror output rose
+  by 1%. It is a 64/0.5 nfet_01v8_lvt, which drops 1.9 mV at tt and 5.0 mV at ss_cold. In this kit
+  the low-threshold nfet at L = 0.5 both conducts more and leaks less a micrometre than at 0.15.
+  With en high the trimmed current moved by less than 0.01% at every corner (`signoff sim
+  signoff/eisvogel.toml trim --schematic` before and after).
 
 ### fbb_amp
 - The first op-amp (pair 200 by 0.15 um, 0.5 uA tail) collapsed the pair's V_SD to 8 mV at ff_hot
@@ -441,6 +539,22 @@ schematic while designing, unless a bullet names another run or the extracted ce
   1 us ramp of the startup bench.
 - Cutting the tail to 0.75 uA for headroom raised the code-0 error at ff_hot to 2.27 mV. The input
   pair was widened to 800 um instead, which gives the tail 0.101 V at ss_cold.
+- With d1 pre-charged whenever hold was high, fbb_amp drew 3.25 uA in power-down at ff_hot, because
+  d1 pulls the tail up through MP1 while both inputs sit at 0 V and the pair then conducts into MN3.
+  MNP's drain is now fed through a pfet switch that is on only while en is high.
+- An nfet in that place (gate on en) left d1 short of its pre-charge during the 1 us ramp, and
+  startup at ss_cold overshot by 1.5 mV. The switch is a pfet, driven from the cell's own inverter.
+- With that switch and the inverter at L = 0.15, fbb_amp leaked 4.7 to 7.4 nA at ff_hot in
+  power-down. At L = 0.5 it leaks 0.09 nA.
+- A 1/0.5 pfet switch slowed the pre-charge enough that startup at ss_cold and code 0 overshot by
+  16.2 mV. The root cause was already in the previous cell: MNP as an nfet_01v8 brought d1 only to
+  about 0.37 V at ss_cold, while MN5 needs 0.43 V at code 0, so the p-well came within 1.6 to
+  3.5 mV of its final value when the clamp let go. MNP is now low-threshold, d1 starts near 0.56 V,
+  and the p-well's highest point while the clamp lets go fell from 21.2, 23.9 and 22.7 mV to 13.8,
+  17.5 and 20.7 mV at tt, ss_cold and ff_hot, against final values of 25.7, 27.4 and 24.3 mV at code
+  0 (startup, schematic).
+- A 1 uA bleed with a stronger pull-up (0.42/10) re-armed the hold faster, but startup at ss_cold
+  then overshot by 59 mV. The 0.5 uA bleed and the 0.42/20 pull-up were kept.
 
 ### Layout
 - Magic waits on its console after a script error, so `make layout` closes its input and checks that
@@ -493,3 +607,13 @@ schematic while designing, unless a bullet names another run or the extracted ce
   shared library returns 0 for an unknown command. Both runners read the output for these.
 - A Touchstone file cut inside its last number still had nine values on its last line and was read
   silently. The reader refuses a file that lacks its final newline.
+- In the first idd_off deck the measures were named like the nets they read (iref, vref), and
+  ngspice then printed the measure's value in place of the vector, so the pin read 0 V. The
+  measures now have names of their own.
+- `wrdata wake_steady_c$k.dat` stopped with "k.dat: no such variable", because ngspice takes the dot
+  as part of the variable's name. The wake deck writes the name into a variable first, with `{$k}`.
+- A deck of lna_bias alone with the body net vss tied to nothing gave no error, and the nfets looked
+  about 40 times too strong. Every deck ties each body net to a source.
+- The first p1db windows were cut from the points inside each step's last periods, which span a
+  little less than the window on a 2 ps grid, so the window check refused them. Each piece now
+  starts at the last point at or before the window's start.
