@@ -10,13 +10,14 @@ wake: power-down exit from en, and the reference dropping out with en high, at c
 Vdd vdd 0 pwl(0 {v0*vdd} {t_ramp} {vdd})
 Vss vss 0 0
 
-* en and the code pins follow the supply
+* en and the code pins follow the supply. A braced expression goes into a B-source's expression as text,
+* so each bit sits in parentheses of its own.
 Venc enc 0 pwl(0 {en0} {t_en} {en0} {t_en + 1e-8} 1)
 Ben en 0 v = v(vdd)*v(enc)
-Bb3 b3 0 v = v(vdd)*{floor(code/8)}
-Bb2 b2 0 v = v(vdd)*{floor(code/4) - 2*floor(code/8)}
-Bb1 b1 0 v = v(vdd)*{floor(code/2) - 2*floor(code/4)}
-Bb0 b0 0 v = v(vdd)*{code - 2*floor(code/2)}
+Bb3 b3 0 v = v(vdd)*({floor(code/8)})
+Bb2 b2 0 v = v(vdd)*({floor(code/4) - 2*floor(code/8)})
+Bb1 b1 0 v = v(vdd)*({floor(code/2) - 2*floor(code/4)})
+Bb0 b0 0 v = v(vdd)*({code - 2*floor(code/2)})
 
 * reference from the supply, saturating at vdd, switched off from t_drop to t_back
 Vrefc refc 0 pwl(0 1 {t_drop} 1 {t_drop + 1e-8} 0 {t_back} 0 {t_back + 1e-8} 1)
@@ -32,7 +33,7 @@ Xdut rfin out iref en b3 b2 b1 b0 vdd vss eisvogel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(xdut.pw)
+save i(vdd) v(xdut.pw) v(vdd) v(b3) v(b2) v(b1) v(b0)
 foreach k 0 8 15
   alterparam code=$k
 
@@ -47,8 +48,16 @@ foreach k 0 8 15
   tran 10n 41u 0 20n
   let idd = -i(vdd)
   let vpw = v(xdut.pw)
+  * the code that the pins spell, and the sum of x(1 - x) over the pins as fractions x of vdd, which is 0
+  * only with every pin at a rail
+  let x3 = v(b3)/(v(vdd) + 1e-12)
+  let x2 = v(b2)/(v(vdd) + 1e-12)
+  let x1 = v(b1)/(v(vdd) + 1e-12)
+  let x0 = v(b0)/(v(vdd) + 1e-12)
+  let pins = 8*x3 + 4*x2 + 2*x1 + x0
+  let pin_off = abs(x3*(1 - x3)) + abs(x2*(1 - x2)) + abs(x1*(1 - x1)) + abs(x0*(1 - x0))
   set record = "wake_steady_c{$k}.dat"
-  wrdata $record idd vpw
+  wrdata $record idd vpw pins pin_off
 
   * en rises 1 us after a 100 us supply ramp from zero
   alterparam v0=0
@@ -58,8 +67,14 @@ foreach k 0 8 15
   tran 20n 141u 0 50n
   let idd = -i(vdd)
   let vpw = v(xdut.pw)
+  let x3 = v(b3)/(v(vdd) + 1e-12)
+  let x2 = v(b2)/(v(vdd) + 1e-12)
+  let x1 = v(b1)/(v(vdd) + 1e-12)
+  let x0 = v(b0)/(v(vdd) + 1e-12)
+  let pins = 8*x3 + 4*x2 + 2*x1 + x0
+  let pin_off = abs(x3*(1 - x3)) + abs(x2*(1 - x2)) + abs(x1*(1 - x1)) + abs(x0*(1 - x0))
   set record = "wake_ramp_c{$k}.dat"
-  wrdata $record idd vpw
+  wrdata $record idd vpw pins pin_off
 
   * en high throughout, the reference gone from 5 us to 105 us
   alterparam v0=1
@@ -72,8 +87,14 @@ foreach k 0 8 15
   tran 20n 145u 0 50n
   let idd = -i(vdd)
   let vpw = v(xdut.pw)
+  let x3 = v(b3)/(v(vdd) + 1e-12)
+  let x2 = v(b2)/(v(vdd) + 1e-12)
+  let x1 = v(b1)/(v(vdd) + 1e-12)
+  let x0 = v(b0)/(v(vdd) + 1e-12)
+  let pins = 8*x3 + 4*x2 + 2*x1 + x0
+  let pin_off = abs(x3*(1 - x3)) + abs(x2*(1 - x2)) + abs(x1*(1 - x1)) + abs(x0*(1 - x0))
   set record = "wake_iref_c{$k}.dat"
-  wrdata $record idd vpw
+  wrdata $record idd vpw pins pin_off
 end
 .endc
 .end

@@ -62,11 +62,25 @@ def _after(t, signals, start):
     return [t[keep] - start] + [signal[keep] for signal in signals]
 
 
+# the code pins at the end of a case: the code that they spell within this, and every pin this near a rail
+# (the sum over the pins of x(1 - x), with x the pin over vdd)
+PIN_CODE_TOL = 0.01
+PIN_OFF_TOL = 1e-3
+
+
+def _check_pins(name, code, pins, pin_off):
+    if abs(pins[-1] - code) > PIN_CODE_TOL or not pin_off[-1] <= PIN_OFF_TOL:
+        raise ValueError(f"{name}: the code pins spell {pins[-1]:.4g} with {pin_off[-1]:.3g} off the rails, "
+                         f"not code {code}")
+
+
 def wake(folder):
     figures = {}
     for code in CODES:
         for case, start in (*WAKE_EN_S.items(), ("iref", WAKE_IREF_BACK_S)):
-            t, idd, vpw = _columns(folder, f"wake_{case}_c{code}.dat", ("time", "idd", "vpw"))
+            name = f"wake_{case}_c{code}.dat"
+            t, idd, vpw, pins, pin_off = _columns(folder, name, ("time", "idd", "vpw", "pins", "pin_off"))
+            _check_pins(name, code, pins, pin_off)
             t, idd, vpw = _after(t, (idd, vpw), start)
             tag = f"{case}_c{code}"
             if case != "iref":

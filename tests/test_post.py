@@ -135,6 +135,53 @@ def test_iip3_wrong_columns_fail(tmp_path, capsys):
     assert status != 0 and "vs" in err
 
 
+def _wake_files(folder, tau=TAU, pins=None, pin_off=0.0, bump_mv=0.0):
+    """Wake records at codes 0, 8 and 15: a first-order rise after each case's start, optionally a bump
+    on the p-well 20 us after the reference returns, and the code pins as the deck records them."""
+    starts = {**post.WAKE_EN_S, "iref": post.WAKE_IREF_BACK_S}
+    for code in (0, 8, 15):
+        final = 0.025 * (code + 1)
+        for case, start in starts.items():
+            t = np.linspace(0, start + 40e-6, 8001)
+            rise = np.where(t > start, 1 - np.exp(-np.clip(t - start, 0, None) / tau), 0)
+            vpw = final * rise
+            if case == "iref":
+                vpw = vpw + bump_mv * 1e-3 * np.exp(-((t - start - 20e-6) / (0.5e-6)) ** 2)
+            write_wrdata(folder / f"wake_{case}_c{code}.dat",
+                         {"time": t, "idd": 1.4e-3 * rise, "vpw": vpw,
+                          "pins": np.full_like(t, code if pins is None else pins.get(code, code)),
+                          "pin_off": np.full_like(t, pin_off)})
+
+
+def test_wake_slowest_case_and_overshoot(tmp_path, capsys):
+    _wake_files(tmp_path, tau=2 * TAU, bump_mv=5)
+    status, figures, _ = _run(tmp_path, "wake", capsys)
+    assert status == 0
+    assert figures["wake_us"] == pytest.approx(2 * math.log(100), rel=0.02)
+    assert figures["pw_overshoot_mv"] == pytest.approx(5, abs=0.01)
+    assert figures["pw_final_v_steady_c8"] == pytest.approx(0.225, abs=1e-4)
+
+
+def test_wake_pins_spelling_another_code_fail(tmp_path, capsys):
+    # three pins at a third, two thirds and four thirds of vdd spell 12 at code 8
+    _wake_files(tmp_path, pins={8: 12.0})
+    status, figures, err = _run(tmp_path, "wake", capsys)
+    assert status != 0 and figures == {} and "not code 8" in err
+
+
+def test_wake_pins_off_the_rails_fail(tmp_path, capsys):
+    _wake_files(tmp_path, pin_off=0.2)
+    assert _run(tmp_path, "wake", capsys)[0] != 0
+
+
+def test_wake_missing_pin_columns_fail(tmp_path, capsys):
+    _wake_files(tmp_path)
+    table = post.measure.read_wrdata(tmp_path / "wake_ramp_c15.dat")
+    write_wrdata(tmp_path / "wake_ramp_c15.dat", {name: table[name] for name in ("time", "idd", "vpw")})
+    status, _, err = _run(tmp_path, "wake", capsys)
+    assert status != 0 and "pins" in err
+
+
 def test_missing_or_unset_folder(tmp_path, capsys):
     assert post.main(["loop"]) != 0
     assert _run(tmp_path / "none", "loop", capsys)[0] != 0

@@ -617,3 +617,11 @@ schematic while designing, unless a bullet names another run or the extracted ce
 - The first p1db windows were cut from the points inside each step's last periods, which span a
   little less than the window on a 2 ps grid, so the window check refused them. Each piece now
   starts at the last point at or before the window's start.
+- The wake deck set the code pins with B-sources of the form `v(vdd)*{floor(code/4) - ...}`. ngspice
+  puts a braced expression into a B-source's expression as text, not as one number, so the product
+  bound to the first term only. Code 0 came out right, code 15 put b0 at 4 V and b1 at 2.4 V (still
+  decoded as 15), and code 8 put b2, b1 and b0 at 0.4, 0.8 and 1.6 V, which the tree read as about
+  code 11 at tt (p-well 0.30 V against 0.23 V in the startup bench). Found by reading the final
+  p-well of each case in the wake figures of the CI run of commit 3c725d5. Each bit now sits in
+  parentheses, the deck records the code that the pins spell and how far they sit from the rails, and
+  eisvogel.post wake refuses a case whose pins do not spell its code at a rail.
