@@ -334,6 +334,7 @@ their rows name the run that will cover them, and signoff/pending lists them.
      - serious
      - nf at ss_cold is out of reach with three records of attempts, which the locked row and the
        own row noise_after_pair name. The 0 to 0.4 V body range stands, and no n-well bias is added.
+       With the power-down footer nf at ss_cold is 6.85 dB.
      - The record "nf at ss_cold, attempt 3: MP1's n-well forward biased as well", run again by the
        project on the ss_cold deck of commit 0da6fd9 at 0 to 0.6 V (the figures equal X1's; 5 dB
        needs about 149 uA). ``rf`` prints nf at ss_cold as unmet.
@@ -378,7 +379,8 @@ their rows name the run that will cover them, and signoff/pending lists them.
        startup_slow on commit ff5a588 at the three corners and five crossings), and it stays listed
        as crossing_slow_ramp.
      - ``wake`` (own rows wake_us and wake_pw_overshoot): en raised 1 us after a 100 us supply ramp
-       at every corner, codes 0, 8 and 15.
+       at every corner, codes 0, 8 and 15, settles within 11.12 us with at most 0.003 mV of
+       overshoot.
    * - X7
      - iref drops out and returns with en high: nothing re-arms the hold, and on return the pull-up
        lifts the p-well before the tail recovers, as at the first cut's 0.62 V.
@@ -387,7 +389,9 @@ their rows name the run that will cover them, and signoff/pending lists them.
        most) that sets it again whenever ib is missing, so the clamp holds the p-well until the bias
        is back.
      - ``wake``: iref removed for 100 us with en high and restored, at codes 0, 8 and 15, printing
-       the p-well's peak above its final value (own row wake_pw_overshoot).
+       the p-well's peak above its final value (own row wake_pw_overshoot, at most 0.003 mV). Hand
+       runs of the same case with 10, 20 and 50 us dropouts gave at most 16.4 mV (design notes,
+       section "Power-down").
    * - X8
      - A decap that shunts the footer at 2.44 GHz would need about 35 pF. Without one the footer
        adds about 0.02 dB at tt.

@@ -40,7 +40,7 @@ The DC block sits ahead of Lg, in the top, with its bottom plates on rfin. There
 to the substrate loads the 50 ohm side, where it costs little, instead of the pair's gate. The
 interstage inductor L3 runs from the pair's drain to lna_gm2's coupling capacitor, just below its
 series resonance with Cc and M2's gate. The pair's current then flows into M2's gate while the drain
-stays low (4.5 dB below the gate at tt), so Cgd is hardly multiplied. M2 is kept narrow (57 um),
+stays low (4.6 dB below the gate at tt), so Cgd is hardly multiplied. M2 is kept narrow (57 um),
 because the voltage that the pair's current makes at its gate falls with the gate's capacitance. The
 mirrors of lna_gm2 and lna_buf hold their ratio over process because a replica of the output device
 holds each diode's drain at the output's V_DS, so the trim moves the pair and not the mirrors.
@@ -68,62 +68,70 @@ The figures come from the CI run named in the next section.
 
 | cell | area | DRC | LVS | own row, extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|
-| lna_in | 6955 um2 | clean | match | input capacitance at the gate, 0.444, 0.386 and 0.522 pF (at most 0.65) |
+| lna_in | 7534 um2 | clean | match | input capacitance at the gate, 0.442, 0.386 and 0.510 pF (at most 0.65) |
 | lna_gm2 | 2792 um2 | clean | match | M2's current with 90 uA in, 573, 568 and 586 uA (557 to 616) |
 
 ## Results
 
-The tables hold the figures of `bash .ci/run` in a clean clone of commit cef48ba with the shared
-folder beside it and an empty HOME, on 2026-12-24. That run took 5.3 minutes. Its verdicts were SIGNOFF OPEN for
-signoff/eisvogel.toml (26 of 28 spec items, both planted faults caught) and SIGNOFF PASS for
-signoff/lna_in.toml and signoff/lna_gm2.toml. In the chain's rows lna_in and lna_gm2 are the
-extracted layouts (capacitance only) and the other four leaves are schematics. signoff's own table
-calls every row of this configuration "on the schematic", because its leaves are mixed. Each corner
-uses the code that the production trim picks at 1.2 V and 27 C for that corner's process and
-passives: 11 at tt, 15 at ss and 0 at ff, both of the last with trim_reached = 0.
+The tables hold the figures of `bash .ci/run` in a clean clone of commit d7b9ace with the shared
+folder beside it and an empty HOME, on 2026-12-24. That run took 5.3 minutes, and pytest passed 221
+tests with the one listed miss. Its verdicts were SIGNOFF OPEN for signoff/eisvogel.toml (29 of 31
+spec items, all three planted faults caught) and SIGNOFF PASS for signoff/lna_in.toml and
+signoff/lna_gm2.toml. In the chain's rows lna_in and lna_gm2 are the extracted layouts (capacitance
+only) and the other four leaves are schematics. signoff's own table calls every row of this
+configuration "on the schematic", because its leaves are mixed. Each corner uses the code that the
+production trim picks at 1.2 V and 27 C for that corner's process and passives: 11 at tt, 15 at ss
+and 0 at ff, both of the last with trim_reached = 0.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 34.39 | 23.91 | 40.21 | met |
-| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 4.82 | 6.78 | 3.43 | missed at ss_cold, out of reach after three attempts, pending |
-| nf_typ (stretch) (dB) | <= 4.0 at tt | 4.82 | | | missed |
-| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -10.40 | -8.68 | -8.65 | met |
-| k_min, 0.1 to 10 GHz | >= 1 | 103 | 306 | 35.1 | met |
+| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 34.26 | 23.83 | 39.95 | met |
+| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 4.88 | 6.85 | 3.48 | missed at ss_cold, out of reach after three attempts, pending |
+| nf_typ (stretch) (dB) | <= 4.0 at tt | 4.88 | | | missed |
+| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -10.64 | -8.79 | -9.23 | met |
+| k_min, 0.1 to 10 GHz | >= 1 | 106 | 314 | 35.6 | met |
 | delta_max, 0.1 to 10 GHz | <= 1 | 0.682 | 0.682 | 0.687 | met |
-| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.398 | 1.333 | 1.494 | met |
-| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.352 to 1.414 | | | met |
-| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.377 | 1.302 | 1.574 | shown |
-| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.677 | | | met |
-| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 32.46 | 23.67 | 35.40 | met |
+| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.397 | 1.332 | 1.492 | met |
+| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.370 to 1.406 | | | met |
+| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.376 | 1.302 | 1.570 | shown |
+| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.676 | | | met |
+| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 32.38 | 23.60 | 35.33 | met |
 | opamp_pm, worst of codes 0, 8, 15 (deg) | >= 60 | 73.5 | 75.6 | 71.1 | met |
-| startup, slowest of codes 0, 8, 15 (us) | <= 20 | 9.69 | 11.24 | 8.72 | met |
-| model_gain, model against transistors at the trimmed code (dB) | <= 1 | 0.08 | 0.08 | 0.09 | met |
-| trim_yield (stretch), model, 200 draws (%) | shown | 100 | 97 | 85.5 | shown |
-| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -34.3 | -26.8 | -37.8 | missed |
+| startup, slowest of codes 0, 8, 15 (us) | <= 20 | 10.63 | 11.85 | 9.58 | met |
+| model_gain, model against transistors at the trimmed code (dB) | <= 1 | 0.085 | 0.079 | 0.093 | met |
+| trim_yield (stretch), model, 200 draws (%) | shown | 100 | 96 | 77.5 | shown |
+| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -34.2 | | | missed |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.449 | 0.407 | 0.498 | met |
-| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.52 | 3.56 | 0.22 | missed at ss_cold, pending |
+| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.447 | 0.407 | 0.490 | met |
+| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.53 | 3.57 | 0.22 | missed at ss_cold, out of reach with the same three attempts, pending |
 | quiet, ringing 15 to 25 ns after a kick with no input (mV) | <= 1 | 0.012 | 0.005 | 0.010 | met |
 | follower_error, worst abs(v(pw) - v(tap)) (mV) | <= 2 | 0.54 | 0.43 | 1.16 | met |
 | dac_step, least tap step between codes (mV) | >= 12 | 25.2 | 27.0 | 23.1 | met |
 | follower_tail (stretch), least tail V_SD (V) | >= 0.1 | 0.281 | 0.101 | 0.506 | met |
 | opamp_ugf (MHz) | <= 1.5 | 0.61 | 0.51 | 0.71 | met |
-| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | 1.3e-5 | 2.9e-6 | 8.3e-6 | met |
+| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | 5.3e-4 | 1.6e-5 | 4.1e-6 | met |
 | sp_bias_idd, sp_bias_vout (%, mV) | <= 1, <= 1 | 0, 0 | 0, 0 | 0, 0 | met |
-| trim_same_sample, 20 samples (uV) | <= 10 | below 3.3e-6 | | | met |
-| model_nf, model against transistors (dB) | <= 0.5 | 0.009 | 0.015 | 0.016 | met |
-| model_idd, model against transistors (%) | <= 2 | 0.013 | 0.0001 | 0.000002 | met |
+| trim_same_sample, 20 samples (uV) | <= 10 | below 1.2e-5 | | | met |
+| model_nf, model against transistors (dB) | <= 0.5 | 0.017 | 0.013 | 0.038 | met |
+| model_idd, model against transistors (%) | <= 2 | 0.013 | 0.0002 | 0.0001 | met |
 | model_code, model's trimmed code against the transistors' | <= 1 | 0 | 0 | 0 | met |
 | trim_yield_typ, model, 200 draws (%) | >= 90 at tt | 100 | | | met |
+| idd_off, en low, from vdd and into iref, worst of codes 0 and 15 (uA) | <= 1 | 0.00074 | 0.00018 | 0.033 | met |
+| wake_us, en rising to settled, slowest of codes 0, 8, 15, steady supply and after a 100 us ramp (us) | <= 20 | 10.03 | 11.13 | 9.03 | met |
+| wake_pw_overshoot, after en rises and after a 100 us dropout of iref (mV) | <= 25 | 0.001 | 0.003 | 0.0004 | met |
+| iip3_corners (stretch), code 8 (dBm) | shown | -34.2 | -26.7 | -37.7 | shown |
+| p1db_corners (stretch), input 1 dB compression point at the trimmed code (dBm) | shown | -42.6 | -34.4 | -46.6 | shown |
 
-The rf bench also prints each block's part of the noise factor F. At tt F = 3.03, of which the source
-gives 1, the pair 1.02, Lg's loss 0.43, Rf 0.05, L3 0.15, lna_gm2 0.34, Ld and lna_buf 0.04. The
-schematic of the same circuit gives 4.50 dB at tt, and doc/design_notes.md records what extraction
-moved, the attempts at nf and s11, the change that met nf at tt, and the crossings of the ranges.
+The rf bench also prints each block's part of the noise factor F. At tt F = 3.07, of which the source
+gives 1, the pair 1.04 (the power-down footer's noise included), Lg's loss 0.43, Rf 0.05, L3 0.15,
+lna_gm2 0.36, Ld and lna_buf 0.04. The schematic of the same circuit gives 4.55 dB at tt (`signoff sim
+signoff/eisvogel.toml rf --corner tt --schematic` on commit d7b9ace). doc/design_notes.md records
+what extraction moved, the attempts at nf and s11, the change that met nf at tt, the footer's cost,
+and the crossings of the ranges.
 
 ## Model
 
@@ -177,7 +185,7 @@ installs the pinned Python packages of requirements.txt, and calls `make test`.
 | `iip3` | benches/iip3.sp, two tones at the nominal code 8 | iip3_dbm |
 | `p1db` | trim, then benches/p1db.sp, one 2.44 GHz tone stepped from -64 to -28 dBm in 2 dB steps | p1db_dbm, the gain at each level |
 | `idd_off` | benches/idd_off.sp, en low at codes 0 and 15, the reference driven through a source that saturates at vdd | idd_off_ua (from vdd and into iref), the pin's and the p-well's voltage |
-| `wake` | benches/wake.sp, en rising into a steady supply and after a 100 us supply ramp, and the reference dropped for 100 us with en high, at codes 0, 8 and 15 | wake_us, pw_overshoot_mv |
+| `wake` | benches/wake.sp, en rising into a steady supply and after a 100 us supply ramp, and the reference dropped for 100 us with en high, at codes 0, 8 and 15 | wake_us, pw_overshoot_mv, each case's final IDD and p-well; refuses a case whose code pins do not spell its code |
 | `amp_dc` | benches/amp_dc.sp, codes 0 to 15 | worst abs(v(pw) - v(tap)), the tail's least V_SD, the least tap step |
 | `quiet` | benches/quiet.sp, a 50 ps kick with no input at codes 0, 8 and 15 | ring_mv |
 | `lna_in_cin` | benches/lna_in_cin.sp, lna_in alone (signoff/lna_in.toml) | cin_pf |
@@ -189,7 +197,8 @@ installs the pinned Python packages of requirements.txt, and calls `make test`.
 The command benches live in eisvogel/benches.py. They find the pair's, M2's and the sink's devices
 in the netlist that signoff hands them, because an extracted cell splits and renames its devices.
 The measurements (noise figure with the source at 290 K, each block's part of F, worst S11 in band,
-Rollett K and Delta from Touchstone, tone gain, IIP3, phase margin and settling) are in
+Rollett K and Delta from Touchstone, tone gain, IIP3, the 1 dB compression point, phase margin and
+settling) are in
 eisvogel/measure.py on numpy and scikit-rf, and the trim procedure is eisvogel/trim.py. Their tests
 are in tests/, and the planted faults are patches in tests/faults/.
 

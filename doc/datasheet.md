@@ -24,6 +24,8 @@ a production trim uses this to set the supply current of each part at 1.2 V and 
   b3 b2 b1 b0 ----------> [ fbb_dac ]   16-segment res_high_po string, pass-gate tree
 
   iref 10 uA ----> [ lna_bias ] --> ib_gm2 and ib_buf (90 uA each), ib_dac and ib_amp (10 uA each)
+
+  en -----------> lna_in's footer, lna_bias's switches, fbb_amp's hold (low: power-down)
 ```
 
 lna_in (the MN1 and MP1 pair, Rf and the p-well decap Cpw) and lna_gm2 (Cc, M2 with its cascode
@@ -38,7 +40,7 @@ lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn core.
 |---|---|---|
 | rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 6.3 pF, ahead of Lg) and tested with the source at 0 V |
 | out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot |
-| iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias; with en low the pin draws nothing and rises to the reference's rail |
+| iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias; with en low the pin draws at most 4.1 nA (ff_hot) and rises to the reference's rail |
 | en | digital input | static CMOS, high for on; low powers the macro down and must stay low until vdd is in range (power-up hold); about 2.4 pF with en high and 1.1 pF with en low at 1 MHz (tt, schematic, hand run of the top) |
 | b3, b2, b1, b0 | digital inputs | static CMOS levels (0 V or vdd), b3 the MSB, held by the SoC at the trimmed code |
 | vdd | supply | 1.14 to 1.26 V, the only rail, which also biases the deep n-well under MN1 |
@@ -68,7 +70,7 @@ at 1.2 V and 27 C for that corner's process and passives: 11 at tt, 15 at ss and
 
 ## Electrical characteristics
 
-Every figure comes from one run, `bash .ci/run` in a clean clone of commit cef48ba with the shared
+Every figure comes from one run, `bash .ci/run` in a clean clone of commit d7b9ace with the shared
 folder beside it and an empty HOME (the run named in the project README, section Results). lna_in
 and lna_gm2 are their extracted layouts (capacitance only), the other four leaves are schematics and
 the inductors are Q = 8 models. We call this netlist "extracted core" below. The model's figures are
@@ -76,28 +78,31 @@ marked as such. Min and max are over the three corners and typ is tt.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 23.91 (ss_cold) | 34.39 | 40.21 (ff_hot) | dB | extracted core |
-| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 22.61 (ss_cold) | 33.75 | 38.70 (ff_hot) | dB | extracted core |
-| gain of a -40 dBm tone | 2.44 GHz, transient | 23.67 (ss_cold) | 32.46 | 35.40 (ff_hot) | dB | extracted core |
-| noise figure | 2.44 GHz, source at 290 K | 3.43 (ff_hot) | 4.82 | 6.78 (ss_cold) | dB | extracted core |
-| S11, worst in band | 2.40 to 2.48 GHz | -10.40 (tt) | -10.40 | -8.65 (ff_hot) | dB | extracted core |
-| input capacitance at the gate | 2.44 GHz, Miller included | 0.407 (ss_cold) | 0.449 | 0.498 (ff_hot) | pF | extracted core |
-| IIP3 | two tones, code 8 | -37.8 (ff_hot) | -34.3 | -26.8 (ss_cold) | dBm | extracted core |
-| Rollett K, least | 0.1 to 10 GHz | 35.1 (ff_hot) | 103 | 306 (ss_cold) | | extracted core |
+| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 23.83 (ss_cold) | 34.26 | 39.95 (ff_hot) | dB | extracted core |
+| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 22.54 (ss_cold) | 33.60 | 38.43 (ff_hot) | dB | extracted core |
+| gain of a -40 dBm tone | 2.44 GHz, transient | 23.60 (ss_cold) | 32.38 | 35.33 (ff_hot) | dB | extracted core |
+| noise figure | 2.44 GHz, source at 290 K | 3.48 (ff_hot) | 4.88 | 6.85 (ss_cold) | dB | extracted core |
+| S11, worst in band | 2.40 to 2.48 GHz | -10.64 (tt) | -10.64 | -8.79 (ss_cold) | dB | extracted core |
+| input capacitance at the gate | 2.44 GHz, Miller included | 0.407 (ss_cold) | 0.447 | 0.490 (ff_hot) | pF | extracted core |
+| IIP3 | two tones, code 8 | -37.7 (ff_hot) | -34.2 | -26.7 (ss_cold) | dBm | extracted core |
+| input 1 dB compression point | 2.44 GHz tone, trimmed code | -46.6 (ff_hot) | -42.6 | -34.4 (ss_cold) | dBm | extracted core |
+| Rollett K, least | 0.1 to 10 GHz | 35.6 (ff_hot) | 106 | 314 (ss_cold) | | extracted core |
 | abs(Delta), largest | 0.1 to 10 GHz | 0.682 (ss_cold) | 0.682 | 0.687 (ff_hot) | | extracted core |
-| supply current | at the corner | 1.223 (ss_cold) | 1.398 | 2.156 (ff_hot) | mA | extracted core |
-| supply current after trim | 1.2 V, 27 C, corner's process | 1.333 (ss) | 1.398 | 1.494 (ff) | mA | extracted core |
-| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.352 | | 1.414 | mA | extracted core |
-| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.302 (ss) | 1.377 | 1.574 (ff) | mA | extracted core |
-| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.677 | | mW | extracted core |
+| supply current | at the corner | 1.223 (ss_cold) | 1.397 | 2.132 (ff_hot) | mA | extracted core |
+| supply current after trim | 1.2 V, 27 C, corner's process | 1.332 (ss) | 1.397 | 1.492 (ff) | mA | extracted core |
+| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.370 | | 1.406 | mA | extracted core |
+| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.302 (ss) | 1.376 | 1.570 (ff) | mA | extracted core |
+| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.676 | | mW | extracted core |
+| current with en low, from vdd and into iref | codes 0 and 15, reference still driven | 0.00018 (ss_cold) | 0.00074 | 0.033 (ff_hot) | uA | extracted core |
+| wake-up from en, slowest of codes 0, 8, 15 | steady supply, or en raised after a 100 us ramp | 9.03 (ff_hot) | 10.03 | 11.13 (ss_cold) | us | extracted core |
 | follower phase margin, worst of codes 0, 8, 15 | into pw | 71.1 (ff_hot) | 73.5 | 75.6 (ss_cold) | deg | extracted core |
 | follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.51 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | extracted core |
 | follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.43 (ss_cold) | 0.54 | 1.16 (ff_hot) | mV | extracted core |
 | DAC step, least between codes | codes 0 to 15 | 23.1 (ff_hot) | 25.2 | 27.0 (ss_cold) | mV | extracted core |
-| start-up, slowest of codes 0, 8, 15 | 1 us supply ramp | 8.72 (ff_hot) | 9.69 | 11.24 (ss_cold) | us | extracted core |
-| model gain error | 2.44 GHz, trimmed code | 0.08 (ss_cold) | 0.08 | 0.09 (ff_hot) | dB | model against extracted core |
-| model noise figure error | 2.44 GHz, trimmed code | 0.009 (tt) | 0.009 | 0.016 (ff_hot) | dB | model against extracted core |
-| trim yield, 200 draws | 1.2 V, 27 C, corner's process | 85.5 (ff) | 100 | 100 (tt) | % | model |
+| start-up with en tied high, slowest of codes 0, 8, 15 | 1 us supply ramp | 9.58 (ff_hot) | 10.63 | 11.85 (ss_cold) | us | extracted core |
+| model gain error | 2.44 GHz, trimmed code | 0.079 (ss_cold) | 0.085 | 0.093 (ff_hot) | dB | model against extracted core |
+| model noise figure error | 2.44 GHz, trimmed code | 0.013 (ss_cold) | 0.017 | 0.038 (ff_hot) | dB | model against extracted core |
+| trim yield, 200 draws | 1.2 V, 27 C, corner's process | 77.5 (ff) | 100 | 100 (tt) | % | model |
 
 Every ss_cold figure rests on code 15, where the p-well sits at 0.43 V, beyond the 0.3 V to which
 the kit validates the nfet_01v8_lvt model (see Body bias).
@@ -106,9 +111,9 @@ the kit validates the nfet_01v8_lvt model (see Body bias).
 
 ![S11 against frequency at the three corners](datasheet_s11.png)
 
-The tank peaks at 2.45 GHz at tt, so the gain stays within 0.65 dB across the band there. With
+The tank peaks at 2.45 GHz at tt, so the gain stays within 0.67 dB across the band there. With
 res and cap high it peaks at 2.35 GHz (ss_cold), and with them low at 2.55 GHz (ff_hot), which costs
-up to 2.9 dB at one band edge. The match is centred near 2.35 GHz at tt, near 2.2 GHz at ff_hot and
+up to 3.0 dB at one band edge. The match is centred near 2.35 GHz at tt, near 2.2 GHz at ff_hot and
 near 2.5 GHz at ss_cold, and Lg is set so that both ends of that spread stay inside -8 dB in band.
 
 ## Trim
@@ -120,30 +125,30 @@ end code and reports trim_reached = 0. Last, a -40 dBm tone at 2.44 GHz checks t
 chosen code is at least 10 dB. The SoC then holds b3..b0 at that code. The procedure is in
 eisvogel/trim.py, and the trim bench runs it on the whole chain in one ngspice run.
 
-For example at tt the part draws 1.3548 mA at code 4 and 1.4057 mA at code 12. The interpolation
-puts 1.40 mA at code 11.12, so the trim picks code 11 and the part draws 1.398 mA.
+For example at tt the part draws 1.3543 mA at code 4 and 1.4045 mA at code 12. The interpolation
+puts 1.40 mA at code 11.30, so the trim picks code 11 and the part draws 1.397 mA.
 
 | corner (trim at 1.2 V, 27 C) | IDD at code 4 | IDD at code 12 | code | trim_reached | IDD after trim | tone gain at the code |
 |---|---|---|---|---|---|---|
-| tt | 1.355 mA | 1.406 mA | 11 | 1 | 1.398 mA | 32.43 dB |
-| ss_cold (ss, res and cap high) | 1.291 mA | 1.317 mA | 15 | 0 | 1.333 mA | 27.58 dB |
-| ff_hot (ff, res and cap low) | 1.529 mA | 1.628 mA | 0 | 0 | 1.494 mA | 33.43 dB |
+| tt | 1.354 mA | 1.404 mA | 11 | 1 | 1.397 mA | 32.36 dB |
+| ss_cold (ss, res and cap high) | 1.291 mA | 1.317 mA | 15 | 0 | 1.332 mA | 27.49 dB |
+| ff_hot (ff, res and cap low) | 1.526 mA | 1.622 mA | 0 | 0 | 1.492 mA | 33.35 dB |
 
 These come from the CI run, on the extracted core. The trim moves the supply current by only about
 0.1 mA from code 0 to code 15, so the ss and ff processes end at an end code. Their current still
 lands in the 1.26 to 1.54 mA window, because every mirror holds its current over the process and
 only the pair's current moves. The tt part trims three codes above mid-scale, where code 8 gives
-1.377 mA (1.6% under the target). Over the 20 fixed-seed mismatch samples at tt the trimmed code
-spreads over the whole range. Five samples end at code 0 or 15 with trim_reached = 0, and every
-sample lands between 1.352 and 1.414 mA. Over 150 samples (`make sweeps`, design notes section
-Sweeps) every tt sample stays inside the window, while 23 of 150 are above it at the ff process and
-3 of 150 below it at the ss process.
+1.376 mA (1.7% under the target). Over the 20 fixed-seed mismatch samples at tt the trimmed code
+spreads from 6 to 15. Seven samples end at code 15 with trim_reached = 0, and every sample lands
+between 1.370 and 1.406 mA. Over 150 samples of the circuit before the power-down footer (`make
+sweeps` on commit 2a693de, design notes section Sweeps) every tt sample stayed inside the window,
+while 23 of 150 were above it at the ff process and 3 of 150 below it at the ss process.
 
 ![Supply current against trim code at 1.2 V and 27 C](datasheet_idd.png)
 
 The dashed curves are the model of eisvogel/model.py at every code. It takes each block's two-port
 and currents from the block's own simulation at the corner and solves the chain's nodal equations.
-Against the whole chain at the trimmed code it is within 0.09 dB in gain, 0.02 dB in noise figure and
+Against the whole chain at the trimmed code it is within 0.09 dB in gain, 0.04 dB in noise figure and
 0.02% in supply current at every corner, and its own trim picks the same code as the transistors'.
 
 The trim yield runs the same trim on the model over 200 draws (seed 2440) of the spread that 20
@@ -152,9 +157,9 @@ trim is within 10% of 1.40 mA and the gain check passes.
 
 | process | IDD at code 8 before trim | IDD after trim | trim yield |
 |---|---|---|---|
-| tt | 1.282 to 1.482 mA (sigma 38 uA) | 1.339 to 1.442 mA (sigma 12 uA) | 100% |
-| ss, res and cap high | 1.209 to 1.403 mA (sigma 37 uA) | 1.240 to 1.407 mA (sigma 36 uA) | 97% |
-| ff, res and cap low | 1.477 to 1.686 mA (sigma 38 uA) | 1.405 to 1.603 mA (sigma 38 uA) | 85.5% |
+| tt | 1.276 to 1.497 mA (sigma 45 uA) | 1.332 to 1.460 mA (sigma 16 uA) | 100% |
+| ss, res and cap high | 1.204 to 1.422 mA (sigma 44 uA) | 1.235 to 1.404 mA (sigma 41 uA) | 96% |
+| ff, res and cap low | 1.468 to 1.688 mA (sigma 45 uA) | 1.405 to 1.613 mA (sigma 45 uA) | 77.5% |
 
 ## Body bias
 
@@ -182,7 +187,7 @@ below. The other codes follow code 15 along the string, which gives the last col
 | corner | code 0 | code 8 | code 15 | codes above 0.3 V |
 |---|---|---|---|---|
 | tt | 0.026 V | 0.226 V | 0.402 V | 12 to 15 (code 11 at 0.30 V) |
-| ss_cold (res high) | 0.027 V | 0.242 V | 0.431 V | 11 to 15 |
+| ss_cold (res high) | 0.027 V | 0.243 V | 0.431 V | 11 to 15 |
 | ff_hot (res low) | 0.024 V | 0.207 V | 0.369 V | 13 to 15 (code 12 at 0.30 V) |
 
 At the crossings with res high and 70 C, the p-well at code 15 reaches 0.459 V at ss and 1.14 V and
@@ -191,31 +196,68 @@ within 0.67 and 0.93 mV of the tap there (amp_dc).
 
 ## Stability
 
-The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 35.1 and
+The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 35.6 and
 abs(Delta) at most 0.687. The S-parameters come from an .sp analysis in its own netlist with port 2
 DC-blocked on the bench side. L3 is kept below the series resonance of its branch, so the pair's
 drain stays at a low impedance at tt. At ss_cold the gate's own conductance is slightly negative
-(about -20 uS, against the 2.4 mS that the source gives there through Lg), which K covers. As a check
+(about -10 uS, against the 2.4 mS that the source gives there through Lg), which K covers. As a check
 in the time domain, a 50 ps kick with no input leaves at most 0.012 mV peak-to-peak at out from 15
 to 25 ns after it, at codes 0, 8 and 15 (CI).
 
 The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phase margin is at least
 71.1 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
 
-## Start-up
+## Power-down and start-up
 
-At power-up a hold node, lifted by the supply ramp through a MIM capacitor, pre-charges the gate of
-the follower's output nfet, so that it conducts before the pull-up does, and clamps pw and the
-filtered tap to 0 V until the loop has closed. A 0.5 uA bleed releases the hold within a few
-microseconds. With a 1 us supply ramp the supply current
-and pw settle within 11.24 us at codes 0, 8 and 15 at every corner, and pw never rises above its
-final value by more than 2e-5 mV (CI). A slow ramp does not lift the hold (see below).
+With en low the macro is off. The footer under MN1 is open, lna_bias cuts its reference diode from
+iref and holds every mirror at its off rail, and fbb_amp's start-up hold clamps the p-well to vss.
+The current from vdd and into iref together, with the 10 uA reference still driven through a source
+that saturates at vdd, is at most:
+
+| corner | code 0 | code 15 |
+|---|---|---|
+| tt | 0.44 nA | 0.74 nA |
+| ss_cold | 0.18 nA | 0.18 nA |
+| ff_hot | 5.6 nA | 33.4 nA |
+
+At ff_hot and code 15 most of it is the leakage of the four code inverters of fbb_dac with their
+pins high (design notes, section Power-down). The code pins may stay at the trimmed code in
+power-down.
+
+Power-up sequence:
+
+1. Hold en low from the start of the supply ramp until vdd is within 1.14 to 1.26 V.
+2. Set b3..b0 to the trimmed code, and drive 10 uA into iref.
+3. Raise en. The supply current and the p-well are within 1% of their final values after at most
+   10.03 us at tt, 11.13 us at ss_cold and 9.03 us at ff_hot (slowest of codes 0, 8 and 15, with
+   the supply steady and with en raised 1 us after a 100 us supply ramp), and the p-well rises to
+   its tap from 0 V with at most 0.003 mV of overshoot.
+
+If iref drops out while en is high, a weak pull-up sets the start-up hold again, so the p-well is
+clamped while the bias is missing and rises to its tap without overshoot when the reference returns
+(at most 0.003 mV above its final value after a 100 us dropout, CI). A shorter dropout re-arms the
+hold only in part. Hand runs with 10 to 50 us dropouts gave at most 16.4 mV (10 us, tt, code 0),
+inside the 25 mV that keeps MN1's body junction off (design notes, section Power-down).
+
+With en tied to vdd, a supply ramp of 1 us or faster lifts the start-up hold through a MIM capacitor:
+it pre-charges the gate of the follower's output nfet, so that it conducts before the pull-up does,
+and clamps the p-well and the filtered tap to 0 V until the loop has closed. The supply current and
+the p-well then settle within 11.85 us at codes 0, 8 and 15 at every corner, and the p-well never
+rises above its final value by more than 0.0005 mV (CI). Tying en to vdd on a slower ramp is not
+supported. With a 100 us ramp the p-well overshoots by 19.6 to 64.7 mV at code 0 (peak at most
+0.089 V, below the body junction's turn-on) over the three corners and five crossings of the ranges
+(listed as crossing_slow_ramp).
+
+Entry into power-down (en falling) has no row of its own, and its time was not simulated.
 
 ## Crossings of the ranges
 
 Each block's shortest bench ran once outside CI at five crossings of the specification's ranges
-(`make crossings` on commit 2a693de, extracted core, the circuit of the CI run), with the 100 us
-supply ramp among them (Design notes, section Crossings).
+(`make crossings` on commit 2a693de, extracted core, the circuit before the power-down footer), with
+the 100 us supply ramp among them (Design notes, section Crossings). The slow ramp ran again on the
+circuit with power-down (`signoff sim signoff/crossings/eisvogel.toml startup_slow` on commit
+ff5a588), and the trim with 20 samples on commit d7b9ace (see Rows not met); the other benches were
+not run again at the crossings.
 
 | crossing | missed | held |
 |---|---|---|
@@ -224,7 +266,7 @@ supply ramp among them (Design notes, section Crossings).
 | ss, 1.14 V, 0 C, res and cap low | NF 6.93 dB, S11 -7.57 dB, noise after the pair 4.54, 4 of 20 mismatch samples below 1.26 mA | IDD after trim 1.291 mA, DAC step 20.5 mV, start-up 8.2 us |
 | ff, 1.26 V, 70 C, res and cap high | S11 -7.70 dB, 5 of 20 mismatch samples above 1.54 mA (up to 1.602 mA) | NF 3.41 dB, IDD after trim 1.525 mA, tap 15 at 0.486 V held within 0.93 mV |
 | ss, 1.14 V, 70 C, res high | NF 5.67 dB, 1 of 20 mismatch samples below 1.26 mA | S11 -11.03 dB, follower error 0.67 mV, phase margin 73.6 deg, start-up 11.5 us |
-| 100 us supply ramp, every corner | pw overshoots its final value by 58 to 157 mV at code 0 (peak 0.18 V) | codes 8 and 15 (below 11 mV) |
+| 100 us supply ramp with en tied high (not supported), every corner | on commit 2a693de, pw overshot its final value by 58 to 157 mV at code 0 (peak 0.18 V); with the power-down hold (startup_slow on commit ff5a588, corners and crossings) 19.6 to 64.7 mV (peak 0.089 V) | codes 8 and 15 (below 11 mV on commit 2a693de, below 0.1 mV on commit ff5a588) |
 
 ## Rows not met
 
@@ -233,14 +275,14 @@ the row names the crossings.
 
 | row | figure | limit | reason |
 |---|---|---|---|
-| nf | 6.78 dB at ss_cold (4.82 dB at tt, 3.43 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. There the pair carries about 20 uA at code 15, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
-| nf_typ (stretch) | 4.82 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
-| noise_after_pair (own row) | 3.56 at ss_cold | at most 1 | Tied to nf at ss_cold, where stage 1 loses 1.8 dB at 20 uA of pair current. |
-| iip3 (stretch) | -34.3 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
-| crossing_trim_window | at the ff process 2 of 20 samples above 1.54 mA (up to 1.571 mA), 5 of 20 with res and cap high; at the ss process 1 of 20 below 1.26 mA, 4 of 20 with res and cap low; over 150 samples (make sweeps) 23 above at the ff process and 3 below at the ss process | 1.26 to 1.54 mA | At the ff process the pair's current at code 0 sits near the top of the window, lna_bias's 90 uA legs rise about 2.4% with res high, and M2's mirror still spreads 0.48 to 0.70 mA over the samples. Not mended yet. |
-| crossing_s11 | -7.57 dB at ss, 1.14 V, 0 C with res and cap low, -7.70 dB at ff, 1.26 V, 70 C with res and cap high | at most -8 dB | Lg centres the match on the locked corners, where res and cap move with the process. Not mended yet. |
-| crossing_slow_ramp | pw overshoots by 58 to 157 mV at code 0 (peak 0.18 V) | at most 25 mV | The start-up hold is lifted by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. Not mended yet. |
+| nf | 6.85 dB at ss_cold (4.88 dB at tt, 3.48 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. There the pair carries about 20 uA at code 15, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
+| nf_typ (stretch) | 4.88 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
+| noise_after_pair (own row) | 3.57 at ss_cold | at most 1 | Out of reach with the same three records as nf, where stage 1 loses 1.9 dB at 20 uA of pair current. |
+| iip3 (stretch) | -34.2 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
+| crossing_trim_window | trim with 20 samples on commit d7b9ace: 3 of 20 above 1.54 mA at the ff process with res and cap high (up to 1.560 mA), 5 of 20 below 1.26 mA at the ss process with res and cap low (down to 1.234 mA); all 20 inside where res and cap move with the process | 1.26 to 1.54 mA | Where res and cap sit opposite to the process, the trim's reach of about 0.1 mA does not cover the spread. At the ff process the pair's current at code 0 sits near the top of the window, and lna_bias's 90 uA legs rise about 2.4% with res high. Not mended yet. |
+| crossing_s11 | -7.67 dB at ss, 1.14 V, 0 C with res and cap low (rf at that crossing on commit d7b9ace); at ff, 1.26 V, 70 C with res and cap high -8.22 dB, met since the footer (-7.70 dB on commit 2a693de) | at most -8 dB | Lg centres the match on the locked corners, where res and cap move with the process. Not mended yet. |
+| crossing_slow_ramp | with en tied high on a 100 us supply ramp, pw overshoots by 19.6 to 64.7 mV at code 0 (peak 0.089 V), startup_slow on commit ff5a588 at the corners and the crossings | at most 25 mV | Not supported: en is the power-up hold and must stay low until vdd is in range, and en raised after a 100 us ramp meets the row at every corner (wake). With en tied high the hold is lifted only by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. |
 
 The plots were made by doc/plot_datasheet.py from the rf, trim and model run folders of the CI run
-of commit cef48ba, and `make datasheet` makes them again from a whole `signoff run
+of commit d7b9ace, and `make datasheet` makes them again from a whole `signoff run
 signoff/eisvogel.toml`.

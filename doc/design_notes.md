@@ -45,7 +45,22 @@ counts the footer's noise in the pair's part of F, because the extraction renumb
 
 ### Power-down and wake-up figures
 
-@@CI_TABLE@@
+From the CI run of commit d7b9ace (lna_in and lna_gm2 extracted, the other leaves schematics), each
+row at the trimmed code or at the codes that it names:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| idd_off, from vdd and into iref, worst of codes 0 and 15 | at most 1 uA | 0.74 nA | 0.18 nA | 33.4 nA |
+| wake_us, slowest of codes 0, 8 and 15, steady supply or after a 100 us ramp | at most 20 us | 10.03 us (code 0) | 11.13 us (code 15) | 9.03 us (code 0) |
+| wake_pw_overshoot, after en rises and after a 100 us dropout of iref | at most 25 mV | 0.001 mV | 0.003 mV | 0.0004 mV |
+| p1db_corners, input 1 dB compression point (stretch, shown) | none | -42.6 dBm | -34.4 dBm | -46.6 dBm |
+| iip3_corners, code 8 (stretch, shown) | none | -34.2 dBm | -26.7 dBm | -37.7 dBm |
+
+At ff_hot the off current is almost all at code 15, where the pfets of fbb_dac's four code
+inverters, off with their pins high, leak 7.0 nA each (29.3 nA from vdd against 1.5 nA at code 0,
+and 4.1 nA into iref at both codes; a hand operating point of the idd_off deck of that run at ff_hot
+listing every device's current). Waking up after a 100 us ramp takes the same time as from a steady
+supply within 0.07 us, since en is raised with vdd already in range.
 
 With en low lna_bias alone draws 4.3 nA at ff_hot (0.11 nA from vdd and 4.15 nA into iref, most of
 it the off leakage of its two low-threshold switches), and the 2880 um pfet outputs leak only about
@@ -53,16 +68,21 @@ it the off leakage of its two low-threshold switches), and the 2880 um pfet outp
 alone and of the idd_off decks with fbb_amp's pins moved onto their own sources, schematic).
 
 The wake bench drops the reference for 100 us. The weak pull-up needs about 100 us to bring the hold
-to the rail at ss_cold, so shorter dropouts re-arm it only partly. Hand reruns of the wake deck at
-code 0 on the schematic (the p-well's peak above its final value after the reference returns):
+to the rail at ss_cold, so shorter dropouts re-arm it only partly. The iref case of the wake deck was
+rerun by hand with dropouts of 10, 20 and 50 us, on the wake run folders of the CI run of commit
+3c725d5 (lna_in and lna_gm2 extracted) with the code pins mended as in the last failure under
+Benches and measurement. The p-well's peak above its final value after the reference returns:
 
-| dropout | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 10 us | 16.5 mV | 9.2 mV | 0 |
-| 20 us | 1.3 mV | 11.7 mV | 0 |
-| 50 or 100 us | 0 | 0 | 0 |
+| dropout | code | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 10 us | 0 | 16.4 mV | 9.1 mV | 0.02 mV |
+| 10 us | 8 | 9.9 mV | below 0.01 mV | 0.03 mV |
+| 20 us | 0 | 1.3 mV | 11.7 mV | 0.02 mV |
+| 20 us | 8 | 0.02 mV | below 0.01 mV | 0.03 mV |
+| 50 us | 0 and 8 | 0.02 mV at most | below 0.01 mV | 0.03 mV at most |
 
-Code 15 gave no overshoot at any length, and every case stays inside 25 mV.
+Code 15 stayed below 0.03 mV at every length and corner, so every case stays inside 25 mV. A first
+set of these runs, on the schematic before the pins were mended, gave the same figures at code 0.
 
 en tied high on a slow supply ramp is not supported, because the hold's supply-slope lift needs a
 ramp faster than about 4 us (review finding X6). `signoff sim signoff/crossings/eisvogel.toml
@@ -83,7 +103,10 @@ gain of a steady tone at -42 dBm settles to 32.894 dB against 32.875 dB in the s
 -38 dBm to 31.353 against 31.334 dB, so the short steps read the compression within 0.02 dB. That run
 gave P1dB = -41.2 dBm. The output then swings about 118 mV, close to the 137 mV by which the
 buffer's 0.42 mA sink can pull the 200 fF load down at 2.44 GHz, so the sink sets the compression,
-as the plan expected.
+as the plan expected. With lna_in and lna_gm2 extracted (CI run of commit d7b9ace) P1dB is -42.6 dBm
+at tt, -34.4 dBm at ss_cold and -46.6 dBm at ff_hot, 7.7 to 8.9 dB below IIP3 (taken at code 8). The
+output then swings about 108, 84 and 131 mV (the source's half EMF at P1dB times the small-signal
+gain less 1 dB). Compression is set at the output, so the corner with the most gain compresses first.
 
 ## Revision after the first cut
 
@@ -212,7 +235,8 @@ W6). nf at ss_cold is still 6.78 dB and stays in signoff/pending with the analys
 
 ### Crossings
 
-`make crossings` on commit 2a693de (the circuit of the CI run named in the README) ran in_op
+`make crossings` on commit 2a693de (the circuit of the CI run of commit cef48ba, before the power-down
+footer) ran in_op
 (schematic), amp_dc, loop, startup, startup_slow, trim (with 20 samples), rf and quiet at five
 crossings, with lna_in and lna_gm2 extracted, and the trim's 20 samples once more at the ff process.
 The corners are in signoff/crossings/eisvogel.toml.
@@ -237,12 +261,34 @@ signoff/pending. The slow ramp misses because the start-up hold is lifted by the
 a 100 us ramp does not give. The overshoot stays far below the body junction's turn-on, and it is
 listed too.
 
+The trim with 20 samples ran again on commit d7b9ace, the circuit with power-down, with lna_in and
+lna_gm2 extracted (`signoff sim signoff/crossings/eisvogel.toml trim --corner C -j 3` at ff_hot_lo,
+ff_hot_rchigh, ss_cold_hi and ss_cold_rclow, and `signoff sim signoff/eisvogel.toml trim --corner
+ff_hot --samples 20 -j 3` and the same at ss_cold). The trim runs at 1.2 V and 27 C, so only the
+process and the passives set it:
+
+| process, res and cap | samples outside 1.26 to 1.54 mA | current after trim |
+|---|---|---|
+| ff, low (ff_hot and ff_hot_lo) | none of 20 | 1.431 to 1.529 mA |
+| ff, high (ff_hot_rchigh) | 3 of 20 above | 1.461 to 1.560 mA |
+| ss, high (ss_cold and ss_cold_hi) | none of 20 | 1.274 to 1.368 mA |
+| ss, low (ss_cold_rclow) | 5 of 20 below | 1.234 to 1.326 mA |
+
+Where res and cap move with the process the samples now stay inside the window, and where they sit
+opposite to it the misses remain, so crossing_trim_window stays listed with these figures. rf ran
+again at the two crossings that missed S11 (`signoff sim signoff/crossings/eisvogel.toml rf --corner
+C` on commit d7b9ace): at ss, 1.14 V, 0 C with res and cap low S11 is -7.67 dB (NF 7.00 dB,
+noise_after_pair 4.55), still a miss, and at ff, 1.26 V, 70 C with res and cap high it is -8.22 dB
+(NF 3.47 dB), met now that the footer sits in MN1's source. The other crossings were not run again
+on this commit.
+
 ### Sweeps
 
 `make sweeps` runs what is too long for CI. It repeats the production trim over 150 mismatch
 samples with each corner's process and passives (always at 1.2 V and 27 C), and then runs the
 two-tone IIP3 bench at each corner at codes 0 and 15 and at that corner's trimmed code. The run
-recorded here is `make sweeps` on commit 2a693de (the circuit of the CI run named in the README),
+recorded here is `make sweeps` on commit 2a693de (the circuit of the CI run of commit cef48ba, before
+the power-down footer),
 with lna_in and lna_gm2 extracted as in CI. It took 1955 s of wall time (33 minutes), with
 `make crossings` running beside it for its first part. Its logs and summary went to build/sweeps/ of
 the tree it ran in, which is not committed.
@@ -328,18 +374,18 @@ The imaginary part of each block's noise correlation is not measured (ngspice gi
 spectrum) and is taken as zero, because only the difference of the two port currents is measured.
 On the circuit of commit 65f4d25 at tt, leaving lna_in's measured correlation out moved F from 3.674 to 3.654, so the unmeasured part is small, and the model's noise budget (pair with Rf 1.27, Lg 0.37, L3 0.11, lna_gm2 0.81, Ld 0.06, lna_buf 0.05) agreed with the chain's .noise contributions block by block.
 
-The CI run named in the README (`bash .ci/run` on commit cef48ba, lna_in and lna_gm2 extracted)
+The CI run named in the README (`bash .ci/run` on commit d7b9ace, lna_in and lna_gm2 extracted)
 compared the model with the chain at the code that the transistor trim picked:
 
 | corner | code (chain, model) | gain, chain / model | NF, chain / model | IDD, chain / model |
 |---|---|---|---|---|
-| tt | 11, 11 | 34.39 / 34.31 dB | 4.82 / 4.81 dB | 1.3977 / 1.3979 mA |
-| ss_cold | 15, 15 | 23.91 / 23.83 dB | 6.78 / 6.80 dB | 1.2227 / 1.2227 mA |
-| ff_hot | 0, 0 | 40.21 / 40.12 dB | 3.43 / 3.41 dB | 2.1564 / 2.1564 mA |
+| tt | 11, 11 | 34.26 / 34.17 dB | 4.88 / 4.86 dB | 1.3966 / 1.3968 mA |
+| ss_cold | 15, 15 | 23.83 / 23.76 dB | 6.85 / 6.87 dB | 1.2230 / 1.2230 mA |
+| ff_hot | 0, 0 | 39.95 / 39.86 dB | 3.48 / 3.45 dB | 2.1324 / 2.1324 mA |
 
-So model_gain is met with a 0.09 dB worst error against its 1 dB limit. Before the DC block moved,
-the same comparison (CI run of commit 65f4d25) gave errors of at most 0.09 dB in gain and 0.10 dB in
-noise figure.
+So model_gain is met with a 0.09 dB worst error against its 1 dB limit. Before the power-down footer,
+the same comparison (CI run of commit cef48ba) gave errors of at most 0.09 dB in gain and 0.02 dB in
+noise figure, and before the DC block moved (CI run of commit 65f4d25) at most 0.09 dB and 0.10 dB.
 
 ### Trim yield on the model
 
@@ -349,19 +395,37 @@ current and the log shift of the pair's current at each of the two codes. The 20
 are normal with the samples' mean and covariance. For each draw the production trim of
 eisvogel/trim.py runs on the model, with the pair's mismatch entered as a shift of its code for the
 gain check. A draw passes when the trimmed current is within 10% of 1.40 mA and the gain check
-passes. The CI run gave:
+passes. The CI run of commit d7b9ace gave:
 
 | process | IDD at code 8 before trim | IDD after trim | trim yield |
 |---|---|---|---|
-| tt | 1.282 to 1.482 mA (sigma 38 uA) | 1.339 to 1.442 mA (sigma 12 uA) | 100% |
-| ss | 1.209 to 1.403 mA (sigma 37 uA) | 1.240 to 1.407 mA (sigma 36 uA) | 97% |
-| ff | 1.477 to 1.686 mA (sigma 38 uA) | 1.405 to 1.603 mA (sigma 38 uA) | 85.5% |
+| tt | 1.276 to 1.497 mA (sigma 45 uA) | 1.332 to 1.460 mA (sigma 16 uA) | 100% |
+| ss | 1.204 to 1.422 mA (sigma 44 uA) | 1.235 to 1.404 mA (sigma 41 uA) | 96% |
+| ff | 1.468 to 1.688 mA (sigma 45 uA) | 1.405 to 1.613 mA (sigma 45 uA) | 77.5% |
+
+Before the power-down mode (CI run of commit cef48ba) the same draws gave 100%, 97% and 85.5%, with
+a sigma of 38 uA before trim at each process. To see what moved, the model bench ran at ff_hot on
+commits 0da6fd9 and d7b9ace, each in a clone of its own with one added line that prints the spread
+of the 20 samples (`signoff sim signoff/eisvogel.toml model --corner ff_hot`). The legs' current
+(everything beside the pair) spread more and shifted up with power-down, sigma 39.1 to 42.5 uA and
+mean shift +1.9 to +6.5 uA, while the pair's log current spread less (sigma 1.20 to 0.92% at code 4,
+1.39 to 1.05% at code 12). At the ff process the part already sits at code 0 near the top of the
+window, so the legs' shift costs yield there. The legs' growth was not broken down by device; the
+devices that power-down added to them are lna_bias's switches and fbb_amp's hold.
+
+The model's draws now spread more than the transistors' own mismatch samples. At tt the 20 samples
+of the trim in the CI run of commit d7b9ace give a sigma of 29.7 uA at code 8 and 9.0 uA after trim,
+against 45 and 16 uA for the model's draws, and at the ff process all 20 transistor samples trim
+inside the window (trim at ff_hot with 20 samples on commit d7b9ace, section Crossings) while the
+model passes 77.5% of its draws. The model's yield is therefore pessimistic on this circuit. Its
+samples were not compared with the chain's one by one, so the cause is not found yet.
 
 At ss and ff the nominal part already trims to an end code, so the trim takes little of the
 spread out there, and the sigma after trim is nearly the sigma before.
-The ff figure agrees with the 18 of 20 transistor samples inside the window at the ff process in
-the crossings run (crossing_trim_window in signoff/pending). The own row trim_yield_typ asks for 90% at the typical
-process, and the planted fault bias_sink_half (the large mirror's reference sink drawn at the size of
+Before power-down, the ff figure of 85.5% agreed with the 18 of 20 transistor samples inside the
+window at the ff process in the crossings run of commit 2a693de (crossing_trim_window in
+signoff/pending), which was not run again on the circuit with power-down. The own row
+trim_yield_typ asks for 90% at the typical process, and the planted fault bias_sink_half (the large mirror's reference sink drawn at the size of
 the 10 uA sink beside it) takes it to 0%, because the gain stages then run at about half their
 current and no code brings the supply current back to the window.
 

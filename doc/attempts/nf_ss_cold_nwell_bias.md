@@ -44,4 +44,5 @@ At 0.4 V, the top of the specification's 0 to 0.4 V body-bias range, the pair ca
 is 6.03 dB. 5 dB takes about 0.58 V of forward bias on MP1's n-well, well beyond that range. At 0 C the
 junction's own current is still small there (49 nA at 0.6 V), but it grows about tenfold for every
 20 C, and the n-well would need a second DAC and follower as well. The 0 to 0.4 V body range stands,
-no n-well bias was added, and nf at ss_cold stays out of reach at 6.78 dB.
+no n-well bias was added, and nf at ss_cold stays out of reach at 6.78 dB (6.85 dB once the
+power-down footer was added, CI run of commit d7b9ace).
