@@ -209,10 +209,10 @@ The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phas
 
 ## Power-down and start-up
 
-With en low the macro is off. The footer under MN1 is open, lna_bias cuts its reference diode from
+With en low the macro is off. The footer under MN1 is off, lna_bias cuts its reference diode from
 iref and holds every mirror at its off rail, and fbb_amp's start-up hold clamps the p-well to vss.
 The current from vdd and into iref together, with the 10 uA reference still driven through a source
-that saturates at vdd, is at most:
+that saturates at vdd, is:
 
 | corner | code 0 | code 15 |
 |---|---|---|
@@ -237,7 +237,7 @@ If iref drops out while en is high, a weak pull-up sets the start-up hold again,
 clamped while the bias is missing and rises to its tap without overshoot when the reference returns
 (at most 0.003 mV above its final value after a 100 us dropout, CI). A shorter dropout re-arms the
 hold only in part. Hand runs with 10 to 50 us dropouts gave at most 16.4 mV (10 us, tt, code 0),
-inside the 25 mV that keeps MN1's body junction off (design notes, section Power-down).
+inside the 25 mV of the wake_pw_overshoot row (design notes, section Power-down).
 
 With en tied to vdd, a supply ramp of 1 us or faster lifts the start-up hold through a MIM capacitor:
 it pre-charges the gate of the follower's output nfet, so that it conducts before the pull-up does,
