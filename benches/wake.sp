@@ -49,7 +49,8 @@ foreach k 0 8 15
   let idd = -i(vdd)
   let vpw = v(xdut.pw)
   * the code that the pins spell, and the sum of x(1 - x) over the pins as fractions x of vdd, which is 0
-  * only with every pin at a rail
+  * only with every pin at a rail; the pins are the same sources in every case of a code, so this case
+  * alone records them
   let x3 = v(b3)/(v(vdd) + 1e-12)
   let x2 = v(b2)/(v(vdd) + 1e-12)
   let x1 = v(b1)/(v(vdd) + 1e-12)
@@ -67,14 +68,8 @@ foreach k 0 8 15
   tran 20n 141u 0 50n
   let idd = -i(vdd)
   let vpw = v(xdut.pw)
-  let x3 = v(b3)/(v(vdd) + 1e-12)
-  let x2 = v(b2)/(v(vdd) + 1e-12)
-  let x1 = v(b1)/(v(vdd) + 1e-12)
-  let x0 = v(b0)/(v(vdd) + 1e-12)
-  let pins = 8*x3 + 4*x2 + 2*x1 + x0
-  let pin_off = abs(x3*(1 - x3)) + abs(x2*(1 - x2)) + abs(x1*(1 - x1)) + abs(x0*(1 - x0))
   set record = "wake_ramp_c{$k}.dat"
-  wrdata $record idd vpw pins pin_off
+  wrdata $record idd vpw
 
   * en high throughout, the reference gone from 5 us to 105 us
   alterparam v0=1
@@ -87,14 +82,8 @@ foreach k 0 8 15
   tran 20n 145u 0 50n
   let idd = -i(vdd)
   let vpw = v(xdut.pw)
-  let x3 = v(b3)/(v(vdd) + 1e-12)
-  let x2 = v(b2)/(v(vdd) + 1e-12)
-  let x1 = v(b1)/(v(vdd) + 1e-12)
-  let x0 = v(b0)/(v(vdd) + 1e-12)
-  let pins = 8*x3 + 4*x2 + 2*x1 + x0
-  let pin_off = abs(x3*(1 - x3)) + abs(x2*(1 - x2)) + abs(x1*(1 - x1)) + abs(x0*(1 - x0))
   set record = "wake_iref_c{$k}.dat"
-  wrdata $record idd vpw pins pin_off
+  wrdata $record idd vpw
 end
 .endc
 .end

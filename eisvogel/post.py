@@ -79,9 +79,12 @@ def wake(folder):
     for code in CODES:
         for case, start in (*WAKE_EN_S.items(), ("iref", WAKE_IREF_BACK_S)):
             name = f"wake_{case}_c{code}.dat"
-            t, idd, vpw, pins, pin_off = _columns(folder, name, ("time", "idd", "vpw", "pins", "pin_off"))
-            _check_pins(name, code, pins, pin_off)
-            t, idd, vpw = _after(t, (idd, vpw), start)
+            # the steady case also records the code pins, which are the same in each case of a code
+            pinned = case == "steady"
+            columns = _columns(folder, name, ("time", "idd", "vpw") + (("pins", "pin_off") if pinned else ()))
+            if pinned:
+                _check_pins(name, code, *columns[3:])
+            t, idd, vpw = _after(columns[0], columns[1:3], start)
             tag = f"{case}_c{code}"
             if case != "iref":
                 figures[f"wake_us_{tag}"] = max(measure.settle_time(t, idd), measure.settle_time(t, vpw)) * 1e6

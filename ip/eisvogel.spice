@@ -22,7 +22,7 @@ Xdcb rfin rfdc rf_dcblock
 XLg rfdc gate ind_q8 l=10.8n
 Xin gate stage1 pw en vdd vss lna_in
 * L3 sits just below its series resonance with Cc and M2's gate, so the pair's current flows into
-* M2's gate while the drain stays low (4.5 dB below the gate at tt). At ff_hot the drain swings 6 dB
+* M2's gate while the drain stays low (4.6 dB below the gate at tt). At ff_hot the drain swings 6 dB
 * above the gate, and the match and K still hold there.
 XL3 stage1 inter ind_q8 l=30n
 Xgm2 inter tank ib_gm2 vdd vss lna_gm2

@@ -176,8 +176,8 @@ def test_wake_pins_off_the_rails_fail(tmp_path, capsys):
 
 def test_wake_missing_pin_columns_fail(tmp_path, capsys):
     _wake_files(tmp_path)
-    table = post.measure.read_wrdata(tmp_path / "wake_ramp_c15.dat")
-    write_wrdata(tmp_path / "wake_ramp_c15.dat", {name: table[name] for name in ("time", "idd", "vpw")})
+    table = post.measure.read_wrdata(tmp_path / "wake_steady_c15.dat")
+    write_wrdata(tmp_path / "wake_steady_c15.dat", {name: table[name] for name in ("time", "idd", "vpw")})
     status, _, err = _run(tmp_path, "wake", capsys)
     assert status != 0 and "pins" in err
 
