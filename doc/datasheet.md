@@ -41,7 +41,7 @@ lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn core.
 | rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 6.3 pF, ahead of Lg) and tested with the source at 0 V |
 | out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot |
 | iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias; with en low the pin draws at most 4.1 nA (ff_hot) and rises to the reference's rail |
-| en | digital input | static CMOS, high for on; low powers the macro down and must stay low until vdd is in range (power-up hold); about 2.4 pF with en high and 1.1 pF with en low at 1 MHz (tt, schematic, hand run of the top) |
+| en | digital input | static CMOS, high for on; low powers the macro down and must stay low until vdd is in range (power-up hold); about 2.4 pF with en high and 1.1 pF with en low at 1 MHz (tt, code 11, extracted core: an .ac run by hand on the idd_off deck of the CI run of commit d7b9ace) |
 | b3, b2, b1, b0 | digital inputs | static CMOS levels (0 V or vdd), b3 the MSB, held by the SoC at the trimmed code |
 | vdd | supply | 1.14 to 1.26 V, the only rail, which also biases the deep n-well under MN1 |
 | vss | ground | 0 V |
@@ -236,7 +236,8 @@ Power-up sequence:
 If iref drops out while en is high, a weak pull-up sets the start-up hold again, so the p-well is
 clamped while the bias is missing and rises to its tap without overshoot when the reference returns
 (at most 0.003 mV above its final value after a 100 us dropout, CI). A shorter dropout re-arms the
-hold only in part. Hand runs with 10 to 50 us dropouts gave at most 16.4 mV (10 us, tt, code 0),
+hold only in part. Hand runs with 10 to 50 us dropouts (extracted core, on the wake decks of the CI
+run of commit 3c725d5, whose circuit is the same) gave at most 16.4 mV (10 us, tt, code 0),
 inside the 25 mV of the wake_pw_overshoot row (design notes, section Power-down).
 
 With en tied to vdd, a supply ramp of 1 us or faster lifts the start-up hold through a MIM capacitor:

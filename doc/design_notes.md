@@ -20,7 +20,8 @@ inverter where it needs en's complement.
 When en rises, lna_bias's currents return within about 1.4 us (ss_cold), the bleed lets the hold
 fall over a few us, the pre-charged d1 turns on the output nfet before the pull-up, and the p-well
 rises from 0 V to the tap. A weak pull-up on the hold (a 0.42/20 pfet, 35 to 124 nA over the
-corners) sets it again whenever ib is missing, so a reference that drops out with en high cannot
+corners) sets it again whenever ib is missing (these two figures from hand runs of lna_bias and
+fbb_amp alone on their schematics while designing, on the cells of commit ff5a588, unchanged since), so a reference that drops out with en high cannot
 lift the p-well past the tap when it returns (review finding X7).
 
 ### Footer cost
@@ -40,7 +41,8 @@ review finding X8 estimated. Its own noise is only about 0.006 of F. The larger 
 impedance in MN1's source at 2.44 GHz, which lowers the chain's gain by 0.10 dB, so the stages
 after the pair weigh more (F rises from 3.040 to 3.074). A decap does not help here, since even
 10 pF is 6.5 ohm at 2.44 GHz beside the footer's 4.8 ohm, so none was added. Its drop is 0.73 mV at
-tt (144.7 uA) and 3.92 mV at ff_hot's 0.82 mA (code 0), against the 5 mV allowed. The rf bench
+tt (144.7 uA, code 11) and 3.92 mV at ff_hot's 0.82 mA (code 0), against the 5 mV allowed (operating
+points by hand on the idd_off decks of the CI run of commit d7b9ace with en high, lna_in extracted). The rf bench
 counts the footer's noise in the pair's part of F, because the extraction renumbers its devices.
 
 ### Power-down and wake-up figures
@@ -65,7 +67,8 @@ supply within 0.07 us, since en is raised with vdd already in range.
 With en low lna_bias alone draws 4.3 nA at ff_hot (0.11 nA from vdd and 4.15 nA into iref, most of
 it the off leakage of its two low-threshold switches), and the 2880 um pfet outputs leak only about
 15 pA each at L = 0.5, far less than the review feared. fbb_amp draws 0.09 nA (hand runs of lna_bias
-alone and of the idd_off decks with fbb_amp's pins moved onto their own sources, schematic).
+alone and of the idd_off decks with fbb_amp's pins moved onto their own sources, schematic, on the
+cells of commit ff5a588, unchanged since).
 
 The wake bench drops the reference for 100 us. The weak pull-up needs about 100 us to bring the hold
 to the rail at ss_cold, so shorter dropouts re-arm it only partly. The iref case of the wake deck was
