@@ -1,5 +1,6 @@
 * lna_in alone: input capacitance at the gate node at 2.44 GHz
 .include ip/ind_q8.spice
+.include ip/rf_dcblock.spice
 .include ip/eisvogel.spice
 
 Vdd vdd 0 {vdd}

@@ -1,17 +1,5 @@
 * eisvogel: 2.4 GHz LNA with forward body bias of the input NMOS
 
-* DC block ahead of Lg, about 6.3 pF, as six 22.5 um units (a MIM side stops at 30 um in the kit's
-* generator). The bottom plates face rfin, where their load to the substrate sits across 50 ohm
-* instead of across the gate.
-.subckt rf_dcblock rfin out
-XCdc1 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCdc2 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCdc3 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCdc4 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCdc5 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCdc6 out rfin sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-.ends rf_dcblock
-
 * the chain with the follower's feedback open, for the loop bench
 .subckt eisvogel_open rfin out iref en b3 b2 b1 b0 pw inn vdd vss
 
