@@ -14,7 +14,7 @@ pytest:
 
 # drawn cells, from their Magic scripts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := lna_in lna_gm2
+LAYOUTS := lna_in lna_gm2 lna_buf rf_dcblock lna_bias fbb_dac fbb_amp
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 

@@ -24,8 +24,14 @@ H1 n1 0 V1a 1
 H2 n2 0 V2a 1
 
 * the top's DC block and inductors, each alone, for their impedance at the carrier
-Xdcb dcb 0 rf_dcblock
+* The DC block's far side is shorted through a source, which takes the series current alone, and a
+* reversed copy gives the shunt at its out side.
+Xdcb dcb dcbo rf_dcblock
 VDcb dcb 0 dc 0 ac 1
+VDcbo dcbo 0 dc 0
+Xdcr dcro dcr rf_dcblock
+VDcr dcr 0 dc 0 ac 1
+VDcro dcro 0 dc 0
 XLg lg 0 ind_q8 l={{lg}}
 VLg lg 0 dc 0 ac 1
 XL3 l3 0 ind_q8 l={{l3}}

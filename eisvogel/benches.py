@@ -379,9 +379,14 @@ def _blocks(corner, overrides=None):
 
     idle = _pair_idle(corner, {code: legs[code][1] for code in MODEL_CODES}, overrides, tag="_in_idle")
     runs = ["ac lin 1 %g %g" % (F_CARRIER, F_CARRIER)]
-    for name in ("dcb", "lg", "l3", "ld"):
+    for name in ("lg", "l3", "ld"):
         runs += ["let part = real(1 / (-i(v%s)))" % name, 'echo "z%s_re = $&part"' % name,
                  "let part = imag(1 / (-i(v%s)))" % name, 'echo "z%s_im = $&part"' % name]
+    # the DC block's series current flows into the source on its far side; the rest is its shunt
+    for name, value in (("zdcb", "1 / i(vdcbo)"), ("ydcb_in", "-i(vdcb) - i(vdcbo)"),
+                        ("ydcb_out", "-i(vdcr) - i(vdcro)")):
+        runs += ["let part = real(%s)" % value, 'echo "%s_re = $&part"' % name,
+                 "let part = imag(%s)" % value, 'echo "%s_im = $&part"' % name]
     for code in MODEL_CODES:
         tag = "c%d" % code
         runs += ["alterparam pw_v=%.6g" % legs[code][1], "reset"]
@@ -401,10 +406,13 @@ def _blocks(corner, overrides=None):
     pair = {code: model.PairAtCode(_two_port(pair_figures, "c%d" % code), *idle[code]) for code in MODEL_CODES}
     impedance = {name: complex(pair_figures["z%s_re" % name], pair_figures["z%s_im" % name])
                  for name in ("dcb", "lg", "l3", "ld")}
+    shunt = {name: complex(pair_figures["ydcb_%s_re" % name], pair_figures["ydcb_%s_im" % name])
+             for name in ("in", "out")}
     return model.Blocks(temp_c=temp, pair=pair, gm2=_two_port(stage_figures, "gm2"),
                         buf=_two_port(stage_figures, "buf"), z_lg=impedance["lg"], z_l3=impedance["l3"],
                         z_ld=impedance["ld"], i_legs={code: value[0] for code, value in legs.items()},
-                        z_dcb=impedance["dcb"], pw={code: value[1] for code, value in legs.items()}, wire_f=wires)
+                        z_dcb=impedance["dcb"], y_dcb_in=shunt["in"], y_dcb_out=shunt["out"],
+                        pw={code: value[1] for code, value in legs.items()}, wire_f=wires)
 
 
 def _mismatch_samples(corner, count):

@@ -6,7 +6,8 @@ impedance, and the source, its 50 ohm and the 200 fF load as the specification g
 
     nodes   rfin, rfdc, gate, stage1, inter, tank, out
     source  EMF Vs through Rs into rfin (Norton: Vs / Rs, admittance 1 / Rs)
-    DC block  1 / Z_dcb between rfin and rfdc   Lg  1 / Z_Lg between rfdc and gate
+    DC block  1 / Z_dcb between rfin and rfdc, its plates' Y_dcb_in at rfin and Y_dcb_out at rfdc
+    Lg      1 / Z_Lg between rfdc and gate
     lna_in  Y_in between gate and stage1        L3  1 / Z_L3 between stage1 and inter
     lna_gm2 Y_gm2 between inter and tank        Ld  1 / Z_Ld from tank to AC ground
     lna_buf Y_buf between tank and out          load  j w C_load at out, wire loads at their nets
@@ -72,7 +73,9 @@ class Blocks:
     z_l3: complex
     z_ld: complex
     i_legs: dict               # code -> supply current of every leg beside the pair (A)
-    z_dcb: complex             # the DC block ahead of Lg
+    z_dcb: complex             # the DC block ahead of Lg, series part
+    y_dcb_in: complex = 0j     # its shunt admittance at rfin (plates to substrate)
+    y_dcb_out: complex = 0j    # and at rfdc
     pw: dict = field(default_factory=dict)           # code -> p-well voltage (V)
     wire_f: dict = field(default_factory=dict)       # net -> wire load (F)
     frequency: float = F_CARRIER
@@ -138,6 +141,8 @@ class Model:
         y_source = 1 / SOURCE_OHM
         matrix[index["rfin"], index["rfin"]] += y_source
         series("rfin", "rfdc", b.z_dcb)
+        matrix[index["rfin"], index["rfin"]] += b.y_dcb_in
+        matrix[index["rfdc"], index["rfdc"]] += b.y_dcb_out
         series("rfdc", "gate", b.z_lg)
         two_port("gate", "stage1", self.pair(code).two_port.y)
         series("stage1", "inter", b.z_l3)

@@ -23,19 +23,24 @@ Xbias iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss lna_bias
 Xdac ib_dac tap b3 b2 b1 b0 vdd vss fbb_dac
 Xamp tap inn pw ib_amp en vdd vss fbb_amp
 
-* estimated wire loads of the undrawn leaves, one line a net
-* The DC block's bottom plates load rfin with about 11 fF a unit.
-Cw_rfin rfin vss 70f
-Cw_rfdc rfdc vss 10f
-* lna_in and lna_gm2 are drawn, so their own nets (gate, stage1, inter) carry none here.
-Cw_tank tank vss 15f
-Cw_out out vss 10f
-Cw_pw pw vss 50f
-Cw_tap tap vss 10f
-Cw_ib_gm2 ib_gm2 vss 5f
-Cw_ib_buf ib_buf vss 5f
-Cw_ib_dac ib_dac vss 5f
-Cw_ib_amp ib_amp vss 5f
+* wire loads of the leaves kept as schematics, one line a net
+* Each is the net's capacitance in the leaf's own extraction, to the rails and to the leaf's bias
+* nodes. Couplings to the leaf's own signal nodes stay out, and the nets between leaves are not
+* drawn yet. The RF leaves are simulated from their extractions, so rfin, rfdc, gate, stage1, inter,
+* tank and out carry none here.
+Cw_pw pw vss 106f
+Cw_inn inn vss 19f
+Cw_tap tap vss 5f
+Cw_ib_gm2 ib_gm2 vss 454f
+Cw_ib_buf ib_buf vss 446f
+Cw_ib_dac ib_dac vss 54f
+Cw_ib_amp ib_amp vss 101f
+Cw_iref iref vss 137f
+Cw_en en vss 140f
+Cw_b3 b3 vss 3f
+Cw_b2 b2 vss 3f
+Cw_b1 b1 vss 4f
+Cw_b0 b0 vss 6f
 .ends eisvogel_open
 
 * the macro: the follower's output wired back to its inverting input

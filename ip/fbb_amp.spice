@@ -5,21 +5,25 @@
 XMNB ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMNS pbias ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * L = 0.35, because longer pfets need more V_SG than the 1.14 V supply leaves
-XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
+* XMPB, XMPT and XMPU all have 8 um fingers, so that the mirror ratios hold
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
 * mirror off with en low, even if ib is still there (pbias within 15 mV of vdd against MNS)
 XMPO pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail, 1 uA (one tenth of the pfet diode)
-XMPT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMPT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * input pair in its own n-well, tied to the common source
 * 800 um wide, so that the tail keeps 0.1 V of V_SD under the top tap at ss_cold. L = 0.25 for gain.
+* The fingers stay 5 um wide. 20 um fingers fall in the kit's next width bin, and the tail's V_SD
+* at ss_cold then drops by about 7 mV, below 0.1 V.
 XMP1 d1 inf tail tail sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98
 XMP2 d2 inn tail tail sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98
 
 * mirror load, low-threshold so the pair keeps its V_SD at code 0
-XMN3 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMN4 d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* Drawn as one common-centroid row d2 vss d1 vss d2, so the sources are shared.
+XMN3 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58
+XMN4 d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * start-up hold
 * hold is set while en is low, and CH lifts it with the supply ramp when en is tied high. While hold
@@ -57,19 +61,34 @@ XMCL out hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=
 XMCI inf hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap low-pass, about 1 us
-XRI inp inf vss sky130_fd_pr__res_high_po_0p35 l=200
-XCI inf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* RI is 200 um of res_high_po_0p35 in eight segments, and CI four equal units of 2.5 pF, because
+* the kit's MIM generator draws at most 30 um a side.
+XRI1 inp ri1 vss sky130_fd_pr__res_high_po_0p35 l=25
+XRI2 ri1 ri2 vss sky130_fd_pr__res_high_po_0p35 l=25
+XRI3 ri2 ri3 vss sky130_fd_pr__res_high_po_0p35 l=25
+XRI4 ri3 ri4 vss sky130_fd_pr__res_high_po_0p35 l=25
+XRI5 ri4 ri5 vss sky130_fd_pr__res_high_po_0p35 l=25
+XRI6 ri5 ri6 vss sky130_fd_pr__res_high_po_0p35 l=25
+XRI7 ri6 ri7 vss sky130_fd_pr__res_high_po_0p35 l=25
+XRI8 ri7 inf vss sky130_fd_pr__res_high_po_0p35 l=25
+XCI1 inf vss sky130_fd_pr__cap_mim_m3_1 w=24.91 l=24.91
+XCI2 inf vss sky130_fd_pr__cap_mim_m3_1 w=24.91 l=24.91
+XCI3 inf vss sky130_fd_pr__cap_mim_m3_1 w=24.91 l=24.91
+XCI4 inf vss sky130_fd_pr__cap_mim_m3_1 w=24.91 l=24.91
 
 * output stage, 10 uA
 * The output nfet carries 20 times the load's current on 30 times its width. The extra width
-* lets it sink the pull-up at code 0, where it runs in triode at 25 mV.
-XMN5 out d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8
+* lets it sink the pull-up at code 0, where it runs in triode at 25 mV. 20 um fingers stay in the
+* kit's widest bin.
+XMN5 out d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
 * about 10 uA, seven times the p-well's forward current at ss, 70 C and code 15 (1.4 uA)
-XMPU out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
+XMPU out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
 
 * compensation
 * Cc of about 2.2 pF puts the unity-gain frequency at 0.45 to 0.75 MHz into the p-well, and
 * Rz of about 5 kohm moves the zero into the left half-plane.
 XRZ d1 nz vss sky130_fd_pr__res_high_po_0p69 l=9.5
-XCC nz out sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* Cc in two equal units of 30 x 18.05 um, the same 2.2 pF as one of 33 x 33 um
+XCC1 nz out sky130_fd_pr__cap_mim_m3_1 w=30 l=18.05
+XCC2 nz out sky130_fd_pr__cap_mim_m3_1 w=30 l=18.05
 .ends fbb_amp

@@ -25,18 +25,22 @@ XMSG iref en ngate vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1 nf=40 ad=46.4 as=48
 * small pfet mirror, 10 uA each to the DAC and the op-amp
 * L = 0.5 holds the ratio against the outputs' 0.65 to 0.8 V of V_SD, and the width keeps V_SG
 * near 0.93 V at ss_cold. Rp (about 13 kohm) sets the reference's V_SD between the two outputs'.
+* Each keeps its 320 um for V_SG and matching, as 16 fingers of 20 um (see the large mirror).
 XRp pdrain pgate vss sky130_fd_pr__res_high_po_0p35 l=12.4
-XMPR pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
-XMPD ib_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
-XMPA ib_amp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+XMPR pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+XMPD ib_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+XMPA ib_amp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 
 * large pfet mirror, 90 uA each into the diode legs of lna_gm2 and lna_buf
 * Its error scales the whole 1 mA of the gain stages, so the reference is 640 um wide (sigma
 * about 0.6% of current). Rq (about 21 kohm) sets the reference's V_SD to the outputs' 0.43 V.
+* The widths hold V_SG and saturation at that V_SD, and the ratio's matching. Magic extracts every
+* finger as a device, so the fingers are 20 um and not 5 um, which moves the outputs by at most 0.4%.
+* Wider fingers would leave the middle of the diffusion more than 15 um from the n-well tap (LU.3).
 XRq qdrain qgate vss sky130_fd_pr__res_high_po_0p35 l=20
-XMPQ qdrain qgate vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=0.5 nf=128 ad=92.8 as=94.25 pd=677.12 ps=687.7
-XMPG ib_gm2 qgate vdd vdd sky130_fd_pr__pfet_01v8 w=2880 l=0.5 nf=576 ad=417.6 as=419.05 pd=3047.04 ps=3057.62
-XMPB ib_buf qgate vdd vdd sky130_fd_pr__pfet_01v8 w=2880 l=0.5 nf=576 ad=417.6 as=419.05 pd=3047.04 ps=3057.62
+XMPQ qdrain qgate vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=0.5 nf=32 ad=92.8 as=98.6 pd=649.28 ps=689.86
+XMPG ib_gm2 qgate vdd vdd sky130_fd_pr__pfet_01v8 w=2880 l=0.5 nf=144 ad=417.6 as=423.4 pd=2921.76 ps=2962.34
+XMPB ib_buf qgate vdd vdd sky130_fd_pr__pfet_01v8 w=2880 l=0.5 nf=144 ad=417.6 as=423.4 pd=2921.76 ps=2962.34
 
 * en inverter
 XMIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -60,6 +60,19 @@ def test_dc_block_in_series_with_lg():
     assert tuned.noise_factor(8) == pytest.approx(plain.noise_factor(8), rel=1e-6)
 
 
+def test_dc_block_shunts_load_their_nodes_as_wires_do():
+    # the plates' load to the substrate at either side acts as a wire load on that net
+    farad_in, farad_out = 60e-15, 6e-15
+    wired = model.Model(simple_blocks(wires={"rfin": farad_in, "rfdc": farad_out}))
+    blocks = simple_blocks()
+    blocks.y_dcb_in = 1j * W * farad_in
+    blocks.y_dcb_out = 1j * W * farad_out
+    shunted = model.Model(blocks)
+    assert shunted.gain_db(8) == pytest.approx(wired.gain_db(8), abs=1e-9)
+    assert shunted.noise_factor(8) == pytest.approx(wired.noise_factor(8), rel=1e-9)
+    assert shunted.gain_db(8) != pytest.approx(model.Model(simple_blocks()).gain_db(8), abs=1e-4)
+
+
 def test_wire_load_at_rfin_divides_the_source():
     farad = 1e-12
     chain = model.Model(simple_blocks(wires={"rfin": farad}))
