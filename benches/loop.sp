@@ -20,6 +20,10 @@ Lprobe pw inn 1e6
 Cprobe inn drive 1e3
 Vprobe drive 0 dc 0 ac 1
 
+* KLU, because Sparse 1.3 mis-pivoted the probe's 1e6 H and 1e3 F at code 15 and ff_hot with the
+* RF leaves extracted, and left the loop gain above 1 again from 0.9 MHz up
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,4 +1,4 @@
-# Writes doc/lna_in_layout.png and doc/lna_gm2_layout.png from the GDS that `make layout` builds.
+# Writes doc/CELL_layout.png for each drawn cell from the GDS that `make layout` builds.
 import os
 import struct
 import sys
@@ -7,7 +7,7 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = sys.argv[1:] or ["lna_in", "lna_gm2"]
+CELLS = sys.argv[1:] or ["lna_in", "lna_gm2", "lna_buf", "rf_dcblock", "lna_bias", "fbb_dac", "fbb_amp"]
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 900
 

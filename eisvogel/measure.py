@@ -450,11 +450,17 @@ def phase_margin(freq, lg_re, lg_im):
         raise ValueError("loop gain never falls through 1")
 
     i = falling[0]
+    # A loop gain that comes back above 1, or a margin past 180 degrees, is a broken solve or a
+    # conditionally stable loop; either way one crossing does not describe it.
+    if np.any(magnitude[i + 1:] >= 1):
+        raise ValueError("loop gain rises through 1 again above the first crossing")
     phase = np.unwrap(np.angle(gain))
     share = -math.log(magnitude[i]) / math.log(magnitude[i + 1] / magnitude[i])
     log_ugf = math.log(freq[i]) + share * math.log(freq[i + 1] / freq[i])
-    phase_at_ugf = phase[i] + share * (phase[i + 1] - phase[i])
-    return 180 + math.degrees(phase_at_ugf), math.exp(log_ugf)
+    margin = 180 + math.degrees(phase[i] + share * (phase[i + 1] - phase[i]))
+    if not -180 < margin <= 180:
+        raise ValueError(f"phase margin of {margin:.1f} degrees: the phase is not continuous")
+    return margin, math.exp(log_ugf)
 
 
 # settling

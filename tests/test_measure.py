@@ -294,6 +294,22 @@ def test_phase_margin_negative_loop():
         measure.phase_margin(freq, loop.real, loop.imag)
 
 
+def test_phase_margin_second_crossing():
+    # a narrow bump near 30 MHz lifts the loop gain through 1 again
+    freq = np.logspace(0, 9, 451)
+    loop = _two_pole(freq) * (1 + 3000 * np.exp(-(np.log10(freq / 3e7) / 0.05) ** 2))
+    with pytest.raises(ValueError, match="again"):
+        measure.phase_margin(freq, loop.real, loop.imag)
+
+
+def test_phase_margin_broken_phase():
+    # a jump of two turns near the crossing, as a mis-pivoted solve left it
+    freq = np.logspace(0, 9, 451)
+    loop = _two_pole(freq) * np.exp(-1j * np.pi * 4 * (freq > 1e4) * np.minimum(freq / 1e5, 1))
+    with pytest.raises(ValueError, match="continuous"):
+        measure.phase_margin(freq, loop.real, loop.imag)
+
+
 # settling and peak
 
 TAU = 1e-6

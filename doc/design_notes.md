@@ -643,6 +643,31 @@ schematic while designing, unless a bullet names another run or the extracted ce
   it. The bar now reaches the strap, and the ring spans the row or Rb, whichever is longer.
 - Rf on a 0.35 um body has a 1.08 um head where the 1.41 um body had 1.91 um, so the offsets to its
   contacts are one variable.
+- lna_buf's first mirror row had via1 columns over the whole height of every finger, so each drain
+  column ran beside a source column. out carried 34 fF to vss and the extracted gain was -3.44 dB
+  against -2.93 dB on the schematic. The fingers are now drawn with `viasrc -30 viadrn +30` and short
+  via pads, which leaves 13.5 fF on out and -3.27 dB.
+- lna_buf's mirror is one island a finger, as lna_gm2's is, so the sink's drain junction doubled
+  (27.55 against 14.5 um2). The schematic now carries the drawn areas, which costs 0.14 dB of the
+  buffer's gain at tt.
+- A 0.3 um m3 bar over lna_buf's sink drains left a notch against a via2 pad (met3.2). The bar is
+  0.4 um and covers the pads.
+- signoff refused rf_dcblock's deck because it never uses {vdd}. The row says why in its reason,
+  since the block has no supply.
+- 40 um pfet fingers in lna_bias failed LU.3, because the middle of the diffusion lay more than 15 um
+  from the n-well tap. The fingers are 20 um, in two rows a mirror.
+- At l = 0.15 the unused gate contact of a generated finger is 0.067 um2 of m1 (m1.6), in lna_bias,
+  fbb_dac and fbb_amp. Each gets an m1 patch, or an m1 bar runs over the row's lower contacts.
+- A 0.29 um m1 gate bar over an nfet's contacts left 0.13 um to the drain strips (m1.2). The bar is
+  0.23 um, the height of the gate contact.
+- Two m2 runs met a trunk's via2 0.025 um apart at lna_bias's inverter, and 0.115 um apart at
+  fbb_amp's 0.42 um nfets (m2.2). The drain taps moved down and the runs and vias were resized.
+- Magic moved a port label placed on a via2 onto the via. The trunks reach below their lowest tap
+  and carry the label there.
+- fbb_dac's pass-gate tree, drawn without guard rings, had n-diffusion more than 15 um from a p-tap
+  (LU.2). A substrate ring on the vss trunk now surrounds it.
+- fbb_amp's pair in 20 um fingers falls into the kit's next width bin, and the tail's V_SD at
+  ss_cold fell to 0.096 V, below the follower_tail row's 0.1 V. The pair keeps 5 um fingers.
 
 ### Benches and measurement
 - The pair's probe looked for MN1 with its gate on g, which no longer exists once lna_in's input is
@@ -692,3 +717,16 @@ schematic while designing, unless a bullet names another run or the extracted ce
   p-well of each case in the wake figures of the CI run of commit 3c725d5. Each bit now sits in
   parentheses, the deck records the code that the pins spell and how far they sit from the rails, and
   eisvogel.post wake refuses a case whose pins do not spell its code at a rail.
+- The loop bench's probe (1e6 H and 1e3 F) left ngspice's default solver, Sparse 1.3, mis-pivoted
+  at code 15 and ff_hot once lna_buf and rf_dcblock were extracted. The loop gain came back above 1
+  from 0.9 MHz up, and the phase margin read 884 degrees, which the bench's minimum over the codes
+  hid (opamp_pm 71.2 degrees from code 8). Replacing either leaf by its schematic, or running KLU,
+  gave the clean curve (71.3 degrees and 0.686 MHz), so the deck runs KLU, and the phase margin
+  refuses a loop gain that rises through 1 again or a margin past 180 degrees. Found by comparing
+  the chain's figures before and after extraction.
+- fbb_amp's follower bench first stepped inp from 0 V and read 4 to 10 mV of error there. That is
+  MN5's triode drop against the 10 uA pull-up, and 0 V is not a tap, since tap k sits k + 1
+  segments up. The bench uses the 16 tap voltages, as the chain does.
+- After `reset` and a new `op`, ngspice drops the previous operating point's vectors, so a figure
+  computed from them stopped with "no such variable". The bench prints each figure right after its
+  own op.
