@@ -315,8 +315,9 @@ power-down pin ``en``, measures its compression, and plans every leaf and the co
 from a hand run of the ss_cold rf deck with MP1's n-well held below vdd. X2 to X8 were found by
 working the cases by hand from the netlists and the measured figures, and nothing was simulated in
 that part of the review. Figures in the fix column come from the CI run named in the README unless
-they name a hand run. X2 to X5 concern the drawn leaves and the core, which are not built yet, so
-their rows name the run that will cover them, and signoff/pending lists them.
+they name a hand run. X2 and part of X5 concern the drawn leaves, which are built. X3, X4 and the
+rest of X5 concern the core, which is not built yet, so their rows name the run that will cover
+them, and signoff/pending lists them.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +335,7 @@ their rows name the run that will cover them, and signoff/pending lists them.
      - serious
      - nf at ss_cold is out of reach with three records of attempts, which the locked row and the
        own row noise_after_pair name. The 0 to 0.4 V body range stands, and no n-well bias is added.
-       With the power-down footer nf at ss_cold is 6.85 dB.
+       With the power-down footer nf at ss_cold is 6.83 dB.
      - The record "nf at ss_cold, attempt 3: MP1's n-well forward biased as well", run again by the
        project on the ss_cold deck of commit 0da6fd9 at 0 to 0.6 V (the figures equal X1's; 5 dB
        needs about 149 uA). ``rf`` prints nf at ss_cold as unmet.
@@ -342,10 +343,12 @@ their rows name the run that will cover them, and signoff/pending lists them.
      - Every leaf extracted in the chain would make lna_bias about 1500 devices and fbb_amp about
        480, and the iip3 and trim benches would pass CI's time.
      - serious
-     - The chain will extract the RF leaves only (lna_in, lna_gm2, lna_buf, rf_dcblock), with wire
-       loads of the other three from their own extractions.
-     - Not built yet (the leaves are not drawn). One trim and one iip3 run at tt, timed before and
-       after, and CI's wall time in the README.
+     - The chain extracts the RF leaves only (lna_in, lna_gm2, lna_buf, rf_dcblock), with wire
+       loads of the other three from their own extractions. Drawn, lna_bias has 470 devices (its
+       pfets in 20 um fingers) and fbb_amp 431.
+     - One trim run at tt took 30.3 s against 26.0 s before lna_buf and rf_dcblock were extracted,
+       and one iip3 run 60.4 s against 62.7 s (medians of three paired runs of ``signoff sim`` on
+       commits 1555854 and b765595). CI took 7.1 minutes in the run named in the README.
    * - X3
      - Chain rows on leaves alone never see the wiring between leaves: 10 fF at the gate moves
        abs(S11) by up to 0.03, about the whole margin at ss_cold and ff_hot.
@@ -367,8 +370,8 @@ their rows name the run that will cover them, and signoff/pending lists them.
      - moderate
      - An open core with pw and inn as ports, a closed core that joins them, one subcircuit of the
        three inductors, and rf_dcblock in its own file.
-     - Not built yet. ``loop`` through the open core and ``startup`` through ``eisvogel``, both from
-       the same files.
+     - rf_dcblock is in its own file and signed off alone (signoff/rf_dcblock.toml). The open and
+       closed core, the inductors' subcircuit and the loop through the open core are not built yet.
    * - X6
      - Power-up with en tied high on a 100 us ramp: the hold's supply-slope lift needs a ramp faster
        than about 4 us, so the p-well overshoots at code 0.
@@ -379,7 +382,7 @@ their rows name the run that will cover them, and signoff/pending lists them.
        startup_slow on commit ff5a588 at the three corners and five crossings), and it stays listed
        as crossing_slow_ramp.
      - ``wake`` (own rows wake_us and wake_pw_overshoot): en raised 1 us after a 100 us supply ramp
-       at every corner, codes 0, 8 and 15, settles within 11.12 us with at most 0.003 mV of
+       at every corner, codes 0, 8 and 15, settles within 11.34 us with at most 0.003 mV of
        overshoot.
    * - X7
      - iref drops out and returns with en high: nothing re-arms the hold, and on return the pull-up

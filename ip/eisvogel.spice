@@ -14,7 +14,9 @@ Xin gate stage1 pw en vdd vss lna_in
 * above the gate, and the match and K still hold there.
 XL3 stage1 inter ind_q8 l=30n
 Xgm2 inter tank ib_gm2 vdd vss lna_gm2
-* Ld centres the tank (Ct, lna_buf's gate and the wiring) on 2.44 GHz at tt
+* Ld centred the tank (Ct, lna_buf's gate and 15 fF of estimated wiring) on 2.44 GHz at tt. With the
+* drawn buffer and no wiring between leaves yet it peaks at 2.48 GHz, and it is left until the core
+* gives that wiring.
 XLd vdd tank ind_q8 l=8.5n
 Xbuf tank out ib_buf vdd vss lna_buf
 

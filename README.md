@@ -28,15 +28,16 @@ and stay outside the drawn core.
 | cell | ports, in order | contents |
 |---|---|---|
 | `eisvogel` | rfin out iref en b3 b2 b1 b0 vdd vss | `eisvogel_open` with the follower's output wired to its inverting input |
-| `eisvogel_open` | rfin out iref en b3 b2 b1 b0 pw inn vdd vss | the leaves, the DC block `rf_dcblock` (six MIM units, 6.3 pF), Lg (10.8 nH), L3 (30 nH), Ld (8.5 nH), estimated wire loads of the undrawn parts |
+| `eisvogel_open` | rfin out iref en b3 b2 b1 b0 pw inn vdd vss | the leaves, Lg (10.8 nH), L3 (30 nH), Ld (8.5 nH), and the wire loads of the leaves kept as schematics in the chain |
 | `lna_in` | in out pw en vdd vss | MN1 (nfet_01v8_lvt 120/0.25, body on pw), MP1 (240/0.15), Rf (20 kohm on a 0.35 um body), Cpw (four MIM units), the power-down footer (nfet_01v8 250/0.15) under MN1; in is the pair's gate; drawn |
 | `lna_gm2` | in out ib vdd vss | Cc (1.6 pF), Rb, 90 uA mirror diode (3 fingers of 3 um) with a replica of the cascode, M2 (19 fingers of 3 um) with its cascode, Ct; drawn |
-| `lna_buf` | in out ib vdd vss | nfet source follower, its 90 uA diode with a replica of the follower, and the mirror sink |
-| `lna_bias` | iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss | reference and sinks at L = 8, a pfet mirror of 90 uA legs and one of 10 uA legs, power-down switches and holds |
-| `fbb_dac` | itop vout b3 b2 b1 b0 vdd vss | 16-segment res_high_po string, tap k at (k + 1) x 25 mV, nfet_01v8_lvt pass-gate tree |
-| `fbb_amp` | inp inn out ib en vdd vss | two-stage Miller op-amp with an 800 um pfet input pair in its own n-well, a tap low-pass and a start-up hold that en sets |
+| `rf_dcblock` | rfin out | the DC block, six MIM units of 22.5 um in parallel (6.16 pF on the schematic at tt), bottom plates on rfin; drawn |
+| `lna_buf` | in out ib vdd vss | nfet source follower, its 90 uA diode with a replica of the follower, and the mirror sink; drawn |
+| `lna_bias` | iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss | reference and sinks at L = 8, a pfet mirror of 90 uA legs and one of 10 uA legs (20 um fingers), power-down switches and holds; drawn |
+| `fbb_dac` | itop vout b3 b2 b1 b0 vdd vss | 16-segment res_high_po string with a dummy segment at each end, tap k at (k + 1) x 25 mV, nfet_01v8_lvt pass-gate tree; drawn |
+| `fbb_amp` | inp inn out ib en vdd vss | two-stage Miller op-amp with an 800 um pfet input pair in its own n-well, a tap low-pass and a start-up hold that en sets; drawn |
 
-The DC block sits ahead of Lg, in the top, with its bottom plates on rfin. There their capacitance
+The DC block sits ahead of Lg with its bottom plates on rfin. There their capacitance
 to the substrate loads the 50 ohm side, where it costs little, instead of the pair's gate. The
 interstage inductor L3 runs from the pair's drain to lna_gm2's coupling capacitor, just below its
 series resonance with Cc and M2's gate. The pair's current then flows into M2's gate while the drain
@@ -58,78 +59,106 @@ Icarus, the OpenROAD flow, its slack and a logic fault) do not apply.
 
 ## Layout
 
-lna_in and lna_gm2 are drawn by layout/lna_in.tcl and layout/lna_gm2.tcl, which place the kit's
-generated devices in Magic and wire them. MN1 sits in its own p-well over deep n-well, with a closed
-p-well tie ring on pw and the deep n-well's ring on vdd. lna_gm2's diode fingers are spread through
-M2's on one row with a dummy at each end, so the ratio holds. `make layout` builds build/layout/*.mag,
-and `make pictures` draws doc/lna_in_layout.png and doc/lna_gm2_layout.png with doc/plot_layout.py.
+Every leaf is drawn by one Magic script in layout/, which places the kit's generated devices and
+joins them with straight metal. `make layout` builds build/layout/CELL.mag and CELL.gds, and `make
+pictures` draws doc/CELL_layout.png with doc/plot_layout.py. The matching follows the circuit:
 
-The figures come from the CI run named in the next section.
+- lna_in: MN1 in its own p-well over deep n-well, with a closed p-well tie ring on pw and the deep
+  n-well's ring on vdd.
+- lna_gm2 and lna_buf: the mirror diode's fingers spread evenly through the output's, on one row
+  with a dummy at each end.
+- lna_bias: the nfet sinks (1:1:2) and both pfet mirrors (1:1:1 and 1:4.5:4.5) interdigitated, each
+  in two equal rows with dummies at the row ends. The pfets have 20 um fingers, so the extracted
+  cell has 470 devices instead of about 1500.
+- fbb_dac: the 16 string segments in one row with a dummy at each end.
+- fbb_amp: the input pair and its mirror load each in common centroid, the pair in its own n-well
+  on the tail.
 
-| cell | area | DRC | LVS | own row, extracted (tt, ss_cold, ff_hot) |
-|---|---|---|---|---|
-| lna_in | 7534 um2 | clean | match | input capacitance at the gate, 0.442, 0.386 and 0.510 pF (at most 0.65) |
-| lna_gm2 | 2792 um2 | clean | match | M2's current with 90 uA in, 573, 568 and 586 uA (557 to 616) |
+Each drawn leaf has a configuration of its own, signoff/CELL.toml, with DRC, LVS and one row on that
+leaf alone at the three corners, simulated on its extracted netlist. The figures come from the CI run
+named in the next section.
+
+| cell | area | extracted devices | DRC | LVS | own row, extracted (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|
+| lna_in | 7534 um2 | 97 | clean | match | input capacitance at the gate, 0.442, 0.386 and 0.510 pF (at most 0.65) |
+| lna_gm2 | 2792 um2 | 66 | clean | match | M2's current with 90 uA in, 573, 568 and 586 uA (557 to 616) |
+| lna_buf | 1003 um2 | 39 | clean | match | gain from the tank into 200 fF at 2.44 GHz, -3.27, -3.39 and -3.31 dB (at least -4.5) |
+| rf_dcblock | 3983 um2 | 6 | clean | match | series capacitance at 2.44 GHz, 6.46, 7.22 and 5.73 pF (5.0 to 7.7) |
+| lna_bias | 21190 um2 | 470 | clean | match | worst error of the four output currents in their chain loads, 1.58, 4.85 and 3.62% (at most 5) |
+| fbb_dac | 1122 um2 | 56 | clean | match | least tap step between codes, 25.0, 27.7 and 22.2 mV (at least 12) |
+| fbb_amp | 23988 um2 | 431 | clean | match | follower error at the 16 taps, 0.64, 0.50 and 0.95 mV (at most 2) |
+
+The chain's configuration simulates lna_in, lna_gm2, lna_buf and rf_dcblock from their extracted
+layouts. lna_bias, fbb_dac and fbb_amp stay schematics there, because their extractions hold
+several hundred devices each and would make every chain run far slower. The top carries their port
+nets' capacitance from their own extractions as wire loads. The nets between leaves are not drawn
+yet.
+
+Keeping those three as schematics holds the chain's run time. One trim run at tt took a median of
+30.3 s with lna_buf and rf_dcblock extracted against 26.0 s before them (commit b765595), and one
+iip3 run at tt 60.4 s against 62.7 s, over three paired whole-process runs of each `signoff sim
+signoff/eisvogel.toml BENCH --corner tt`. The whole of CI took 7.1 minutes in the run named below.
 
 ## Results
 
-The tables hold the figures of `bash .ci/run` in a clean clone of commit d7b9ace with the shared
-folder beside it and an empty HOME, on 2026-12-24. That run took 5.3 minutes, and pytest passed 221
+The tables hold the figures of `bash .ci/run` in a clean clone of commit 1555854 with the shared
+folder beside it and an empty HOME, on 2026-12-24. That run took 7.1 minutes, and pytest passed 224
 tests with the one listed miss. Its verdicts were SIGNOFF OPEN for signoff/eisvogel.toml (29 of 31
-spec items, all three planted faults caught) and SIGNOFF PASS for signoff/lna_in.toml and
-signoff/lna_gm2.toml. In the chain's rows lna_in and lna_gm2 are the extracted layouts (capacitance
-only) and the other four leaves are schematics. signoff's own table calls every row of this
-configuration "on the schematic", because its leaves are mixed. Each corner uses the code that the
-production trim picks at 1.2 V and 27 C for that corner's process and passives: 11 at tt, 15 at ss
-and 0 at ff, both of the last with trim_reached = 0.
+spec items, all three planted faults caught) and SIGNOFF PASS for each of the seven leaves' own
+configurations. In the chain's rows lna_in, lna_gm2, lna_buf and rf_dcblock are the extracted
+layouts (capacitance only), and lna_bias, fbb_dac and fbb_amp are schematics with the wire loads of
+their own extractions. signoff's own table calls every row of this configuration "on the
+schematic", because its leaves are mixed. Each corner uses the code that the production trim picks
+at 1.2 V and 27 C for that corner's process and passives: 12 at tt, 15 at ss and 0 at ff, both of
+the last with trim_reached = 0.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 34.26 | 23.83 | 39.95 | met |
-| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 4.88 | 6.85 | 3.48 | missed at ss_cold, out of reach after three attempts, pending |
-| nf_typ (stretch) (dB) | <= 4.0 at tt | 4.88 | | | missed |
-| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -10.64 | -8.79 | -9.23 | met |
-| k_min, 0.1 to 10 GHz | >= 1 | 106 | 314 | 35.6 | met |
-| delta_max, 0.1 to 10 GHz | <= 1 | 0.682 | 0.682 | 0.687 | met |
-| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.397 | 1.332 | 1.492 | met |
-| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.370 to 1.406 | | | met |
-| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.376 | 1.302 | 1.570 | shown |
-| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.676 | | | met |
-| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 32.38 | 23.60 | 35.33 | met |
-| opamp_pm, worst of codes 0, 8, 15 (deg) | >= 60 | 73.5 | 75.6 | 71.1 | met |
-| startup, slowest of codes 0, 8, 15 (us) | <= 20 | 10.63 | 11.85 | 9.58 | met |
-| model_gain, model against transistors at the trimmed code (dB) | <= 1 | 0.085 | 0.079 | 0.093 | met |
-| trim_yield (stretch), model, 200 draws (%) | shown | 100 | 96 | 77.5 | shown |
-| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -34.2 | | | missed |
+| gain_typ, gain, gain at 2.44 GHz (dB) | >= 13 at tt, >= 10 | 34.43 | 24.47 | 39.03 | met |
+| nf, noise figure at 2.44 GHz (dB) | <= 5.0 | 4.82 | 6.83 | 3.49 | missed at ss_cold, out of reach after three attempts, pending |
+| nf_typ (stretch) (dB) | <= 4.0 at tt | 4.82 | | | missed |
+| s11, worst from 2.40 to 2.48 GHz (dB) | <= -8 | -10.27 | -8.88 | -9.16 | met |
+| k_min, 0.1 to 10 GHz | >= 1 | 87.8 | 265 | 30.8 | met |
+| delta_max, 0.1 to 10 GHz | <= 1 | 0.723 | 0.728 | 0.722 | met |
+| idd_trim, after trim at 1.2 V and 27 C (mA) | 1.26 to 1.54 | 1.402 | 1.328 | 1.490 | met |
+| idd_trim_mismatch, 20 samples at tt (mA) | 1.26 to 1.54 | 1.366 to 1.410 | | | met |
+| idd_untrimmed, code 8 at 1.2 V and 27 C (mA) | shown | 1.373 | 1.298 | 1.568 | shown |
+| power at 1.2 V and 27 C (mW) | <= 3.4 at tt | 1.682 | | | met |
+| function_typ, function, tone gain in transient (dB) | >= 13 at tt, >= 10 | 31.99 | 24.10 | 34.42 | met |
+| opamp_pm, worst of codes 0, 8, 15 (deg) | >= 60 | 73.7 | 75.8 | 71.2 | met |
+| startup, slowest of codes 0, 8, 15 (us) | <= 20 | 10.77 | 12.08 | 9.71 | met |
+| model_gain, model against transistors at the trimmed code (dB) | <= 1 | 0.155 | 0.099 | 0.121 | met |
+| trim_yield (stretch), model, 200 draws (%) | shown | 100 | 97.5 | 97 | shown |
+| iip3 (stretch), code 8 (dBm) | >= -15 at tt | -34.9 | | | missed |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.447 | 0.407 | 0.490 | met |
-| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.53 | 3.57 | 0.22 | missed at ss_cold, out of reach with the same three attempts, pending |
-| quiet, ringing 15 to 25 ns after a kick with no input (mV) | <= 1 | 0.012 | 0.005 | 0.010 | met |
-| follower_error, worst abs(v(pw) - v(tap)) (mV) | <= 2 | 0.54 | 0.43 | 1.16 | met |
-| dac_step, least tap step between codes (mV) | >= 12 | 25.2 | 27.0 | 23.1 | met |
-| follower_tail (stretch), least tail V_SD (V) | >= 0.1 | 0.281 | 0.101 | 0.506 | met |
-| opamp_ugf (MHz) | <= 1.5 | 0.61 | 0.51 | 0.71 | met |
-| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | 5.3e-4 | 1.6e-5 | 4.1e-6 | met |
+| in_cin, gate capacitance at the trimmed code (pF) | <= 0.65 | 0.450 | 0.406 | 0.491 | met |
+| noise_after_pair, noise after the pair over the pair's own | <= 1 | 0.51 | 3.56 | 0.22 | missed at ss_cold, out of reach with the same three attempts, pending |
+| quiet, ringing 15 to 25 ns after a kick with no input (mV) | <= 1 | 0.012 | 0.005 | 0.012 | met |
+| follower_error, worst abs(v(pw) - v(tap)) (mV) | <= 2 | 0.53 | 0.42 | 1.16 | met |
+| dac_step, least tap step between codes (mV) | >= 12 | 25.1 | 26.9 | 23.0 | met |
+| follower_tail (stretch), least tail V_SD (V) | >= 0.1 | 0.283 | 0.103 | 0.508 | met |
+| opamp_ugf (MHz) | <= 1.5 | 0.61 | 0.50 | 0.71 | met |
+| startup_pw_overshoot, p-well above its final value (mV) | <= 25 | 4.8e-4 | 9.4e-5 | 3.1e-6 | met |
 | sp_bias_idd, sp_bias_vout (%, mV) | <= 1, <= 1 | 0, 0 | 0, 0 | 0, 0 | met |
 | trim_same_sample, 20 samples (uV) | <= 10 | below 1.2e-5 | | | met |
-| model_nf, model against transistors (dB) | <= 0.5 | 0.017 | 0.013 | 0.038 | met |
-| model_idd, model against transistors (%) | <= 2 | 0.013 | 0.0002 | 0.0001 | met |
+| model_nf, model against transistors (dB) | <= 0.5 | 0.012 | 0.014 | 0.038 | met |
+| model_idd, model against transistors (%) | <= 2 | 0.0003 | 0.0005 | 0.0002 | met |
 | model_code, model's trimmed code against the transistors' | <= 1 | 0 | 0 | 0 | met |
 | trim_yield_typ, model, 200 draws (%) | >= 90 at tt | 100 | | | met |
-| idd_off, en low, from vdd and into iref, worst of codes 0 and 15 (uA) | <= 1 | 0.00074 | 0.00018 | 0.033 | met |
-| wake_us, en rising to settled, slowest of codes 0, 8, 15, steady supply and after a 100 us ramp (us) | <= 20 | 10.03 | 11.13 | 9.03 | met |
-| wake_pw_overshoot, after en rises and after a 100 us dropout of iref (mV) | <= 25 | 0.001 | 0.003 | 0.0004 | met |
-| iip3_corners (stretch), code 8 (dBm) | shown | -34.2 | -26.7 | -37.7 | shown |
-| p1db_corners (stretch), input 1 dB compression point at the trimmed code (dBm) | shown | -42.6 | -34.4 | -46.6 | shown |
+| idd_off, en low, from vdd and into iref, worst of codes 0 and 15 (uA) | <= 1 | 0.00079 | 0.00022 | 0.033 | met |
+| wake_us, en rising to settled, slowest of codes 0, 8, 15, steady supply and after a 100 us ramp (us) | <= 20 | 10.16 | 11.35 | 9.15 | met |
+| wake_pw_overshoot, after en rises and after a 100 us dropout of iref (mV) | <= 25 | 0.001 | 0.003 | 0.002 | met |
+| iip3_corners (stretch), code 8 (dBm) | shown | -34.9 | -27.8 | -37.7 | shown |
+| p1db_corners (stretch), input 1 dB compression point at the trimmed code (dBm) | shown | -43.7 | -36.0 | -46.7 | shown |
 
-The rf bench also prints each block's part of the noise factor F. At tt F = 3.07, of which the source
-gives 1, the pair 1.04 (the power-down footer's noise included), Lg's loss 0.43, Rf 0.05, L3 0.15,
-lna_gm2 0.36, Ld and lna_buf 0.04. The schematic of the same circuit gives 4.55 dB at tt (`signoff sim
-signoff/eisvogel.toml rf --corner tt --schematic` on commit d7b9ace). doc/design_notes.md records
+The rf bench also prints each block's part of the noise factor F. At tt F = 3.03, of which the source
+gives 1, the pair 1.02 (the power-down footer's noise included), Lg's loss 0.43, Rf 0.05, L3 0.15,
+lna_gm2 0.34, Ld and lna_buf 0.04. Every leaf on its schematic gives 4.49 dB at tt (`signoff sim
+signoff/eisvogel.toml rf --corner tt --schematic` on commit 1555854). doc/design_notes.md records
 what extraction moved, the attempts at nf and s11, the change that met nf at tt, the footer's cost,
 and the crossings of the ranges.
 
@@ -138,7 +167,7 @@ and the crossings of the ranges.
 eisvogel/model.py predicts gain, noise figure and supply current against the trim code at any corner.
 It solves the chain's nodal equations at 2.44 GHz with each block as the two-port that its own
 simulation measured: lna_in alone at codes 0, 4, 8, 12 and 15, lna_gm2 and lna_buf alone, the
-DC block and the inductors alone, and every leg beside the pair (bias, DAC, follower, gain stages at DC) at all 16 codes
+DC block (its series part and its plates' load at each side) and the inductors alone, and every leg beside the pair (bias, DAC, follower, gain stages at DC) at all 16 codes
 for the supply current and the p-well voltage. The `model` bench runs those block simulations
 through signoff's header and netlist at the corner, runs the transistor trim first, and compares the
 model with the whole chain at the code that the transistors chose (gain_err_db, nf_err_db,
@@ -151,13 +180,18 @@ doc/design_notes.md gives the equations' sources and the figures.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in signoff/pending with its reason. There are three configurations:
+that failed stands in signoff/pending with its reason. There are eight configurations:
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/eisvogel.toml | models | the whole chain at the three corners of the specification, with 20 fixed-seed mismatch samples for the trimmed current, against the locked rows of signoff/eisvogel.limits.toml and the project's own rows; lna_in and lna_gm2 from their extracted layouts; the planted DAC fault, bias-sink fault and power-down fault (lna_bias's reference switch with its gate on vdd) |
+| signoff/eisvogel.toml | models | the whole chain at the three corners of the specification, with 20 fixed-seed mismatch samples for the trimmed current, against the locked rows of signoff/eisvogel.limits.toml and the project's own rows; lna_in, lna_gm2, lna_buf and rf_dcblock from their extracted layouts; the planted DAC fault, bias-sink fault and power-down fault (lna_bias's reference switch with its gate on vdd) |
 | signoff/lna_in.toml | analog | DRC, LVS and the input capacitance of extracted lna_in alone; the planted layout fault (the deep n-well left out) |
 | signoff/lna_gm2.toml | analog | DRC, LVS and the mirror current of extracted lna_gm2 alone |
+| signoff/lna_buf.toml | analog | DRC, LVS and the follower's gain into 200 fF of extracted lna_buf alone |
+| signoff/rf_dcblock.toml | analog | DRC, LVS and the series capacitance of extracted rf_dcblock alone |
+| signoff/lna_bias.toml | analog | DRC, LVS and the output currents of extracted lna_bias in the chain's own leaf cells as loads |
+| signoff/fbb_dac.toml | analog | DRC, LVS and the least tap step of extracted fbb_dac alone |
+| signoff/fbb_amp.toml | analog | DRC, LVS and the follower error of extracted fbb_amp alone |
 
 Run everything as CI does:
 
@@ -190,6 +224,11 @@ installs the pinned Python packages of requirements.txt, and calls `make test`.
 | `quiet` | benches/quiet.sp, a 50 ps kick with no input at codes 0, 8 and 15 | ring_mv |
 | `lna_in_cin` | benches/lna_in_cin.sp, lna_in alone (signoff/lna_in.toml) | cin_pf |
 | `mirror` | benches/lna_gm2_mirror.sp, lna_gm2 alone (signoff/lna_gm2.toml) | m2_id_ua |
+| `gain` | benches/lna_buf_gain.sp, lna_buf alone from the tank into 200 fF (signoff/lna_buf.toml) | gain_db, cin_ff, out_v, sink_ua |
+| `cs` | benches/rf_dcblock_cs.sp, rf_dcblock alone (signoff/rf_dcblock.toml) | cs_pf, x_ohm, rfin_shunt_ff, out_shunt_ff |
+| `mirror` | benches/lna_bias_mirror.sp, lna_bias into lna_gm2, lna_buf, fbb_dac at code 8 and fbb_amp (signoff/lna_bias.toml) | the four currents and their V_SD, error_pct |
+| `step` | benches/fbb_dac_step.sp, fbb_dac alone over codes 0 to 15 (signoff/fbb_dac.toml) | step_min_mv, step_max_mv, vout_c15_v |
+| `follow` | benches/fbb_amp_follow.sp, fbb_amp as a follower at the 16 taps, with and without 1.4 uA on out (signoff/fbb_amp.toml) | err_max_mv and each tap's error |
 | `in_op` | benches/in_op.sp, lna_in on its schematic at codes 0, 8 and 15 (crossings only) | id, gm/id and input capacitance of MN1 and MP1 |
 | `startup_slow` | benches/startup_slow.sp, a 100 us supply ramp (crossings only) | as `startup` |
 | `model` | trim, then benches/rf.sp and the block decks benches/model_legs.sp, model_in.sp, model_in_idle.sp and model_stages.sp; 20 mismatch samples of the legs and lna_in | gain_err_db, nf_err_db, idd_err_pct, code and model_code, trim_yield_pct, IDD's spread before and after trim; model_idd.csv with the model against the code |

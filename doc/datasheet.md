@@ -28,20 +28,22 @@ a production trim uses this to set the supply current of each part at 1.2 V and 
   en -----------> lna_in's footer, lna_bias's switches, fbb_amp's hold (low: power-down)
 ```
 
-lna_in (the MN1 and MP1 pair, Rf and the p-well decap Cpw) and lna_gm2 (Cc, M2 with its cascode
-and mirror, and the tank capacitor Ct) are drawn. The DC block Cdc (six MIM units, 6.3 pF) sits
-ahead of Lg with its bottom plates on rfin, so that their capacitance to the substrate loads the
-50 ohm side and not the pair's gate. lna_buf is an nfet source follower. The three inductors are
-lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn core.
+Every leaf is drawn and signed off alone: lna_in (the MN1 and MP1 pair, Rf and the p-well decap
+Cpw), lna_gm2 (Cc, M2 with its cascode and mirror, and the tank capacitor Ct), lna_buf (an nfet
+source follower), the DC block rf_dcblock, lna_bias, fbb_dac and fbb_amp. The DC block Cdc (six MIM
+units, 6.16 pF on the schematic and 6.46 pF extracted at tt) sits ahead of Lg with its bottom plates
+on rfin, so that their capacitance to the substrate loads the 50 ohm side and not the pair's gate.
+The three inductors are lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn
+leaves. The leaves are not yet joined into one drawn core.
 
 ## Pins
 
 | pin | direction | level |
 |---|---|---|
-| rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 6.3 pF, ahead of Lg) and tested with the source at 0 V |
+| rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 6.2 pF, ahead of Lg) and tested with the source at 0 V |
 | out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot |
 | iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias; with en low the pin draws at most 4.1 nA (ff_hot) and rises to the reference's rail |
-| en | digital input | static CMOS, high for on; low powers the macro down and must stay low until vdd is in range (power-up hold); about 2.4 pF with en high and 1.1 pF with en low at 1 MHz (tt, code 11, extracted core: an .ac run by hand on the idd_off deck of the CI run of commit d7b9ace) |
+| en | digital input | static CMOS, high for on; low powers the macro down and must stay low until vdd is in range (power-up hold); about 2.4 pF with en high and 1.1 pF with en low at 1 MHz (tt, code 11, extracted core: an .ac run by hand on the idd_off deck of the CI run of commit d7b9ace, before the top carried 140 fF of lna_bias's and fbb_amp's extracted wiring on en) |
 | b3, b2, b1, b0 | digital inputs | static CMOS levels (0 V or vdd), b3 the MSB, held by the SoC at the trimmed code |
 | vdd | supply | 1.14 to 1.26 V, the only rail, which also biases the deep n-well under MN1 |
 | vss | ground | 0 V |
@@ -66,43 +68,44 @@ to vdd is supported only for supply ramps of 1 us or faster (see Power-down and 
 
 The three corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res and cap high) and ff_hot (ff,
 1.26 V, 70 C, res and cap low). At every corner the code is the one that the production trim picks
-at 1.2 V and 27 C for that corner's process and passives: 11 at tt, 15 at ss and 0 at ff.
+at 1.2 V and 27 C for that corner's process and passives: 12 at tt, 15 at ss and 0 at ff.
 
 ## Electrical characteristics
 
-Every figure comes from one run, `bash .ci/run` in a clean clone of commit d7b9ace with the shared
-folder beside it and an empty HOME (the run named in the project README, section Results). lna_in
-and lna_gm2 are their extracted layouts (capacitance only), the other four leaves are schematics and
-the inductors are Q = 8 models. We call this netlist "extracted core" below. The model's figures are
+Every figure comes from one run, `bash .ci/run` in a clean clone of commit 1555854 with the shared
+folder beside it and an empty HOME (the run named in the project README, section Results). lna_in,
+lna_gm2, lna_buf and rf_dcblock are their extracted layouts (capacitance only), lna_bias, fbb_dac
+and fbb_amp are schematics with the wire loads of their own extractions, and the inductors are
+Q = 8 models. We call this netlist "extracted core" below. The model's figures are
 marked as such. Min and max are over the three corners and typ is tt.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 23.83 (ss_cold) | 34.26 | 39.95 (ff_hot) | dB | extracted core |
-| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 22.54 (ss_cold) | 33.60 | 38.43 (ff_hot) | dB | extracted core |
-| gain of a -40 dBm tone | 2.44 GHz, transient | 23.60 (ss_cold) | 32.38 | 35.33 (ff_hot) | dB | extracted core |
-| noise figure | 2.44 GHz, source at 290 K | 3.48 (ff_hot) | 4.88 | 6.85 (ss_cold) | dB | extracted core |
-| S11, worst in band | 2.40 to 2.48 GHz | -10.64 (tt) | -10.64 | -8.79 (ss_cold) | dB | extracted core |
-| input capacitance at the gate | 2.44 GHz, Miller included | 0.407 (ss_cold) | 0.447 | 0.490 (ff_hot) | pF | extracted core |
-| IIP3 | two tones, code 8 | -37.7 (ff_hot) | -34.2 | -26.7 (ss_cold) | dBm | extracted core |
-| input 1 dB compression point | 2.44 GHz tone, trimmed code | -46.6 (ff_hot) | -42.6 | -34.4 (ss_cold) | dBm | extracted core |
-| Rollett K, least | 0.1 to 10 GHz | 35.6 (ff_hot) | 106 | 314 (ss_cold) | | extracted core |
-| abs(Delta), largest | 0.1 to 10 GHz | 0.682 (ss_cold) | 0.682 | 0.687 (ff_hot) | | extracted core |
-| supply current | at the corner | 1.223 (ss_cold) | 1.397 | 2.132 (ff_hot) | mA | extracted core |
-| supply current after trim | 1.2 V, 27 C, corner's process | 1.332 (ss) | 1.397 | 1.492 (ff) | mA | extracted core |
-| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.370 | | 1.406 | mA | extracted core |
-| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.302 (ss) | 1.376 | 1.570 (ff) | mA | extracted core |
-| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.676 | | mW | extracted core |
-| current with en low, from vdd and into iref | codes 0 and 15, reference still driven | 0.00018 (ss_cold) | 0.00074 | 0.033 (ff_hot) | uA | extracted core |
-| wake-up from en, slowest of codes 0, 8, 15 | steady supply, or en raised after a 100 us ramp | 9.03 (ff_hot) | 10.03 | 11.13 (ss_cold) | us | extracted core |
-| follower phase margin, worst of codes 0, 8, 15 | into pw | 71.1 (ff_hot) | 73.5 | 75.6 (ss_cold) | deg | extracted core |
-| follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.51 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | extracted core |
-| follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.43 (ss_cold) | 0.54 | 1.16 (ff_hot) | mV | extracted core |
-| DAC step, least between codes | codes 0 to 15 | 23.1 (ff_hot) | 25.2 | 27.0 (ss_cold) | mV | extracted core |
-| start-up with en tied high, slowest of codes 0, 8, 15 | 1 us supply ramp | 9.58 (ff_hot) | 10.63 | 11.85 (ss_cold) | us | extracted core |
-| model gain error | 2.44 GHz, trimmed code | 0.079 (ss_cold) | 0.085 | 0.093 (ff_hot) | dB | model against extracted core |
-| model noise figure error | 2.44 GHz, trimmed code | 0.013 (ss_cold) | 0.017 | 0.038 (ff_hot) | dB | model against extracted core |
-| trim yield, 200 draws | 1.2 V, 27 C, corner's process | 77.5 (ff) | 100 | 100 (tt) | % | model |
+| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 24.47 (ss_cold) | 34.43 | 39.03 (ff_hot) | dB | extracted core |
+| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 23.30 (ss_cold) | 33.33 | 37.50 (ff_hot) | dB | extracted core |
+| gain of a -40 dBm tone | 2.44 GHz, transient | 24.10 (ss_cold) | 31.99 | 34.42 (ff_hot) | dB | extracted core |
+| noise figure | 2.44 GHz, source at 290 K | 3.49 (ff_hot) | 4.82 | 6.83 (ss_cold) | dB | extracted core |
+| S11, worst in band | 2.40 to 2.48 GHz | -10.27 (tt) | -10.27 | -8.88 (ss_cold) | dB | extracted core |
+| input capacitance at the gate | 2.44 GHz, Miller included | 0.406 (ss_cold) | 0.450 | 0.491 (ff_hot) | pF | extracted core |
+| IIP3 | two tones, code 8 | -37.7 (ff_hot) | -34.9 | -27.8 (ss_cold) | dBm | extracted core |
+| input 1 dB compression point | 2.44 GHz tone, trimmed code | -46.7 (ff_hot) | -43.7 | -36.0 (ss_cold) | dBm | extracted core |
+| Rollett K, least | 0.1 to 10 GHz | 30.8 (ff_hot) | 87.8 | 265 (ss_cold) | | extracted core |
+| abs(Delta), largest | 0.1 to 10 GHz | 0.722 (ff_hot) | 0.723 | 0.728 (ss_cold) | | extracted core |
+| supply current | at the corner | 1.219 (ss_cold) | 1.402 | 2.129 (ff_hot) | mA | extracted core |
+| supply current after trim | 1.2 V, 27 C, corner's process | 1.328 (ss) | 1.402 | 1.490 (ff) | mA | extracted core |
+| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.366 | | 1.410 | mA | extracted core |
+| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.298 (ss) | 1.373 | 1.568 (ff) | mA | extracted core |
+| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.682 | | mW | extracted core |
+| current with en low, from vdd and into iref | codes 0 and 15, reference still driven | 0.00022 (ss_cold) | 0.00079 | 0.033 (ff_hot) | uA | extracted core |
+| wake-up from en, slowest of codes 0, 8, 15 | steady supply, or en raised after a 100 us ramp | 9.15 (ff_hot) | 10.16 | 11.35 (ss_cold) | us | extracted core |
+| follower phase margin, worst of codes 0, 8, 15 | into pw | 71.2 (ff_hot) | 73.7 | 75.8 (ss_cold) | deg | extracted core |
+| follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.50 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | extracted core |
+| follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.42 (ss_cold) | 0.53 | 1.16 (ff_hot) | mV | extracted core |
+| DAC step, least between codes | codes 0 to 15 | 23.0 (ff_hot) | 25.1 | 26.9 (ss_cold) | mV | extracted core |
+| start-up with en tied high, slowest of codes 0, 8, 15 | 1 us supply ramp | 9.71 (ff_hot) | 10.77 | 12.08 (ss_cold) | us | extracted core |
+| model gain error | 2.44 GHz, trimmed code | 0.099 (ss_cold) | 0.155 | 0.155 (tt) | dB | model against extracted core |
+| model noise figure error | 2.44 GHz, trimmed code | 0.012 (tt) | 0.012 | 0.038 (ff_hot) | dB | model against extracted core |
+| trim yield, 200 draws | 1.2 V, 27 C, corner's process | 97 (ff) | 100 | 100 (tt) | % | model |
 
 Every ss_cold figure rests on code 15, where the p-well sits at 0.43 V, beyond the 0.3 V to which
 the kit validates the nfet_01v8_lvt model (see Body bias).
@@ -111,9 +114,11 @@ the kit validates the nfet_01v8_lvt model (see Body bias).
 
 ![S11 against frequency at the three corners](datasheet_s11.png)
 
-The tank peaks at 2.45 GHz at tt, so the gain stays within 0.67 dB across the band there. With
-res and cap high it peaks at 2.35 GHz (ss_cold), and with them low at 2.55 GHz (ff_hot), which costs
-up to 3.0 dB at one band edge. The match is centred near 2.35 GHz at tt, near 2.2 GHz at ff_hot and
+The tank peaks at 2.48 GHz at tt, so the gain stays within 1.30 dB across the band there. With
+res and cap high it peaks at 2.38 GHz (ss_cold), and with them low at 2.58 GHz (ff_hot), which costs
+up to 5.1 dB against the peak at one band edge. The tank sat at 2.45 GHz at tt while the top
+carried a 15 fF estimate on it. The drawn lna_buf adds only about 6 fF over its schematic, and Ld
+stays at 8.5 nH until the drawn core gives the tank's wiring. The match is centred near 2.35 GHz at tt, near 2.2 GHz at ff_hot and
 near 2.5 GHz at ss_cold, and Lg is set so that both ends of that spread stay inside -8 dB in band.
 
 ## Trim
@@ -125,22 +130,22 @@ end code and reports trim_reached = 0. Last, a -40 dBm tone at 2.44 GHz checks t
 chosen code is at least 10 dB. The SoC then holds b3..b0 at that code. The procedure is in
 eisvogel/trim.py, and the trim bench runs it on the whole chain in one ngspice run.
 
-For example at tt the part draws 1.3543 mA at code 4 and 1.4045 mA at code 12. The interpolation
-puts 1.40 mA at code 11.30, so the trim picks code 11 and the part draws 1.397 mA.
+For example at tt the part draws 1.3516 mA at code 4 and 1.4015 mA at code 12. The interpolation
+puts 1.40 mA at code 11.76, so the trim picks code 12 and the part draws 1.402 mA.
 
 | corner (trim at 1.2 V, 27 C) | IDD at code 4 | IDD at code 12 | code | trim_reached | IDD after trim | tone gain at the code |
 |---|---|---|---|---|---|---|
-| tt | 1.354 mA | 1.404 mA | 11 | 1 | 1.397 mA | 32.36 dB |
-| ss_cold (ss, res and cap high) | 1.291 mA | 1.317 mA | 15 | 0 | 1.332 mA | 27.49 dB |
-| ff_hot (ff, res and cap low) | 1.526 mA | 1.622 mA | 0 | 0 | 1.492 mA | 33.35 dB |
+| tt | 1.352 mA | 1.402 mA | 12 | 1 | 1.402 mA | 31.97 dB |
+| ss_cold (ss, res and cap high) | 1.288 mA | 1.313 mA | 15 | 0 | 1.328 mA | 27.79 dB |
+| ff_hot (ff, res and cap low) | 1.524 mA | 1.620 mA | 0 | 0 | 1.490 mA | 32.43 dB |
 
 These come from the CI run, on the extracted core. The trim moves the supply current by only about
 0.1 mA from code 0 to code 15, so the ss and ff processes end at an end code. Their current still
 lands in the 1.26 to 1.54 mA window, because every mirror holds its current over the process and
-only the pair's current moves. The tt part trims three codes above mid-scale, where code 8 gives
-1.376 mA (1.7% under the target). Over the 20 fixed-seed mismatch samples at tt the trimmed code
-spreads from 6 to 15. Seven samples end at code 15 with trim_reached = 0, and every sample lands
-between 1.370 and 1.406 mA. Over 150 samples of the circuit before the power-down footer (`make
+only the pair's current moves. The tt part trims four codes above mid-scale, where code 8 gives
+1.373 mA (1.9% under the target). Over the 20 fixed-seed mismatch samples at tt the trimmed code
+spreads from 5 to 15. Nine samples end at code 15, eight of them with trim_reached = 0, and every
+sample lands between 1.366 and 1.410 mA. Over 150 samples of the circuit before the power-down footer (`make
 sweeps` on commit 2a693de, design notes section Sweeps) every tt sample stayed inside the window,
 while 23 of 150 were above it at the ff process and 3 of 150 below it at the ss process.
 
@@ -148,8 +153,8 @@ while 23 of 150 were above it at the ff process and 3 of 150 below it at the ss 
 
 The dashed curves are the model of eisvogel/model.py at every code. It takes each block's two-port
 and currents from the block's own simulation at the corner and solves the chain's nodal equations.
-Against the whole chain at the trimmed code it is within 0.09 dB in gain, 0.04 dB in noise figure and
-0.02% in supply current at every corner, and its own trim picks the same code as the transistors'.
+Against the whole chain at the trimmed code it is within 0.16 dB in gain, 0.04 dB in noise figure and
+0.001% in supply current at every corner, and its own trim picks the same code as the transistors'.
 
 The trim yield runs the same trim on the model over 200 draws (seed 2440) of the spread that 20
 fixed-seed mismatch samples of lna_in and the other legs give. A draw passes when its current after
@@ -157,9 +162,9 @@ trim is within 10% of 1.40 mA and the gain check passes.
 
 | process | IDD at code 8 before trim | IDD after trim | trim yield |
 |---|---|---|---|
-| tt | 1.276 to 1.497 mA (sigma 45 uA) | 1.332 to 1.460 mA (sigma 16 uA) | 100% |
-| ss, res and cap high | 1.204 to 1.422 mA (sigma 44 uA) | 1.235 to 1.404 mA (sigma 41 uA) | 96% |
-| ff, res and cap low | 1.468 to 1.688 mA (sigma 45 uA) | 1.405 to 1.613 mA (sigma 45 uA) | 77.5% |
+| tt | 1.275 to 1.441 mA (sigma 32 uA) | 1.330 to 1.410 mA (sigma 14 uA) | 100% |
+| ss, res and cap high | 1.202 to 1.364 mA (sigma 31 uA) | 1.232 to 1.395 mA (sigma 31 uA) | 97.5% |
+| ff, res and cap low | 1.469 to 1.637 mA (sigma 32 uA) | 1.406 to 1.558 mA (sigma 31 uA) | 97% |
 
 ## Body bias
 
@@ -187,8 +192,8 @@ below. The other codes follow code 15 along the string, which gives the last col
 | corner | code 0 | code 8 | code 15 | codes above 0.3 V |
 |---|---|---|---|---|
 | tt | 0.026 V | 0.226 V | 0.402 V | 12 to 15 (code 11 at 0.30 V) |
-| ss_cold (res high) | 0.027 V | 0.243 V | 0.431 V | 11 to 15 |
-| ff_hot (res low) | 0.024 V | 0.207 V | 0.369 V | 13 to 15 (code 12 at 0.30 V) |
+| ss_cold (res high) | 0.027 V | 0.242 V | 0.430 V | 11 to 15 |
+| ff_hot (res low) | 0.024 V | 0.207 V | 0.368 V | 13 to 15 (code 12 at 0.30 V) |
 
 At the crossings with res high and 70 C, the p-well at code 15 reaches 0.459 V at ss and 1.14 V and
 0.486 V at ff and 1.26 V with cap high (startup_slow in `make crossings`), and the follower holds it
@@ -196,8 +201,8 @@ within 0.67 and 0.93 mV of the tap there (amp_dc).
 
 ## Stability
 
-The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 35.6 and
-abs(Delta) at most 0.687. The S-parameters come from an .sp analysis in its own netlist with port 2
+The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 30.8 and
+abs(Delta) at most 0.728. The S-parameters come from an .sp analysis in its own netlist with port 2
 DC-blocked on the bench side. L3 is kept below the series resonance of its branch, so the pair's
 drain stays at a low impedance at tt. At ss_cold the gate's own conductance is slightly negative
 (about -10 uS, against the 2.4 mS that the source gives there through Lg), which K covers. As a check
@@ -205,7 +210,7 @@ in the time domain, a 50 ps kick with no input leaves at most 0.012 mV peak-to-p
 to 25 ns after it, at codes 0, 8 and 15 (CI).
 
 The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phase margin is at least
-71.1 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
+71.2 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
 
 ## Power-down and start-up
 
@@ -216,9 +221,9 @@ that saturates at vdd, is:
 
 | corner | code 0 | code 15 |
 |---|---|---|
-| tt | 0.44 nA | 0.74 nA |
-| ss_cold | 0.18 nA | 0.18 nA |
-| ff_hot | 5.6 nA | 33.4 nA |
+| tt | 0.49 nA | 0.79 nA |
+| ss_cold | 0.22 nA | 0.22 nA |
+| ff_hot | 5.7 nA | 33.5 nA |
 
 At ff_hot and code 15 most of it is the leakage of the four code inverters of fbb_dac with their
 pins high (design notes, section Power-down). The code pins may stay at the trimmed code in
@@ -229,7 +234,7 @@ Power-up sequence:
 1. Hold en low from the start of the supply ramp until vdd is within 1.14 to 1.26 V.
 2. Set b3..b0 to the trimmed code, and drive 10 uA into iref.
 3. Raise en. The supply current and the p-well are within 1% of their final values after at most
-   10.03 us at tt, 11.13 us at ss_cold and 9.03 us at ff_hot (slowest of codes 0, 8 and 15, with
+   10.16 us at tt, 11.35 us at ss_cold and 9.15 us at ff_hot (slowest of codes 0, 8 and 15, with
    the supply steady and with en raised 1 us after a 100 us supply ramp), and the p-well rises to
    its tap from 0 V with at most 0.003 mV of overshoot.
 
@@ -243,7 +248,7 @@ inside the 25 mV of the wake_pw_overshoot row (design notes, section Power-down)
 With en tied to vdd, a supply ramp of 1 us or faster lifts the start-up hold through a MIM capacitor:
 it pre-charges the gate of the follower's output nfet, so that it conducts before the pull-up does,
 and clamps the p-well and the filtered tap to 0 V until the loop has closed. The supply current and
-the p-well then settle within 11.85 us at codes 0, 8 and 15 at every corner, and the p-well never
+the p-well then settle within 12.08 us at codes 0, 8 and 15 at every corner, and the p-well never
 rises above its final value by more than 0.0005 mV (CI). Tying en to vdd on a slower ramp is not
 supported. With a 100 us ramp the p-well overshoots by 19.6 to 64.7 mV at code 0 (peak at most
 0.089 V, below the body junction's turn-on) over the three corners and five crossings of the ranges
@@ -276,14 +281,14 @@ the row names the crossings.
 
 | row | figure | limit | reason |
 |---|---|---|---|
-| nf | 6.85 dB at ss_cold (4.88 dB at tt, 3.48 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. There the pair carries about 20 uA at code 15, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
-| nf_typ (stretch) | 4.88 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
-| noise_after_pair (own row) | 3.57 at ss_cold | at most 1 | Out of reach with the same three records as nf, where stage 1 loses 1.9 dB at 20 uA of pair current. |
-| iip3 (stretch) | -34.2 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
+| nf | 6.83 dB at ss_cold (4.82 dB at tt, 3.49 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. There the pair carries about 20 uA at code 15, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
+| nf_typ (stretch) | 4.82 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
+| noise_after_pair (own row) | 3.56 at ss_cold | at most 1 | Out of reach with the same three records as nf, where stage 1 loses 1.9 dB at 20 uA of pair current. |
+| iip3 (stretch) | -34.9 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
 | crossing_trim_window | trim with 20 samples on commit d7b9ace: 3 of 20 above 1.54 mA at the ff process with res and cap high (up to 1.560 mA), 5 of 20 below 1.26 mA at the ss process with res and cap low (down to 1.234 mA); all 20 inside where res and cap move with the process | 1.26 to 1.54 mA | Where res and cap sit opposite to the process, the trim's reach of about 0.1 mA does not cover the spread. At the ff process the pair's current at code 0 sits near the top of the window, and lna_bias's 90 uA legs rise about 2.4% with res high. Not mended yet. |
-| crossing_s11 | -7.67 dB at ss, 1.14 V, 0 C with res and cap low (rf at that crossing on commit d7b9ace); at ff, 1.26 V, 70 C with res and cap high -8.22 dB, met since the footer (-7.70 dB on commit 2a693de) | at most -8 dB | Lg centres the match on the locked corners, where res and cap move with the process. Not mended yet. |
+| crossing_s11 | -7.79 dB at ss, 1.14 V, 0 C with res and cap low, and -7.99 dB at ff, 1.26 V, 70 C with res and cap high (rf at those crossings on the circuit of commit 1555854, with lna_buf and rf_dcblock extracted; -7.67 and -8.22 dB on commit d7b9ace) | at most -8 dB | Lg centres the match on the locked corners, where res and cap move with the process. Not mended yet. |
 | crossing_slow_ramp | with en tied high on a 100 us supply ramp, pw overshoots by 19.6 to 64.7 mV at code 0 (peak 0.089 V), startup_slow on commit ff5a588 at the corners and the crossings | at most 25 mV | Not supported: en is the power-up hold and must stay low until vdd is in range, and en raised after a 100 us ramp meets the row at every corner (wake). With en tied high the hold is lifted only by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. |
 
 The plots were made by doc/plot_datasheet.py from the rf, trim and model run folders of the CI run
-of commit d7b9ace, and `make datasheet` makes them again from a whole `signoff run
+of commit 1555854, and `make datasheet` makes them again from a whole `signoff run
 signoff/eisvogel.toml`.

@@ -2,8 +2,126 @@
 
 Each failure met while designing eisvogel-front, with its cause and the fix taken, and each attempt
 at a row that is still missed. Every figure names the run that gave it and says whether it comes
-from the schematic or from the extracted lna_in and lna_gm2. Runs named `signoff sim` were made on
-the working tree while designing, one bench at a time.
+from the schematic or from extracted leaves. Runs named `signoff sim` were made on the working tree
+while designing, one bench at a time.
+
+## Every leaf drawn
+
+lna_buf, rf_dcblock, lna_bias, fbb_dac and fbb_amp now have layout scripts too, and each leaf is
+signed off alone in signoff/CELL.toml. The chain simulates the four RF leaves (lna_in, lna_gm2,
+lna_buf, rf_dcblock) from their extractions. lna_bias, fbb_dac and fbb_amp stay schematics there,
+with the capacitance of their port nets from their own extractions as wire loads in the top. Unless
+said otherwise, the figures below come from the CI run of commit 1555854 (`bash .ci/run` in a clean
+clone, shared folder beside it, empty HOME).
+
+### The leaves alone
+
+| cell | extracted devices | area | own row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| lna_buf | 39 | 1003 um2 | buf_gain, in to out into 200 fF at 2.44 GHz (dB) | >= -4.5 | -3.27 | -3.39 | -3.31 |
+| rf_dcblock | 6 | 3983 um2 | dcblock_cs, series capacitance at 2.44 GHz (pF) | 5.0 to 7.7 | 6.46 | 7.22 | 5.73 |
+| lna_bias | 470 | 21190 um2 | bias_current_error, worst of the four outputs in their chain loads (%) | <= 5 | 1.58 | 4.85 | 3.62 |
+| fbb_dac | 56 | 1122 um2 | dac_step, least rise between codes (mV) | >= 12 | 25.04 | 27.71 | 22.21 |
+| fbb_amp | 431 | 23988 um2 | follower_error, worst abs(out - inp) at the 16 taps (mV) | <= 2 | 0.64 | 0.50 | 0.95 |
+
+The limits come from what the chain needs. The buffer's budget is -3 to -4.5 dB into 200 fF. Lg is
+centred with the DC block's schematic reactance (9.4 ohm at ss_cold to 12.0 ohm at ff_hot), and the
+drawn block may move it by about 1 ohm, a third of the 10 fF at the gate that takes the whole S11
+margin (design review, finding X3). lna_bias's error passes one to one into M2's current, the sink
+and the DAC's taps, whose non-pair current the plan holds within 5%. The DAC and follower rows repeat
+the chain's own rows on the leaf alone.
+
+lna_bias's row has little margin at ss_cold (4.85%). It comes from the circuit and not the layout
+(1.58% at tt on both, `signoff sim signoff/lna_bias.toml mirror --corner tt --schematic`). At ss_cold
+the nfet sinks run at about 0.20 V of V_DS against the diode's 0.46 V (about -1.9%), and the pfet
+outputs at 0.31 V of V_SD against the reference's 0.50 V (about -2.9%).
+
+### What the drawing changed in the schematics
+
+- lna_bias's pfets went from 5 um to 20 um fingers at the same total widths (XMPG and XMPB 576 to
+  144 fingers, XMPQ 128 to 32, the small mirror 64 to 16). Hand runs of the chain's schematic at code
+  8 before and after moved the four outputs by -0.16 to -0.39% over the corners, and idd_off at
+  ff_hot from 33.44 to 33.48 nA (`signoff sim signoff/eisvogel.toml idd_off --corner ff_hot`).
+- fbb_amp's RI is eight segments of 25 um, CI four units of 24.91 um and CC two of 30 by 18.05 um,
+  because the kit's MIM generator stops at 30 um a side. XMN5 has 30 fingers of 20 um, and XMPB,
+  XMPU and XMPT have 8 um fingers, so the mirror ratios hold. The input pair keeps its 5 um fingers
+  (see the failures under Layout). On the chain at tt (`signoff sim signoff/eisvogel.toml loop` and
+  `amp_dc`, before and after) the UGF moved from 0.6112 to 0.6072 MHz, the phase margin from 73.52
+  to 73.79 degrees and the follower error from 0.541 to 0.532 mV.
+- lna_buf's junction areas are the drawn ones, which lowered its schematic gain from -2.93, -3.05
+  and -2.96 dB to -3.08, -3.22 and -3.10 dB (tt, ss_cold, ff_hot, `signoff sim
+  signoff/lna_buf.toml gain --schematic`).
+- fbb_dac has a dummy segment on vss at each end of the string, and each pass-gate pair shares its
+  output diffusion, as drawn.
+- rf_dcblock moved into its own file. It measures 6.16 pF on the schematic at tt (`signoff sim
+  signoff/rf_dcblock.toml cs --corner tt --schematic`), not the 6.3 pF that the top's comment gave.
+
+### What extraction of lna_buf and rf_dcblock moved in the chain
+
+The same commit was run with lna_buf and rf_dcblock on their schematics and the top's former
+estimates on their nets (rfin 70 fF, rfdc 10 fF, tank 15 fF, out 10 fF): `signoff run
+signoff/eisvogel.toml --only spec` on a clone of commit 8e99d9a with those two cells' layout keys
+removed and the four loads put back. Commit 1555854 differs from it only in the loop bench's
+solver and the phase margin's checks.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain (dB) | 34.42 to 34.43 | 23.60 to 24.47 | 39.90 to 39.03 |
+| nf (dB) | 4.813 to 4.817 | 6.856 to 6.832 | 3.485 to 3.493 |
+| s11 (dB) | -10.60 to -10.27 | -8.78 to -8.88 | -9.21 to -9.16 |
+| k_min | 104 to 88 | 314 to 265 | 35.7 to 30.8 |
+| delta_max | 0.693 to 0.723 | 0.694 to 0.728 | 0.697 to 0.722 |
+| function, tone gain (dB) | 32.13 to 31.99 | 23.33 to 24.10 | 34.89 to 34.42 |
+| idd_trim (mA) | 1.401 to 1.401 | 1.329 to 1.328 | 1.489 to 1.490 |
+| iip3_corners (dBm) | -34.54 to -34.93 | -26.96 to -27.77 | -37.84 to -37.70 |
+| p1db_corners (dBm) | -43.50 to -43.71 | -34.88 to -36.02 | -47.23 to -46.72 |
+| model_gain (dB) | 0.123 to 0.155 | 0.092 to 0.099 | 0.109 to 0.121 |
+| noise_after_pair | 0.514 to 0.512 | 3.59 to 3.56 | 0.221 to 0.221 |
+| in_cin (pF) | 0.449 to 0.450 | 0.407 to 0.406 | 0.490 to 0.491 |
+
+The drawn buffer adds about 6 fF at the tank against its schematic (49.3 against 43.3 fF at tt,
+`signoff sim signoff/lna_buf.toml gain --corner tt` and with `--schematic`), less than the 15 fF
+estimate that it replaces, so the tank's centre rose a little. That costs gain at ff_hot and gives
+it at ss_cold, where the tank sat on opposite sides of 2.44 GHz. The drawn DC block is 0.3 pF larger
+than its schematic, of which 0.299 pF is Magic's metal4 over metal3 inside the MIM units (below), so
+its reactance is about 0.5 ohm lower and S11 at tt moved by 0.33 dB. Every row that was met is still
+met at every corner. The rows of the body-bias path (follower_error, dac_step, opamp_pm, startup,
+wake_us, idd_off) moved by less than their printed digits or by picoamperes, apart from opamp_ugf
+at ff_hot, which the broken solve of the loop bench showed as 0.909 MHz before it was mended.
+
+### Run time
+
+lna_bias and fbb_amp extract to 470 and 431 devices, so the chain keeps them as schematics (design
+review, finding X2). With lna_buf and rf_dcblock extracted, one trim run at tt took 30.3 s against
+26.0 s before (commit b765595, lna_in and lna_gm2 extracted), and one iip3 run at tt 60.4 s against
+62.7 s. These are medians of three paired whole-process runs of `signoff sim signoff/eisvogel.toml
+trim --corner tt` and `iip3 --corner tt` on both commits, taken in turn on this machine (ratios 1.15
+and 1.01). The whole of CI, with the seven configurations, took 7.1 minutes in the CI run of
+commit 1555854, against 5.3 minutes for the two drawn leaves in the CI run of commit d7b9ace.
+
+### Open points
+
+- Magic adds 84 aF/um2 of metal4 over metal3 between the plates of every MIM unit, on top of the
+  kit's MIM model, because the kit's extraction rules do not let the capm layer shield the two
+  metals. That is about 45 fF a 22.5 um unit, 0.299 pF (4.6%) in rf_dcblock, about 69 fF on
+  lna_gm2's Cc and 18 fF on Ct. The capm plate sits on the top plate's potential, so we expect it to
+  be counted twice, but no measurement or field solution was run. Every row is met with it, and it
+  is listed in signoff/pending.
+- lna_bias leaves about 28% of its area empty beside the small devices, and fbb_amp's MIM units sit
+  in a column of their own rather than over the devices. Both can shrink when the core is placed.
+- The nets between leaves carry no wiring yet. They come with the core's extraction.
+- The tank now peaks at 2.48 GHz at tt against 2.45 GHz with the 15 fF estimate, so the gain varies
+  by 1.30 dB across the band at tt (0.60 dB before) and falls 5.1 dB below the peak at one band edge
+  at ff_hot (4.1 dB before), from the rf benches' wide sweeps of the two runs above. Ld stays at
+  8.5 nH until the core's extraction gives the tank's wiring between lna_gm2, lna_buf and Ld's pin.
+- The model's trim yield at ff_hot is 97% in this run against 77.5% in the CI run of commit d7b9ace,
+  and its spread of IDD at code 8 before trim fell from a sigma of 44 to 45 uA to 31 to 32 uA over
+  the three processes.
+  The run with lna_buf and rf_dcblock on their schematics gives 97% too, so the change came with the
+  schematic changes above or the new wire loads. lna_bias's wider fingers are the likely cause,
+  because the kit's mismatch model spreads narrow fingers more than one device of the same area (see
+  the mismatch study in the record of attempt 2 at nf at ss_cold), but no run has isolated it.
+
 
 ## Power-down
 
