@@ -379,12 +379,10 @@ def _blocks(corner, overrides=None):
 
     idle = _pair_idle(corner, {code: legs[code][1] for code in MODEL_CODES}, overrides, tag="_in_idle")
     runs = ["ac lin 1 %g %g" % (F_CARRIER, F_CARRIER)]
-    for name in ("lg", "l3", "ld"):
-        runs += ["let part = real(1 / (-i(v%s)))" % name, 'echo "z%s_re = $&part"' % name,
-                 "let part = imag(1 / (-i(v%s)))" % name, 'echo "z%s_im = $&part"' % name]
-    # the DC block's series current flows into the source on its far side; the rest is its shunt
-    for name, value in (("zdcb", "1 / i(vdcbo)"), ("ydcb_in", "-i(vdcb) - i(vdcbo)"),
-                        ("ydcb_out", "-i(vdcr) - i(vdcro)")):
+    # The DC block's series current flows into the source on its far side, and the rest is its shunt.
+    parts = [("z%s" % name, "1 / (-i(v%s))" % name) for name in ("lg", "l3", "ld")]
+    parts += [("zdcb", "1 / i(vdcbo)"), ("ydcb_in", "-i(vdcb) - i(vdcbo)"), ("ydcb_out", "-i(vdcr) - i(vdcro)")]
+    for name, value in parts:
         runs += ["let part = real(%s)" % value, 'echo "%s_re = $&part"' % name,
                  "let part = imag(%s)" % value, 'echo "%s_im = $&part"' % name]
     for code in MODEL_CODES:

@@ -31,7 +31,7 @@ and stay outside the drawn core.
 | `eisvogel_open` | rfin out iref en b3 b2 b1 b0 pw inn vdd vss | the leaves, Lg (10.8 nH), L3 (30 nH), Ld (8.5 nH), and the wire loads of the leaves kept as schematics in the chain |
 | `lna_in` | in out pw en vdd vss | MN1 (nfet_01v8_lvt 120/0.25, body on pw), MP1 (240/0.15), Rf (20 kohm on a 0.35 um body), Cpw (four MIM units), the power-down footer (nfet_01v8 250/0.15) under MN1; in is the pair's gate; drawn |
 | `lna_gm2` | in out ib vdd vss | Cc (1.6 pF), Rb, 90 uA mirror diode (3 fingers of 3 um) with a replica of the cascode, M2 (19 fingers of 3 um) with its cascode, Ct; drawn |
-| `rf_dcblock` | rfin out | the DC block, six MIM units of 22.5 um in parallel (6.16 pF on the schematic at tt), bottom plates on rfin; drawn |
+| `rf_dcblock` | rfin out | the DC block, six MIM units of 22.5 um in parallel (6.16 pF on the schematic at tt, `signoff sim signoff/rf_dcblock.toml cs --corner tt --schematic` on commit 1555854), bottom plates on rfin; drawn |
 | `lna_buf` | in out ib vdd vss | nfet source follower, its 90 uA diode with a replica of the follower, and the mirror sink; drawn |
 | `lna_bias` | iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss | reference and sinks at L = 8, a pfet mirror of 90 uA legs and one of 10 uA legs (20 um fingers), power-down switches and holds; drawn |
 | `fbb_dac` | itop vout b3 b2 b1 b0 vdd vss | 16-segment res_high_po string with a dummy segment at each end, tap k at (k + 1) x 25 mV, nfet_01v8_lvt pass-gate tree; drawn |
@@ -76,7 +76,7 @@ pictures` draws doc/CELL_layout.png with doc/plot_layout.py. The matching follow
 
 Each drawn leaf has a configuration of its own, signoff/CELL.toml, with DRC, LVS and one row on that
 leaf alone at the three corners, simulated on its extracted netlist. The figures come from the CI run
-named in the next section.
+named in the next section, and the device counts from the netlists that `signoff extract` writes.
 
 | cell | area | extracted devices | DRC | LVS | own row, extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|

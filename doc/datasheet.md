@@ -31,7 +31,8 @@ a production trim uses this to set the supply current of each part at 1.2 V and 
 Every leaf is drawn and signed off alone: lna_in (the MN1 and MP1 pair, Rf and the p-well decap
 Cpw), lna_gm2 (Cc, M2 with its cascode and mirror, and the tank capacitor Ct), lna_buf (an nfet
 source follower), the DC block rf_dcblock, lna_bias, fbb_dac and fbb_amp. The DC block Cdc (six MIM
-units, 6.16 pF on the schematic and 6.46 pF extracted at tt) sits ahead of Lg with its bottom plates
+units, 6.16 pF on the schematic at tt by `signoff sim signoff/rf_dcblock.toml cs --corner tt
+--schematic`, and 6.46 pF extracted in the CI run named below) sits ahead of Lg with its bottom plates
 on rfin, so that their capacitance to the substrate loads the 50 ohm side and not the pair's gate.
 The three inductors are lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn
 leaves. The leaves are not yet joined into one drawn core.
@@ -117,7 +118,8 @@ the kit validates the nfet_01v8_lvt model (see Body bias).
 The tank peaks at 2.48 GHz at tt, so the gain stays within 1.30 dB across the band there. With
 res and cap high it peaks at 2.38 GHz (ss_cold), and with them low at 2.58 GHz (ff_hot), which costs
 up to 5.1 dB against the peak at one band edge. The tank sat at 2.45 GHz at tt while the top
-carried a 15 fF estimate on it. The drawn lna_buf adds only about 6 fF over its schematic, and Ld
+carried a 15 fF estimate on it (the run with lna_buf and rf_dcblock on their schematics, design
+notes, section "What extraction of lna_buf and rf_dcblock moved in the chain"). The drawn lna_buf adds only about 6 fF over its schematic, and Ld
 stays at 8.5 nH until the drawn core gives the tank's wiring. The match is centred near 2.35 GHz at tt, near 2.2 GHz at ff_hot and
 near 2.5 GHz at ss_cold, and Lg is set so that both ends of that spread stay inside -8 dB in band.
 

@@ -12,7 +12,8 @@ signed off alone in signoff/CELL.toml. The chain simulates the four RF leaves (l
 lna_buf, rf_dcblock) from their extractions. lna_bias, fbb_dac and fbb_amp stay schematics there,
 with the capacitance of their port nets from their own extractions as wire loads in the top. Unless
 said otherwise, the figures below come from the CI run of commit 1555854 (`bash .ci/run` in a clean
-clone, shared folder beside it, empty HOME).
+clone, shared folder beside it, empty HOME). The device counts are the extracted netlists that
+`signoff extract signoff/CELL.toml` writes for the same layouts.
 
 ### The leaves alone
 
