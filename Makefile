@@ -3,18 +3,19 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: test pytest signoff demo crossings sweeps layout pictures datasheet
+.PHONY: test pytest signoff demo crossings sweeps layout pictures datasheet wiring
 
 test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-pytest:
+pytest: layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # drawn cells, from their Magic scripts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := lna_in lna_gm2 lna_buf rf_dcblock lna_bias fbb_dac fbb_amp
+LEAVES := lna_in lna_gm2 lna_buf rf_dcblock lna_bias fbb_dac fbb_amp
+LAYOUTS := $(LEAVES) eisvogel_core
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
@@ -24,6 +25,17 @@ build/layout/%.mag: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# the core places the drawn leaves, and writes its LEF abstract beside its .mag
+build/layout/eisvogel_core.mag: $(LEAVES:%=build/layout/%.mag)
+
+# the chain's wire loads, from the core's extraction less the leaves that the chain extracts itself;
+# RUN names the commit or run in the generated file's header
+wiring: layout
+	@test -n "$(RUN)" || { echo "usage: make wiring RUN=..." >&2; exit 2; }
+	signoff extract signoff/eisvogel_core.toml
+	@set -e; for leaf in rf_dcblock lna_in lna_gm2 lna_buf fbb_amp; do signoff extract signoff/$$leaf.toml; done
+	$(PYTHON) -m eisvogel.wiring "$(RUN)"
 
 pictures: layout
 	$(PYTHON_EXE) doc/plot_layout.py

@@ -17,7 +17,7 @@ Xdut rfin out iref vdd b3 b2 b1 b0 vdd vss eisvogel
 
 .control
 set num_threads=1
-save v(xdut.pw) v(xdut.xcore.tap) v(xdut.xcore.xamp.tail) v(vdd)
+save v(xdut.xcore.pw) v(xdut.xcore.xopen.tap) v(xdut.xcore.xopen.xamp.tail) v(vdd)
 let err_max = 0
 let tail_min = 10
 let step_min = 1000
@@ -27,10 +27,10 @@ while k < 16
   alterparam code=$&k
   reset
   op
-  let err = 1000*abs(v(xdut.pw)-v(xdut.xcore.tap))
-  let tail_vsd = v(vdd)-v(xdut.xcore.xamp.tail)
+  let err = 1000*abs(v(xdut.xcore.pw)-v(xdut.xcore.xopen.tap))
+  let tail_vsd = v(vdd)-v(xdut.xcore.xopen.xamp.tail)
   echo "err_mv_c$&k = $&err"
-  let tap_now = v(xdut.xcore.tap)
+  let tap_now = v(xdut.xcore.xopen.tap)
   if k > 0
     let step = 1000*(tap_now - tap_last)
     if step < step_min

@@ -21,7 +21,7 @@ Xdut rfin out iref 0 b3 b2 b1 b0 vdd vss eisvogel
 
 .control
 set num_threads=1
-save i(vdd) i(vref) v(iref) v(xdut.pw)
+save i(vdd) i(vref) v(iref) v(xdut.xcore.pw)
 let worst = 0
 foreach k 0 15
   alterparam code=$k
@@ -31,7 +31,7 @@ foreach k 0 15
   meas tran supply_avg avg i(vdd) from=1u to=2u
   meas tran ref_avg avg i(vref) from=1u to=2u
   meas tran pin_max max v(iref) from=1u to=2u
-  meas tran pw_max max v(xdut.pw) from=1u to=2u
+  meas tran pw_max max v(xdut.xcore.pw) from=1u to=2u
   let vdd_ua = abs(supply_avg)*1e6
   let iref_ua = abs(ref_avg)*1e6
   let total = vdd_ua + iref_ua

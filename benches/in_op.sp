@@ -7,11 +7,11 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* 50 ohm source, and the top's DC block and Lg
+* 50 ohm source, the top's DC block and its three inductors
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
 Xdcb rfin rfdc rf_dcblock
-XLg rfdc gate ind_q8 l=10.8n
+Xind rfdc gate stage1 inter tank vdd eisvogel_inductors
 Vmeas gate gin dc 0
 Xin gin stage1 pw vdd vdd vss lna_in
 
@@ -19,11 +19,9 @@ Xin gin stage1 pw vdd vdd vss lna_in
 Vpw pwsrc 0 {(code+1)*25m}
 Rpw pwsrc pw 1k
 
-* interstage and next stage as the load, lna_gm2 fed by a bench 10 uA
-XL3 stage1 inter ind_q8 l=30n
+* next stage as the load, lna_gm2 fed by a bench 10 uA
 Xgm2 inter tank ibg vdd vss lna_gm2
 Ig vdd ibg 10u
-XLd vdd tank ind_q8 l=8.5n
 
 .control
 set num_threads=1

@@ -6,11 +6,11 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* 50 ohm source, and the top's DC block and Lg
+* 50 ohm source, the top's DC block and its inductors (Ld hangs from vdd and loads nothing here)
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
 Xdcb rfin rfdc rf_dcblock
-XLg rfdc gate ind_q8 l=10.8n
+Xind rfdc gate stage1 inter tank vdd eisvogel_inductors
 Vmeas gate gin dc 0
 Xin gin stage1 pw vdd vdd vss lna_in
 
@@ -18,9 +18,8 @@ Xin gin stage1 pw vdd vdd vss lna_in
 Vpw pwsrc 0 0.225
 Rpw pwsrc pw 1k
 
-* the interstage inductor into lna_gm2's input, Cc of 1.6 pF in series with M2's gate and wiring
+* L3 into lna_gm2's input, Cc of 1.6 pF in series with M2's gate and wiring
 * (0.106 pF at 2.44 GHz in the model's two-port of extracted lna_gm2 at every corner)
-XL3 stage1 inter ind_q8 l=30n
 Cload inter vss 106f
 
 .control

@@ -23,7 +23,7 @@ Rs src rfin 50 dtemp={rs_dtemp}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(out) v(src) v(rfin) v(xdut.xcore.gate) v(xdut.xcore.stage1) v(xdut.xcore.inter) v(xdut.xcore.tank) {{pair_saves}}
+save i(vdd) v(out) v(src) v(rfin) v(xdut.gate) v(xdut.stage1) v(xdut.inter) v(xdut.tank) {{pair_saves}}
 
 * idle point
 tran 10p 4n
@@ -46,14 +46,14 @@ let out_re = real(v(out))
 let out_im = imag(v(out))
 let zin_re = real(zin)
 let zin_im = imag(zin)
-let gate_re = real(v(xdut.xcore.gate))
-let gate_im = imag(v(xdut.xcore.gate))
-let stage1_re = real(v(xdut.xcore.stage1))
-let stage1_im = imag(v(xdut.xcore.stage1))
-let inter_re = real(v(xdut.xcore.inter))
-let inter_im = imag(v(xdut.xcore.inter))
-let tank_re = real(v(xdut.xcore.tank))
-let tank_im = imag(v(xdut.xcore.tank))
+let gate_re = real(v(xdut.gate))
+let gate_im = imag(v(xdut.gate))
+let stage1_re = real(v(xdut.stage1))
+let stage1_im = imag(v(xdut.stage1))
+let inter_re = real(v(xdut.inter))
+let inter_im = imag(v(xdut.inter))
+let tank_re = real(v(xdut.tank))
+let tank_im = imag(v(xdut.tank))
 wrdata rf_ac.dat out_re out_im zin_re zin_im gate_re gate_im stage1_re stage1_im inter_re inter_im tank_re tank_im
 
 * gain and input impedance over 1.5 to 3.5 GHz, for the datasheet's curves

@@ -27,27 +27,27 @@ Xdut rfin out iref vdd b3 b2 b1 b0 vdd vss eisvogel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(xdut.pw)
+save i(vdd) v(xdut.xcore.pw)
 
 alterparam code=0
 reset
 tran 50n 200u 0 100n uic
 let idd = -i(vdd)
-let vpw = v(xdut.pw)
+let vpw = v(xdut.xcore.pw)
 wrdata startup_c0.dat idd vpw
 
 alterparam code=8
 reset
 tran 50n 200u 0 100n uic
 let idd = -i(vdd)
-let vpw = v(xdut.pw)
+let vpw = v(xdut.xcore.pw)
 wrdata startup_c8.dat idd vpw
 
 alterparam code=15
 reset
 tran 50n 200u 0 100n uic
 let idd = -i(vdd)
-let vpw = v(xdut.pw)
+let vpw = v(xdut.xcore.pw)
 wrdata startup_c15.dat idd vpw
 .endc
 .end

@@ -16,7 +16,7 @@ Xdut rfin out iref vdd b3 b2 b1 b0 vdd 0 eisvogel
 Cload out 0 200f
 
 * figures of the trim, and the branches beside the supply current
-.save v(src) v(out) i(vdd) v(xdut.xcore.ib_gm2)
-* branch devices, found in the netlist by eisvogel.benches
+.save v(src) v(out) i(vdd)
+* branch devices and the mismatch probe, found in the netlist by eisvogel.benches
 {{branch_saves}}
 .end

@@ -33,7 +33,7 @@ Xdut rfin out iref en b3 b2 b1 b0 vdd vss eisvogel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(xdut.pw) v(vdd) v(b3) v(b2) v(b1) v(b0)
+save i(vdd) v(xdut.xcore.pw) v(vdd) v(b3) v(b2) v(b1) v(b0)
 foreach k 0 8 15
   alterparam code=$k
 
@@ -47,7 +47,7 @@ foreach k 0 8 15
   reset
   tran 10n 41u 0 20n
   let idd = -i(vdd)
-  let vpw = v(xdut.pw)
+  let vpw = v(xdut.xcore.pw)
   * the code that the pins spell, and the sum of x(1 - x) over the pins as fractions x of vdd, which is 0
   * only with every pin at a rail; the pins are the same sources in every case of a code, so this case
   * alone records them
@@ -67,7 +67,7 @@ foreach k 0 8 15
   reset
   tran 20n 141u 0 50n
   let idd = -i(vdd)
-  let vpw = v(xdut.pw)
+  let vpw = v(xdut.xcore.pw)
   set record = "wake_ramp_c{$k}.dat"
   wrdata $record idd vpw
 
@@ -81,7 +81,7 @@ foreach k 0 8 15
   reset
   tran 20n 145u 0 50n
   let idd = -i(vdd)
-  let vpw = v(xdut.pw)
+  let vpw = v(xdut.xcore.pw)
   set record = "wake_iref_c{$k}.dat"
   wrdata $record idd vpw
 end

@@ -7,7 +7,7 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = sys.argv[1:] or ["lna_in", "lna_gm2", "lna_buf", "rf_dcblock", "lna_bias", "fbb_dac", "fbb_amp"]
+CELLS = sys.argv[1:] or ["lna_in", "lna_gm2", "lna_buf", "rf_dcblock", "lna_bias", "fbb_dac", "fbb_amp", "eisvogel_core"]
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 900
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,15 +26,29 @@ CHECK_STOP = 12e-9
 CHECK_STEP = 2e-12
 CHECK_CYCLES = 10
 
-# branches beside the supply current: cell, instance path, model, gate net, drain net
+# the core, as the benches instantiate it inside eisvogel
+CORE = "eisvogel_core"
+CORE_PATH = "xdut.xcore"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+# branches beside the supply current: instance path in the core, model, gate net, drain net
 # The devices are looked up in the netlist, because an extracted cell splits and renames them.
 BRANCHES = {
-    "i_pair_ma": ("lna_in", "xdut.xcore.xin", "sky130_fd_pr__nfet_01v8_lvt", "in", "out"),
-    "i_gm2_ma": ("lna_gm2", "xdut.xcore.xgm2", "sky130_fd_pr__nfet_01v8", "g2", "cas"),
-    "i_buf_ma": ("lna_buf", "xdut.xcore.xbuf", "sky130_fd_pr__nfet_01v8", "ib", "out"),
+    "i_pair_ma": (("xopen", "xin"), LVT, "in", "out"),
+    "i_gm2_ma": (("xopen", "xgm2"), NFET, "g2", "cas"),
+    "i_buf_ma": (("xopen", "xbuf"), NFET, "ib", "out"),
 }
+# the pair's pfet, for the noise budget of a flat core
+PAIR_PFET = (("xopen", "xin"), PFET, "in", "out")
 # lna_gm2's diode node moves with mismatch and not with the code
-MISMATCH_PROBE = "xdut.xcore.ib_gm2"
+MISMATCH_NET = (("xopen",), "ib_gm2")
+
+
+def schematic_text():
+    """Every subcircuit of ip/, for following the core's hierarchy down to a leaf."""
+    return "\n".join(path.read_text() for path in sorted((ROOT / "ip").glob("*.spice")))
 
 
 @dataclass
@@ -66,7 +81,30 @@ class Corner:
 
     def branch(self, figure):
         """Device current probes whose sum is the current of one branch of BRANCHES."""
-        return spice.device_currents(self.netlist.read_text(), *BRANCHES[figure])
+        return self._devices(*BRANCHES[figure])
+
+    def _devices(self, path, model, gate, drain):
+        return spice.branch_currents(self.netlist.read_text(), schematic_text(), CORE, CORE_PATH, path, model,
+                                     gate, drain)
+
+    def mismatch_probe(self):
+        return spice.net_probe(self.netlist.read_text(), schematic_text(), CORE, CORE_PATH, *MISMATCH_NET)
+
+    def core_is_flat(self):
+        """Whether the netlist holds the core as one extracted subcircuit."""
+        return spice.defines(self.netlist.read_text(), CORE)
+
+    def noise_groups(self):
+        """Noise budget groups by device path, the first matching pattern winning."""
+        inductors = [("lg", r"xdut\.xind\.xlg\."), ("l3", r"xdut\.xind\.xl3\."), ("ld", r"xdut\.xind\.xld\.")]
+        if self.core_is_flat():
+            # A flat core keeps no leaf in its device names, so only the pair is told apart.
+            pair = [probe[3:].rsplit(".", 1)[0] for probe in self.branch("i_pair_ma") + self._devices(*PAIR_PFET)]
+            return ([("pair", "|".join(re.escape(name) + r"\." for name in pair))] + inductors
+                    + [("core", r"xdut\.xcore\."), ("bench", "")])
+        leaf = r"xdut\.xcore\.xopen\.%s\."
+        return ([("pair", leaf % "xin" + r".*\.msky130"), ("rf", leaf % "xin")] + inductors
+                + [("gm2", leaf % "xgm2"), ("buf", leaf % "xbuf"), ("bias", r"xdut\.xcore\."), ("bench", "")])
 
     def deck(self, name, params=None, overrides=None, fills=None, header=None, tag=""):
         """Write benches/NAME.sp, wrapped in the signoff header and netlist, into the run folder."""
@@ -82,7 +120,9 @@ class TrimRun:
 
     def __init__(self, corner):
         self.branches = {figure: corner.branch(figure) for figure in BRANCHES}
+        self.probe_net = corner.mismatch_probe()
         saves = " ".join(probe for probes in self.branches.values() for probe in probes)
+        saves += " v(%s)" % self.probe_net
         self.session = spice.Session()
         self.session.source(corner.deck("trim", overrides=TRIM_CONDITIONS,
                                         fills={"branch_saves": ".save " + saves}))
@@ -95,7 +135,7 @@ class TrimRun:
         self.session.command("reset")
         self.session.command("tran %g %g 0 %g" % (step, stop, step))
         time = self.session.vector("time")
-        self.probe.append(self.session.vector("v(%s)" % MISMATCH_PROBE)[0])
+        self.probe.append(self.session.vector("v(%s)" % self.probe_net)[0])
         return time
 
     def idd_ma(self, code):
@@ -159,18 +199,7 @@ def _trimmed_code(corner):
     return result.code
 
 
-# noise budget groups, by device path; the first matching pattern wins
-NOISE_GROUPS = [
-    ("pair", r"xdut\.xcore\.xin\..*\.msky130"),
-    ("rf", r"xdut\.xcore\.xin\."),
-    ("lg", r"xdut\.xcore\.xlg\."),
-    ("l3", r"xdut\.xcore\.xl3\."),
-    ("gm2", r"xdut\.xcore\.xgm2\."),
-    ("ld", r"xdut\.xcore\.xld\."),
-    ("buf", r"xdut\.xcore\.xbuf\."),
-    ("bias", r"xdut\.xcore\.x"),
-    ("bench", ""),
-]
+# the noise after the pair
 AFTER_PAIR = ("l3", "gm2", "ld", "buf")
 
 
@@ -195,8 +224,7 @@ def _rf_at(corner, code):
 
     noise = measure.read_raw_ascii(corner.folder / "rf_noise.raw")
     noise_carrier = int(np.argmin(abs(noise["frequency"] - F_CARRIER)))
-    factor, parts = measure.noise_parts(noise, "rs", NOISE_GROUPS, noise_carrier)
-    after_pair = sum(parts[group] for group in AFTER_PAIR)
+    factor, parts = measure.noise_parts(noise, "rs", corner.noise_groups(), noise_carrier)
 
     figures = dict(
         gain_db=20 * math.log10(abs(at["out"]) / 0.5),
@@ -211,8 +239,10 @@ def _rf_at(corner, code):
         cin_pf=gate_admittance.imag / (2 * math.pi * F_CARRIER) * 1e12,
         idd_ma=ac_figures["idd_ma"], vout_dc_v=ac_figures["vout_dc_v"],
         i_pair_ua=ac_figures["i_pair_ua"])
-    budget = dict(noise_factor=factor, **{"f_" + group: part for group, part in parts.items()},
-                  f_after_pair=after_pair, after_pair_ratio=after_pair / parts["pair"])
+    budget = dict(noise_factor=factor, **{"f_" + group: part for group, part in parts.items()})
+    if all(group in parts for group in AFTER_PAIR):
+        after_pair = sum(parts[group] for group in AFTER_PAIR)
+        budget.update(f_after_pair=after_pair, after_pair_ratio=after_pair / parts["pair"])
     return figures, budget
 
 
@@ -287,7 +317,10 @@ LEGS_STEP = 20e-12
 
 
 def _top_parts():
-    return spice.top_parts((ROOT / "ip" / "eisvogel.spice").read_text())
+    """The inductors outside the core and the chain's wire loads on the core's nets."""
+    inductors, _ = spice.top_parts((ROOT / "ip" / "eisvogel.spice").read_text(), "eisvogel_inductors")
+    _, wires = spice.top_parts((ROOT / "ip" / "eisvogel_wiring.spice").read_text(), "eisvogel_wiring")
+    return inductors, wires
 
 
 def _sample_header(corner, seed):

@@ -102,13 +102,34 @@ def spice_number(text):
     return float(match[1]) * _SUFFIX.get((match[2] or "").lower(), 1.0)
 
 
+def _statements(text):
+    """Lines with their '+' continuations joined, comments left out."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def subckt_ports(text, cell):
+    """The ports of one subcircuit, in order."""
+    for line in _statements(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise ValueError(f"no subcircuit {cell}")
+
+
 def subckt_lines(text, cell):
     """Word lists of the device lines of one subcircuit."""
     body = None
-    for line in text.splitlines():
+    for line in _statements(text):
         words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             body = []
         elif words[0].lower() == ".ends" and body is not None:
@@ -118,8 +139,8 @@ def subckt_lines(text, cell):
     raise ValueError(f"no subcircuit {cell}")
 
 
-def top_parts(text, cell="eisvogel_open"):
-    """The top's inductors {instance: henry} and wire loads {net: farad}."""
+def top_parts(text, cell):
+    """A subcircuit's inductors {instance: henry} and wire loads {net: farad}."""
     inductors, wires = {}, {}
     for words in subckt_lines(text, cell):
         name = words[0]
@@ -136,6 +157,24 @@ def top_parts(text, cell="eisvogel_open"):
 
 
 # decks for command benches
+
+def subckt_names(text):
+    return [line.split()[1] for line in _statements(text) if line.split()[0].lower() == ".subckt"]
+
+
+def without_subckts(text, cells):
+    """The text with the named subcircuits left out."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] in cells:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        elif words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept)
+
 
 _IP_INCLUDE = re.compile(r"^\s*\.include\s+[\"']?ip/", re.I)
 
@@ -154,7 +193,15 @@ def compose(body_path, header, netlist, root, params=None, overrides=None, fills
     # These follow the header on purpose, because the later .temp or .param wins in ngspice.
     for name, value in (overrides or {}).items():
         head.append(f".temp {value}" if name.lower() == "temp" else f".param {name}={value}")
-    head += [f'.include "{netlist}"', f'.include "{root}/ip/ind_q8.spice"', f'.include "{root}/ip/eisvogel.spice"']
+    head += [f'.include "{netlist}"', f'.include "{root}/ip/ind_q8.spice"']
+    top = root / "ip" / "eisvogel.spice"
+    netlist_text = Path(netlist).read_text() if Path(netlist).is_file() else ""
+    drawn = [cell for cell in subckt_names(top.read_text()) if defines(netlist_text, cell)] if top.is_file() else []
+    if drawn:
+        head += [f"* {top}, less {', '.join(drawn)}, which the netlist holds as drawn",
+                 without_subckts(top.read_text(), drawn)]
+    else:
+        head.append(f'.include "{top}"')
 
     body = [line for line in lines[1:] if not _IP_INCLUDE.match(line)]
     for name, value in (params or {}).items():
@@ -175,6 +222,84 @@ def compose(body_path, header, netlist, root, params=None, overrides=None, fills
     if left:
         raise ValueError(f"{body_path}: placeholder {{{{{left[0]}}}}} left unfilled")
     return "\n".join(head) + "\n" + text + "\n"
+
+
+def _instance(schematic_text, cell, instance):
+    """The words of one instance line of a subcircuit."""
+    for words in subckt_lines(schematic_text, cell):
+        if words[0].lower() == instance.lower():
+            return words
+    raise ValueError(f"no instance {instance} in subcircuit {cell}")
+
+
+def _instance_cell(words):
+    return [word for word in words[1:] if "=" not in word][-1]
+
+
+def resolve_net(schematic_text, top, path, net):
+    """(instances, net): the highest level at which a net inside instance path of subckt top is named.
+
+    A port of a lower subcircuit is the net that it is wired to above, as when the netlist is flattened.
+    """
+    maps, cell = [], top
+    for instance in path:
+        words = _instance(schematic_text, cell, instance)
+        child = _instance_cell(words)
+        ports = subckt_ports(schematic_text, child)
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        if len(nodes) != len(ports):
+            raise ValueError(f"{instance} in {cell} has {len(nodes)} nodes, and {child} has {len(ports)} ports")
+        maps.append(dict(zip(ports, nodes)))
+        cell = child
+    depth = len(path)
+    while depth and net in maps[depth - 1]:
+        net = maps[depth - 1][net]
+        depth -= 1
+    return [instance.lower() for instance in path[:depth]], net
+
+
+def flat_net(schematic_text, top, path, net):
+    """The name that a net inside instance path of subckt top takes in top's flat extraction (x1/n becomes x1_n)."""
+    instances, net = resolve_net(schematic_text, top, path, net)
+    return re.sub(r"[^\w!\[\]]+", "_", "/".join(instances + [net])).strip("_")
+
+
+def defines(netlist_text, cell):
+    try:
+        subckt_ports(netlist_text, cell)
+    except ValueError:
+        return False
+    return True
+
+
+def net_probe(netlist_text, schematic_text, top, top_path, path, net):
+    """ngspice's name of a net inside instance path of subckt top, itself instance top_path of the bench.
+
+    The core is either flat, as Magic extracts it, or a hierarchy of leaves.
+    """
+    if defines(netlist_text, top):
+        return f"{top_path}.{flat_net(schematic_text, top, path, net)}"
+    instances, net = resolve_net(schematic_text, top, path, net)
+    return ".".join([top_path] + instances + [net])
+
+
+def branch_currents(netlist_text, schematic_text, top, top_path, path, model, gate, drain):
+    """Probes of one branch of the core: the `model` devices of the leaf at instance path with their
+    gate on `gate` and a diffusion on `drain`, both named as inside that leaf.
+
+    The leaf is looked for as its own subcircuit in the netlist, or else in a flat extraction of top,
+    whose devices are renumbered and whose nets take the schematic's flattened names.
+    """
+    leaf = top
+    for instance in path:
+        leaf = _instance_cell(_instance(schematic_text, leaf, instance))
+    if defines(netlist_text, leaf):
+        return device_currents(netlist_text, leaf, ".".join([top_path] + [p.lower() for p in path]), model, gate,
+                               drain)
+    if not defines(netlist_text, top):
+        raise ValueError(f"the netlist holds neither {leaf} nor a flat {top}")
+    return device_currents(netlist_text, top, top_path, model, flat_net(schematic_text, top, path, gate),
+                           flat_net(schematic_text, top, path, drain))
 
 
 def device_currents(netlist_text, cell, path, model, gate, drain):

@@ -79,7 +79,7 @@ def iip3_runs(folder):
     rows = []
     for run in Path(folder).glob("spec/iip3/*_code_*"):
         code = int(float(run.name.rsplit("_code_", 1)[1]))
-        rows.append((code, initial_voltage(run / "run.log", "xdut.pw"), _figures(run / "post.log").get("iip3_dbm")))
+        rows.append((code, initial_voltage(run / "run.log", "xdut.xcore.pw"), _figures(run / "post.log").get("iip3_dbm")))
     return sorted(rows)
 
 

@@ -164,22 +164,22 @@ def test_trim_yield_repeats_with_its_seed():
 
 
 def test_top_parts_reads_inductors_and_wire_loads():
-    text = """.subckt eisvogel_open rfin out vdd vss
+    text = """.subckt parts rfin out vdd vss
 XLg rfin gate ind_q8 l=9.4n
 XLd vdd tank ind_q8 l=9n
 * a comment line
 Cw_tank tank vss 15f
 Cw_more tank vss 5f
-.ends eisvogel_open
+.ends parts
 """
-    inductors, wires = spice.top_parts(text)
+    inductors, wires = spice.top_parts(text, "parts")
     assert inductors == pytest.approx({"lg": 9.4e-9, "ld": 9e-9})
     assert wires == pytest.approx({"tank": 20e-15})
 
 
 def test_top_parts_refuses_a_wire_load_off_vss():
     with pytest.raises(ValueError):
-        spice.top_parts(".subckt eisvogel_open a vdd vss\nCw a vdd 1f\n.ends\n")
+        spice.top_parts(".subckt parts a vdd vss\nCw a vdd 1f\n.ends\n", "parts")
 
 
 @pytest.mark.parametrize("text, value", [("9.4n", 9.4e-9), ("15f", 15e-15), ("2.5meg", 2.5e6),

@@ -168,6 +168,84 @@ def test_device_currents_none_found(cell, model, gate, drain):
         spice.device_currents(SCHEMATIC, cell, "xdut.xin", model, gate, drain)
 
 
+# the core, as a hierarchy of leaves and as Magic's flat extraction
+
+CORE_SCHEMATIC = """.subckt core_open rfin gate stage1 pw inn vdd vss
+Xin gate stage1 pw vdd vss lna_in
+Xgm2 stage1 tank ib vdd vss lna_gm2
+Xamp inn pw
++ vss amp
+.ends core_open
+.subckt core rfin gate stage1 vdd vss
+Xopen rfin gate stage1 pw pw vdd vss core_open
+.ends core
+.subckt amp inn out vss
+.ends amp
+""" + SCHEMATIC
+# two levels flattened: nets below the top take the instance names, x1/n as x1_n
+CORE_FLAT = """* core, extracted by Magic
+.subckt core rfin gate stage1 vdd vss
+X0 stage1 gate vss pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25
+X1 vss gate stage1 pw sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25
+X2 stage1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15
+X3 xopen_tank xopen_xgm2_g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X4 xopen_xgm2_cas xopen_xgm2_g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+C0 gate vss 2f
+.ends
+"""
+
+
+@pytest.mark.parametrize("path, net, flat", [
+    (("xopen", "xin"), "g", "xopen_xin_g"),
+    (("xopen", "xin"), "in", "gate"),
+    (("xopen", "xin"), "pw", "pw"),
+    (("xopen", "xgm2"), "out", "xopen_tank"),
+    (("xopen", "xamp"), "inn", "pw"),
+    (("xopen",), "ib", "xopen_ib"),
+])
+def test_flat_net(path, net, flat):
+    assert spice.flat_net(CORE_SCHEMATIC, "core", path, net) == flat
+
+
+def test_net_probe_hierarchy_and_flat():
+    assert spice.net_probe(SCHEMATIC, CORE_SCHEMATIC, "core", "xdut.xcore", ("xopen",), "ib") == "xdut.xcore.xopen.ib"
+    assert spice.net_probe(CORE_FLAT, CORE_SCHEMATIC, "core", "xdut.xcore", ("xopen",), "ib") == "xdut.xcore.xopen_ib"
+    assert spice.net_probe(CORE_FLAT, CORE_SCHEMATIC, "core", "xdut.xcore", ("xopen", "xin"), "out") == "xdut.xcore.stage1"
+
+
+def test_branch_currents_in_the_leaf():
+    probes = spice.branch_currents(SCHEMATIC, CORE_SCHEMATIC, "core", "xdut.xcore", ("xopen", "xin"), LVT, "g", "out")
+    assert probes == [f"@m.xdut.xcore.xopen.xin.xmn1.m{LVT}[id]"]
+
+
+def test_branch_currents_in_a_flat_core():
+    pair = spice.branch_currents(CORE_FLAT, CORE_SCHEMATIC, "core", "xdut.xcore", ("xopen", "xin"), LVT, "in", "out")
+    assert pair == [f"@m.xdut.xcore.x0.m{LVT}[id]", f"@m.xdut.xcore.x1.m{LVT}[id]"]
+    gm2 = spice.branch_currents(CORE_FLAT, CORE_SCHEMATIC, "core", "xdut.xcore", ("xopen", "xgm2"), LVT, "g2", "cas")
+    assert gm2 == [f"@m.xdut.xcore.x4.m{LVT}[id]"]
+
+
+@pytest.mark.parametrize("netlist, path", [
+    ("* nothing\n", ("xopen", "xin")),
+    (CORE_FLAT, ("xopen", "xnone")),
+    (CORE_FLAT, ("xopen", "xamp")),
+])
+def test_branch_currents_refuses(netlist, path):
+    with pytest.raises(ValueError):
+        spice.branch_currents(netlist, CORE_SCHEMATIC, "core", "xdut.xcore", path, LVT, "in", "out")
+
+
+def test_compose_leaves_out_what_the_netlist_holds_drawn(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "eisvogel.spice").write_text(CORE_SCHEMATIC)
+    (tmp_path / "cells.spice").write_text(CORE_FLAT)
+    (tmp_path / "rf.sp").write_text(BODY)
+    text = spice.compose(tmp_path / "rf.sp", "/run/header.spice", tmp_path / "cells.spice", tmp_path)
+    assert ".subckt core_open" in text and ".subckt lna_in" in text
+    assert ".subckt core " not in text and "Xopen rfin" not in text
+    assert f'ip/eisvogel.spice"' not in text
+
+
 def test_composed_deck_runs(tmp_path):
     (tmp_path / "ip").mkdir()
     (tmp_path / "ip" / "ind_q8.spice").write_text("* stub\n")

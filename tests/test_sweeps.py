@@ -54,7 +54,7 @@ def test_iip3_runs_read_pw_and_figure(tmp_path):
         run = tmp_path / "spec" / "iip3" / f"tt_code_{code}"
         run.mkdir(parents=True)
         (run / "run.log").write_text("Node        Voltage\n----        -------\nvdd         1.2\n"
-                                     f"xdut.pw     {pw}\nxdut.xcore.tap 0.025\n")
+                                     f"xdut.xcore.pw     {pw}\nxdut.xcore.xopen.tap 0.025\n")
         if post:
             (run / "post.log").write_text(post)
     assert sweeps.iip3_runs(tmp_path) == [(0, 0.0257116, -27.333), (15, 0.402369, None)]
