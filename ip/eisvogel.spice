@@ -34,10 +34,9 @@ XLg rfdc gate ind_q8 l=10.8n
 * M2's gate while the drain stays low (4.6 dB below the gate at tt). At ff_hot the drain swings 6 dB
 * above the gate, and the match and K still hold there.
 XL3 stage1 inter ind_q8 l=30n
-* Ld centred the tank (Ct, lna_buf's gate and 15 fF of estimated wiring) on 2.44 GHz at tt. With the
-* drawn buffer and no wiring between leaves yet it peaks at 2.48 GHz, and it is left until the core
-* gives that wiring.
-XLd vdd tank ind_q8 l=8.5n
+* Ld tunes Ct, lna_buf's gate and the drawn core's 2.6 fF of tank route, so that the chain's gain
+* peaks at 2.446 GHz at tt (8.5 nH peaked at 2.460 GHz once the core was drawn)
+XLd vdd tank ind_q8 l=8.6n
 .ends eisvogel_inductors
 
 * the macro
