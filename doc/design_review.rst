@@ -314,10 +314,9 @@ With nf at ss_cold the only locked row still missed, the second revision gives t
 power-down pin ``en``, measures its compression, and plans every leaf and the core drawn. X1 comes
 from a hand run of the ss_cold rf deck with MP1's n-well held below vdd. X2 to X8 were found by
 working the cases by hand from the netlists and the measured figures, and nothing was simulated in
-that part of the review. Figures in the fix column come from the CI run named in the README unless
-they name a hand run. X2 and part of X5 concern the drawn leaves, which are built. X3, X4 and the
-rest of X5 concern the core, which is not built yet, so their rows name the run that will cover
-them, and signoff/pending lists them.
+that part of the review. Figures in the fix column come from the runs named in the README, section
+Results, unless they name another run. X2 and part of X5 concern the drawn leaves, and X3, X4 and
+the rest of X5 the drawn core. Both are built.
 
 .. list-table::
    :header-rows: 1
@@ -348,30 +347,39 @@ them, and signoff/pending lists them.
        pfets in 20 um fingers) and fbb_amp 431.
      - One trim run at tt took 30.3 s against 26.0 s before lna_buf and rf_dcblock were extracted,
        and one iip3 run 60.4 s against 62.7 s (medians of three paired runs of ``signoff sim`` on
-       commits 1555854 and b765595). CI took 7.1 minutes in the run named in the README.
+       commits 1555854 and b765595). lna_bias, fbb_dac and fbb_amp are signed off alone and inside
+       the core (signoff/eisvogel_core.toml), whose rf runs on all 1165 devices took 84 s for the
+       three corners. CI's wall time is in the README.
    * - X3
      - Chain rows on leaves alone never see the wiring between leaves: 10 fF at the gate moves
        abs(S11) by up to 0.03, about the whole margin at ss_cold and ff_hot.
      - serious
      - gain, nf, s11, k_min and delta_max on the extracted core in its own configuration, with the
-       core's per-net wire loads in the top and the gate, stage1 and inter pins next to their leaves.
-     - Not built yet (the core is not drawn). ``rf`` on the core's configuration at the three
-       corners, beside the chain's figures.
+       core's per-net wire loads in the chain (ip/eisvogel_wiring.spice, made by ``make wiring``)
+       and the gate, stage1 and inter pins next to their leaves. The routes add 1.5, 2.1 and 0.2 fF.
+     - ``rf`` in signoff/eisvogel_core.toml at the three corners: gain 34.57, 23.68 and 39.83 dB,
+       nf 4.84, 6.88 and 3.50 dB, S11 -10.22, -8.94 and -8.89 dB (tt, ss_cold, ff_hot), within
+       0.02 dB of the chain's figures, which the README prints beside them. nf at ss_cold stands
+       pending there with the same three records.
    * - X4
      - The command benches find the branch devices through the subcircuit lna_in, which a flat,
        renumbered core netlist does not have.
      - moderate
      - Find the devices by model and by the nets on their gate and drain.
-     - Not built yet. A unit test of the lookup on a flattened two-level netlist, then ``rf`` on the
-       core at tt.
+     - tests/test_spice.py looks devices and nets up in a flattened two-level netlist (nets named
+       x1_n) and in the leaf's own subcircuit; ``rf`` on the core at every corner finds the pair's
+       152, 20 and 821 uA there, as in the chain.
    * - X5
      - The open top for the loop bench cannot be built from a drawn core with the follower's
        feedback inside it, and rf_dcblock inside ip/eisvogel.spice has no schematic of its own.
      - moderate
      - An open core with pw and inn as ports, a closed core that joins them, one subcircuit of the
        three inductors, and rf_dcblock in its own file.
-     - rf_dcblock is in its own file and signed off alone (signoff/rf_dcblock.toml). The open and
-       closed core, the inductors' subcircuit and the loop through the open core are not built yet.
+     - rf_dcblock is in its own file and signed off alone (signoff/rf_dcblock.toml).
+       ``eisvogel_core_open``, ``eisvogel_core``, ``eisvogel_inductors`` and ``eisvogel`` are in
+       ip/eisvogel.spice; ``loop`` runs through ``eisvogel_open`` and ``startup`` through
+       ``eisvogel`` in signoff/eisvogel.toml, from the same files, at every corner. The planted
+       fault core_feedback_open (the feedback jumper left out of the drawing) fails the core's LVS.
    * - X6
      - Power-up with en tied high on a 100 us ramp: the hold's supply-slope lift needs a ramp faster
        than about 4 us, so the p-well overshoots at code 0.

@@ -13,7 +13,7 @@ a production trim uses this to set the supply current of each part at 1.2 V and 
 ```
                                                               vdd
                                                                |
-                                                             Ld 8.5 nH
+                                                             Ld 8.6 nH
                                                                |
   rfin --Cdc--Lg 10.8 nH--[ lna_in ]--L3 30 nH--[ lna_gm2 ]---+--[ lna_buf ]-- out
                                ^ pw (MN1 body, Cpw)                              200 fF
@@ -32,19 +32,38 @@ Every leaf is drawn and signed off alone: lna_in (the MN1 and MP1 pair, Rf and t
 Cpw), lna_gm2 (Cc, M2 with its cascode and mirror, and the tank capacitor Ct), lna_buf (an nfet
 source follower), the DC block rf_dcblock, lna_bias, fbb_dac and fbb_amp. The DC block Cdc (six MIM
 units, 6.16 pF on the schematic at tt by `signoff sim signoff/rf_dcblock.toml cs --corner tt
---schematic`, and 6.46 pF extracted in the CI run named below) sits ahead of Lg with its bottom plates
+--schematic`, and 6.46 pF extracted in the CI run of commit 1555854) sits ahead of Lg with its bottom plates
 on rfin, so that their capacitance to the substrate loads the 50 ohm side and not the pair's gate.
-The three inductors are lumped models with a Q of 8 at 2.44 GHz and are placed outside the drawn
-leaves. The leaves are not yet joined into one drawn core.
+The leaves are joined into one drawn core, eisvogel_core, of 258 by 349 um. The three inductors are
+lumped models with a Q of 8 at 2.44 GHz and are placed outside it, between the core's pins (Lg from
+rfdc to gate, L3 from stage1 to inter, Ld from vdd to tank).
+
+## Physical views
+
+| view | file | contents |
+|---|---|---|
+| layout | build/layout/eisvogel_core.gds and .mag, from `make layout` | 258 by 349 um, 90042 um2, DRC clean, LVS matched |
+| abstract | build/layout/eisvogel_core.lef, from `make layout` | CLASS BLOCK, 258 by 349 um, 15 pins on met3, met4 and met5, the rest of the metal as obstructions |
+| netlist stub | ip/eisvogel_core.v | a blackbox module with en and b3 to b0 as inputs and every other pin inout |
+| schematic | `eisvogel_core` in ip/eisvogel.spice | the LVS reference, with the leaves in ip/ |
+
+![The drawn core](eisvogel_core_layout.png)
+
+The RF row runs along the top edge, so that rfdc, gate, stage1, inter and tank leave the core
+beside their leaves. The bias leaves sit below the 3 um vdd and vss rails on met5, and fbb_amp lies
+along the foot. Pin positions are in the project README, section Layout.
 
 ## Pins
 
 | pin | direction | level |
 |---|---|---|
 | rfin | RF input | from a 50 ohm source, DC-blocked inside the macro by Cdc (about 6.2 pF, ahead of Lg) and tested with the source at 0 V |
+| rfdc, gate | RF, to Lg | Lg (10.8 nH, Q 8 at 2.44 GHz) from rfdc, the DC block's far side, to gate, the pair's input; gate carries the match, so its route and Lg's must add as little as 10 fF |
+| stage1, inter | RF, to L3 | L3 (30 nH) from stage1, the pair's output, to inter, lna_gm2's input |
+| tank | RF, to Ld | Ld (8.6 nH) from vdd to tank, lna_gm2's output and lna_buf's input |
 | out | RF output | drives the detector's 200 fF at a DC level of 0.40 V at tt, 0.30 V at ss_cold and 0.51 V at ff_hot |
 | iref | current input | 10 uA into the pin from the SoC's reference, sunk by an nfet diode in lna_bias; with en low the pin draws at most 4.1 nA (ff_hot) and rises to the reference's rail |
-| en | digital input | static CMOS, high for on; low powers the macro down and must stay low until vdd is in range (power-up hold); about 2.4 pF with en high and 1.1 pF with en low at 1 MHz (tt, code 11, extracted core: an .ac run by hand on the idd_off deck of the CI run of commit d7b9ace, before the top carried 140 fF of lna_bias's and fbb_amp's extracted wiring on en) |
+| en | digital input | static CMOS, high for on; low powers the macro down and must stay low until vdd is in range (power-up hold); about 2.4 pF with en high and 1.1 pF with en low at 1 MHz (tt, code 11, lna_in and lna_gm2 extracted: an .ac run by hand on the idd_off deck of the CI run of commit d7b9ace, before the chain carried the 206 fF of the drawn core's wiring on en) |
 | b3, b2, b1, b0 | digital inputs | static CMOS levels (0 V or vdd), b3 the MSB, held by the SoC at the trimmed code |
 | vdd | supply | 1.14 to 1.26 V, the only rail, which also biases the deep n-well under MN1 |
 | vss | ground | 0 V |
@@ -73,40 +92,52 @@ at 1.2 V and 27 C for that corner's process and passives: 12 at tt, 15 at ss and
 
 ## Electrical characteristics
 
-Every figure comes from one run, `bash .ci/run` in a clean clone of commit 1555854 with the shared
-folder beside it and an empty HOME (the run named in the project README, section Results). lna_in,
-lna_gm2, lna_buf and rf_dcblock are their extracted layouts (capacitance only), lna_bias, fbb_dac
-and fbb_amp are schematics with the wire loads of their own extractions, and the inductors are
-Q = 8 models. We call this netlist "extracted core" below. The model's figures are
+Every figure comes from two runs on commit 6bdc1e6: `signoff run signoff/eisvogel.toml` (the chain)
+and `signoff run signoff/eisvogel_core.toml` (the core), named in the project README, section
+Results. In the chain lna_in, lna_gm2, lna_buf and rf_dcblock are their extracted layouts
+(capacitance only), lna_bias, fbb_dac and fbb_amp are schematics, and every net between leaves
+carries the drawn core's wire load. We call this netlist "chain" below. The core's runs simulate the
+whole drawn core as Magic extracts it. The inductors are Q = 8 models in both. The model's figures are
 marked as such. Min and max are over the three corners and typ is tt.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 24.47 (ss_cold) | 34.43 | 39.03 (ff_hot) | dB | extracted core |
-| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 23.30 (ss_cold) | 33.33 | 37.50 (ff_hot) | dB | extracted core |
-| gain of a -40 dBm tone | 2.44 GHz, transient | 24.10 (ss_cold) | 31.99 | 34.42 (ff_hot) | dB | extracted core |
-| noise figure | 2.44 GHz, source at 290 K | 3.49 (ff_hot) | 4.82 | 6.83 (ss_cold) | dB | extracted core |
-| S11, worst in band | 2.40 to 2.48 GHz | -10.27 (tt) | -10.27 | -8.88 (ss_cold) | dB | extracted core |
-| input capacitance at the gate | 2.44 GHz, Miller included | 0.406 (ss_cold) | 0.450 | 0.491 (ff_hot) | pF | extracted core |
-| IIP3 | two tones, code 8 | -37.7 (ff_hot) | -34.9 | -27.8 (ss_cold) | dBm | extracted core |
-| input 1 dB compression point | 2.44 GHz tone, trimmed code | -46.7 (ff_hot) | -43.7 | -36.0 (ss_cold) | dBm | extracted core |
-| Rollett K, least | 0.1 to 10 GHz | 30.8 (ff_hot) | 87.8 | 265 (ss_cold) | | extracted core |
-| abs(Delta), largest | 0.1 to 10 GHz | 0.722 (ff_hot) | 0.723 | 0.728 (ss_cold) | | extracted core |
-| supply current | at the corner | 1.219 (ss_cold) | 1.402 | 2.129 (ff_hot) | mA | extracted core |
-| supply current after trim | 1.2 V, 27 C, corner's process | 1.328 (ss) | 1.402 | 1.490 (ff) | mA | extracted core |
-| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.366 | | 1.410 | mA | extracted core |
-| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.298 (ss) | 1.373 | 1.568 (ff) | mA | extracted core |
-| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.682 | | mW | extracted core |
-| current with en low, from vdd and into iref | codes 0 and 15, reference still driven | 0.00022 (ss_cold) | 0.00079 | 0.033 (ff_hot) | uA | extracted core |
-| wake-up from en, slowest of codes 0, 8, 15 | steady supply, or en raised after a 100 us ramp | 9.15 (ff_hot) | 10.16 | 11.35 (ss_cold) | us | extracted core |
-| follower phase margin, worst of codes 0, 8, 15 | into pw | 71.2 (ff_hot) | 73.7 | 75.8 (ss_cold) | deg | extracted core |
-| follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.50 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | extracted core |
-| follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.42 (ss_cold) | 0.53 | 1.16 (ff_hot) | mV | extracted core |
-| DAC step, least between codes | codes 0 to 15 | 23.0 (ff_hot) | 25.1 | 26.9 (ss_cold) | mV | extracted core |
-| start-up with en tied high, slowest of codes 0, 8, 15 | 1 us supply ramp | 9.71 (ff_hot) | 10.77 | 12.08 (ss_cold) | us | extracted core |
-| model gain error | 2.44 GHz, trimmed code | 0.099 (ss_cold) | 0.155 | 0.155 (tt) | dB | model against extracted core |
-| model noise figure error | 2.44 GHz, trimmed code | 0.012 (tt) | 0.012 | 0.038 (ff_hot) | dB | model against extracted core |
+| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 23.68 (ss_cold) | 34.57 | 39.83 (ff_hot) | dB | extracted core |
+| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 22.47 (ss_cold) | 33.88 | 38.25 (ff_hot) | dB | chain |
+| gain of a -40 dBm tone | 2.44 GHz, transient | 23.35 (ss_cold) | 31.91 | 34.53 (ff_hot) | dB | chain |
+| noise figure | 2.44 GHz, source at 290 K | 3.50 (ff_hot) | 4.84 | 6.88 (ss_cold) | dB | extracted core |
+| S11, worst in band | 2.40 to 2.48 GHz | -10.22 (tt) | -10.22 | -8.89 (ff_hot) | dB | extracted core |
+| input capacitance at the gate | 2.44 GHz, Miller included | 0.407 (ss_cold) | 0.451 | 0.492 (ff_hot) | pF | chain |
+| IIP3 | two tones, code 8 | -37.9 (ff_hot) | -34.9 | -27.3 (ss_cold) | dBm | chain |
+| input 1 dB compression point | 2.44 GHz tone, trimmed code | -47.6 (ff_hot) | -44.2 | -35.4 (ss_cold) | dBm | chain |
+| Rollett K, least | 0.1 to 10 GHz | 33.6 (ff_hot) | 98.5 | 295 (ss_cold) | | extracted core |
+| abs(Delta), largest | 0.1 to 10 GHz | 0.725 (ff_hot) | 0.727 | 0.733 (ss_cold) | | extracted core |
+| supply current | at the corner | 1.219 (ss_cold) | 1.401 | 2.129 (ff_hot) | mA | chain |
+| supply current after trim | 1.2 V, 27 C, corner's process | 1.328 (ss) | 1.401 | 1.490 (ff) | mA | chain |
+| supply current after trim | 1.2 V, 27 C, tt, 20 mismatch samples | 1.366 | | 1.410 | mA | chain |
+| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.298 (ss) | 1.373 | 1.568 (ff) | mA | chain |
+| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.682 | | mW | chain |
+| current with en low, from vdd and into iref | codes 0 and 15, reference still driven | 0.00022 (ss_cold) | 0.00079 | 0.033 (ff_hot) | uA | chain |
+| wake-up from en, slowest of codes 0, 8, 15 | steady supply, or en raised after a 100 us ramp | 9.15 (ff_hot) | 10.16 | 11.35 (ss_cold) | us | chain |
+| follower phase margin, worst of codes 0, 8, 15 | into pw | 70.9 (ff_hot) | 73.4 | 75.6 (ss_cold) | deg | chain |
+| follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.50 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | chain |
+| follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.42 (ss_cold) | 0.53 | 1.16 (ff_hot) | mV | chain |
+| DAC step, least between codes | codes 0 to 15 | 23.0 (ff_hot) | 25.1 | 26.9 (ss_cold) | mV | chain |
+| start-up with en tied high, slowest of codes 0, 8, 15 | 1 us supply ramp | 9.71 (ff_hot) | 10.77 | 12.08 (ss_cold) | us | chain |
+| model gain error | 2.44 GHz, trimmed code | 0.084 (ss_cold) | 0.145 | 0.145 (tt) | dB | model against chain |
+| model noise figure error | 2.44 GHz, trimmed code | 0.012 (ss_cold) | 0.013 | 0.039 (ff_hot) | dB | model against chain |
 | trim yield, 200 draws | 1.2 V, 27 C, corner's process | 97 (ff) | 100 | 100 (tt) | % | model |
+
+The chain and the extracted core give the same rf figures within 0.02 dB in gain, 0.002 dB in
+noise figure and 0.02 dB in S11:
+
+| figure | chain tt | core tt | chain ss_cold | core ss_cold | chain ff_hot | core ff_hot |
+|---|---|---|---|---|---|---|
+| gain (dB) | 34.55 | 34.57 | 23.66 | 23.68 | 39.81 | 39.83 |
+| noise figure (dB) | 4.840 | 4.839 | 6.884 | 6.882 | 3.504 | 3.503 |
+| S11, worst in band (dB) | -10.23 | -10.22 | -8.94 | -8.94 | -8.91 | -8.89 |
+| Rollett K, least | 98.6 | 98.5 | 295.2 | 295.0 | 33.7 | 33.6 |
+| abs(Delta), largest | 0.724 | 0.727 | 0.730 | 0.733 | 0.723 | 0.725 |
 
 Every ss_cold figure rests on code 15, where the p-well sits at 0.43 V, beyond the 0.3 V to which
 the kit validates the nfet_01v8_lvt model (see Body bias).
@@ -115,12 +146,10 @@ the kit validates the nfet_01v8_lvt model (see Body bias).
 
 ![S11 against frequency at the three corners](datasheet_s11.png)
 
-The tank peaks at 2.48 GHz at tt, so the gain stays within 1.30 dB across the band there. With
-res and cap high it peaks at 2.38 GHz (ss_cold), and with them low at 2.58 GHz (ff_hot), which costs
-up to 5.1 dB against the peak at one band edge. The tank sat at 2.45 GHz at tt while the top
-carried a 15 fF estimate on it (the run with lna_buf and rf_dcblock on their schematics, design
-notes, section "What extraction of lna_buf and rf_dcblock moved in the chain"). The drawn lna_buf adds only about 6 fF over its schematic, and Ld
-stays at 8.5 nH until the drawn core gives the tank's wiring. The match is centred near 2.35 GHz at tt, near 2.2 GHz at ff_hot and
+With Ld at 8.6 nH the gain peaks at 2.45 GHz at tt and stays within 0.68 dB across the band
+there. With res and cap high it peaks at 2.35 GHz (ss_cold), and with them low at 2.55 GHz
+(ff_hot), which costs up to 4.3 dB against the peak at one band edge (the chain's wide sweeps in the
+run above). The match is centred near 2.35 GHz at tt, near 2.2 GHz at ff_hot and
 near 2.5 GHz at ss_cold, and Lg is set so that both ends of that spread stay inside -8 dB in band.
 
 ## Trim
@@ -133,15 +162,15 @@ chosen code is at least 10 dB. The SoC then holds b3..b0 at that code. The proce
 eisvogel/trim.py, and the trim bench runs it on the whole chain in one ngspice run.
 
 For example at tt the part draws 1.3516 mA at code 4 and 1.4015 mA at code 12. The interpolation
-puts 1.40 mA at code 11.76, so the trim picks code 12 and the part draws 1.402 mA.
+puts 1.40 mA at code 11.76, so the trim picks code 12 and the part draws 1.401 mA.
 
 | corner (trim at 1.2 V, 27 C) | IDD at code 4 | IDD at code 12 | code | trim_reached | IDD after trim | tone gain at the code |
 |---|---|---|---|---|---|---|
-| tt | 1.352 mA | 1.402 mA | 12 | 1 | 1.402 mA | 31.97 dB |
-| ss_cold (ss, res and cap high) | 1.288 mA | 1.313 mA | 15 | 0 | 1.328 mA | 27.79 dB |
-| ff_hot (ff, res and cap low) | 1.524 mA | 1.620 mA | 0 | 0 | 1.490 mA | 32.43 dB |
+| tt | 1.352 mA | 1.401 mA | 12 | 1 | 1.401 mA | 31.90 dB |
+| ss_cold (ss, res and cap high) | 1.287 mA | 1.313 mA | 15 | 0 | 1.328 mA | 27.10 dB |
+| ff_hot (ff, res and cap low) | 1.524 mA | 1.620 mA | 0 | 0 | 1.490 mA | 32.73 dB |
 
-These come from the CI run, on the extracted core. The trim moves the supply current by only about
+These come from the chain's run named above. The trim moves the supply current by only about
 0.1 mA from code 0 to code 15, so the ss and ff processes end at an end code. Their current still
 lands in the 1.26 to 1.54 mA window, because every mirror holds its current over the process and
 only the pair's current moves. The tt part trims four codes above mid-scale, where code 8 gives
@@ -188,7 +217,7 @@ on an extrapolated model.
 | 7 | 0 1 1 1 | 0.200 | | 15 | 1 1 1 1 | 0.400, above 0.3 V |
 
 The resistor corners scale the whole range, because the string carries a mirrored current. The
-p-well at codes 0, 8 and 15 after start-up (startup bench of the CI run, extracted core) is given
+p-well at codes 0, 8 and 15 after start-up (startup bench of the chain's run named above) is given
 below. The other codes follow code 15 along the string, which gives the last column.
 
 | corner | code 0 | code 8 | code 15 | codes above 0.3 V |
@@ -203,16 +232,16 @@ within 0.67 and 0.93 mV of the tap there (amp_dc).
 
 ## Stability
 
-The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 30.8 and
-abs(Delta) at most 0.728. The S-parameters come from an .sp analysis in its own netlist with port 2
+The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 33.7 and
+abs(Delta) at most 0.730, and the extracted core with K at least 33.6 and abs(Delta) at most 0.733. The S-parameters come from an .sp analysis in its own netlist with port 2
 DC-blocked on the bench side. L3 is kept below the series resonance of its branch, so the pair's
 drain stays at a low impedance at tt. At ss_cold the gate's own conductance is slightly negative
 (about -10 uS, against the 2.4 mS that the source gives there through Lg), which K covers. As a check
 in the time domain, a 50 ps kick with no input leaves at most 0.012 mV peak-to-peak at out from 15
-to 25 ns after it, at codes 0, 8 and 15 (CI).
+to 25 ns after it, at codes 0, 8 and 15 (the chain's run).
 
 The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phase margin is at least
-71.2 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
+70.9 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
 
 ## Power-down and start-up
 
@@ -242,8 +271,8 @@ Power-up sequence:
 
 If iref drops out while en is high, a weak pull-up sets the start-up hold again, so the p-well is
 clamped while the bias is missing and rises to its tap without overshoot when the reference returns
-(at most 0.003 mV above its final value after a 100 us dropout, CI). A shorter dropout re-arms the
-hold only in part. Hand runs with 10 to 50 us dropouts (extracted core, on the wake decks of the CI
+(at most 0.006 mV above its final value after a 100 us dropout, the chain's run named above). A shorter dropout re-arms the
+hold only in part. Hand runs with 10 to 50 us dropouts (lna_in and lna_gm2 extracted, on the wake decks of the CI
 run of commit 3c725d5, whose circuit is the same) gave at most 16.4 mV (10 us, tt, code 0),
 inside the 25 mV of the wake_pw_overshoot row (design notes, section Power-down).
 
@@ -251,7 +280,7 @@ With en tied to vdd, a supply ramp of 1 us or faster lifts the start-up hold thr
 it pre-charges the gate of the follower's output nfet, so that it conducts before the pull-up does,
 and clamps the p-well and the filtered tap to 0 V until the loop has closed. The supply current and
 the p-well then settle within 12.08 us at codes 0, 8 and 15 at every corner, and the p-well never
-rises above its final value by more than 0.0005 mV (CI). Tying en to vdd on a slower ramp is not
+rises above its final value by more than 0.0005 mV (the chain's run). Tying en to vdd on a slower ramp is not
 supported. With a 100 us ramp the p-well overshoots by 19.6 to 64.7 mV at code 0 (peak at most
 0.089 V, below the body junction's turn-on) over the three corners and five crossings of the ranges
 (listed as crossing_slow_ramp).
@@ -261,7 +290,7 @@ Entry into power-down (en falling) has no row of its own, and its time was not s
 ## Crossings of the ranges
 
 Each block's shortest bench ran once outside CI at five crossings of the specification's ranges
-(`make crossings` on commit 2a693de, extracted core, the circuit before the power-down footer), with
+(`make crossings` on commit 2a693de, lna_in and lna_gm2 extracted, the circuit before the power-down footer), with
 the 100 us supply ramp among them (Design notes, section Crossings). The slow ramp ran again on the
 circuit with power-down (`signoff sim signoff/crossings/eisvogel.toml startup_slow` on commit
 ff5a588), and the trim with 20 samples on commit d7b9ace (see Rows not met); the other benches were
@@ -278,19 +307,19 @@ not run again at the crossings.
 
 ## Rows not met
 
-Every row below stands in signoff/pending or is a missed stretch row. The figures are from CI unless
-the row names the crossings.
+Every row below stands in signoff/pending or is a missed stretch row. The figures are from the runs
+named under Electrical characteristics unless the row names another run.
 
 | row | figure | limit | reason |
 |---|---|---|---|
-| nf | 6.83 dB at ss_cold (4.82 dB at tt, 3.49 dB at ff_hot) | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. There the pair carries about 20 uA at code 15, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
-| nf_typ (stretch) | 4.82 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
-| noise_after_pair (own row) | 3.56 at ss_cold | at most 1 | Out of reach with the same three records as nf, where stage 1 loses 1.9 dB at 20 uA of pair current. |
+| nf | 6.88 dB at ss_cold (4.84 dB at tt, 3.50 dB at ff_hot), in the chain and on the extracted core alike | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. There the pair carries about 20 uA at code 15, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
+| nf_typ (stretch) | 4.84 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
+| noise_after_pair (own row) | 3.60 at ss_cold | at most 1 | Out of reach with the same three records as nf, where stage 1 loses 1.9 dB at 20 uA of pair current. |
 | iip3 (stretch) | -34.9 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
 | crossing_trim_window | trim with 20 samples on commit d7b9ace: 3 of 20 above 1.54 mA at the ff process with res and cap high (up to 1.560 mA), 5 of 20 below 1.26 mA at the ss process with res and cap low (down to 1.234 mA); all 20 inside where res and cap move with the process | 1.26 to 1.54 mA | Where res and cap sit opposite to the process, the trim's reach of about 0.1 mA does not cover the spread. At the ff process the pair's current at code 0 sits near the top of the window, and lna_bias's 90 uA legs rise about 2.4% with res high. Not mended yet. |
 | crossing_s11 | -7.79 dB at ss, 1.14 V, 0 C with res and cap low, and -7.99 dB at ff, 1.26 V, 70 C with res and cap high (rf at those crossings on the circuit of commit 1555854, with lna_buf and rf_dcblock extracted; -7.67 and -8.22 dB on commit d7b9ace) | at most -8 dB | Lg centres the match on the locked corners, where res and cap move with the process. Not mended yet. |
 | crossing_slow_ramp | with en tied high on a 100 us supply ramp, pw overshoots by 19.6 to 64.7 mV at code 0 (peak 0.089 V), startup_slow on commit ff5a588 at the corners and the crossings | at most 25 mV | Not supported: en is the power-up hold and must stay low until vdd is in range, and en raised after a 100 us ramp meets the row at every corner (wake). With en tied high the hold is lifted only by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. |
 
-The plots were made by doc/plot_datasheet.py from the rf, trim and model run folders of the CI run
-of commit 1555854, and `make datasheet` makes them again from a whole `signoff run
+The plots were made by doc/plot_datasheet.py from the rf, trim and model run folders of the chain's
+run on commit 6bdc1e6, and `make datasheet` makes them again from a whole `signoff run
 signoff/eisvogel.toml`.

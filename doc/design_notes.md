@@ -5,6 +5,112 @@ at a row that is still missed. Every figure names the run that gave it and says 
 from the schematic or from extracted leaves. Runs named `signoff sim` were made on the working tree
 while designing, one bench at a time.
 
+## The core drawn
+
+layout/eisvogel_core.tcl places the seven drawn leaves as subcells and joins them with straight
+metal. The RF row runs along the top edge, so that rfdc, gate, stage1, inter and tank leave the core
+beside their leaves, and the bias leaves sit below the met5 supply rails with fbb_amp on its side at
+the foot. The core is 258 by 349 um, or 90042 um2 against the leaves' 61612 um2, and extracts to
+1165 devices with 5926 fF of wiring (`signoff run signoff/eisvogel_core.toml` on commit 6bdc1e6,
+DRC clean and LVS matched).
+
+### One schematic for the drawn core and the chain
+
+The drawn cell's LVS schematic may hold no ideal element, while the chain, which still simulates
+leaves one by one, needs the core's wiring as capacitors on nets inside the core. We therefore put
+one instance of `eisvogel_wiring` inside `eisvogel_core_open`, on every net between leaves and every
+pin. The core's configuration takes it from ip/eisvogel_wiring_drawn.spice, where it is empty
+(its wiring is the layout's metal), and the chain's configuration includes ip/eisvogel_wiring.spice
+through its [spice] section, where it carries the wire loads. `eisvogel` is the closed core with the
+inductors in both configurations, and `eisvogel_open` is the open core with them for the loop bench.
+
+In the core's runs the netlist defines the extracted `eisvogel_core`, and ip/eisvogel.spice defines
+its schematic too. ngspice keeps the first definition and only warns about the second, so
+eisvogel/spice.py writes the top into the command benches' decks without the subcircuits that the
+netlist already holds.
+
+### Wire loads from the core's extraction
+
+`make wiring RUN="the layout of commit 2a56e0c"` extracted the core and the leaves and wrote
+ip/eisvogel_wiring.spice. Each load is the net's capacitance in the core's extraction, to the rails
+and every other net, less what the extracted rf_dcblock, lna_in, lna_gm2 and lna_buf already carry on
+it in the chain. fbb_amp's inverting input keeps its own extracted capacitance (125.9 fF), and pw
+the rest, because the loop bench opens the follower there.
+
+| net | before (leaves' own extractions) | from the core | what it holds |
+|---|---|---|---|
+| gate, stage1, inter, tank | none | 1.48, 2.10, 0.16, 2.61 fF | the minimum-width routes to the pins |
+| rfin, rfdc, out | none | 0.43, 0.28, 1.92 fF | the same |
+| pw, inn | 106, 19 fF | 295.7, 125.9 fF | fbb_amp's trunks, the feedback jumper and the run to lna_in |
+| tap | 5 fF | 27.6 fF | the run from fbb_dac to fbb_amp |
+| ib_gm2, ib_buf | 454, 446 fF | 491.5, 490.3 fF | lna_bias's 20 um finger drains and the runs up to the RF row |
+| ib_dac, ib_amp | 54, 101 fF | 65.3, 148.2 fF | the same for the 10 uA legs |
+| iref, en | 137, 140 fF | 146.2, 206.3 fF | the pins' runs; en reaches three leaves |
+| b3, b2, b1, b0 | 3, 3, 4, 6 fF | 8.3, 8.9, 9.9, 11.6 fF | the runs to the right edge |
+
+The old loads of the bias leaves left out their couplings to their own signal nodes, and the new
+ones count every coupling as a load to ground. That is why pw and inn rose most. Counting it so is
+the heavier load for settling and for the follower's loop.
+
+The RF routes came out far below the 10 fF at the gate that would take the whole S11 margin
+(design review, finding X3), because the pins sit at the leaves' own trunks. With the new loads and
+Ld still at 8.5 nH, hand runs of `signoff sim signoff/eisvogel.toml BENCH --corner tt` on the tree
+of commit 2a56e0c plus the generated file moved gain from 34.43 to 34.42 dB, nf from 4.817 to
+4.840 dB, S11 from -10.27 to -10.17 dB, the follower's phase margin from 73.70 to 73.41 deg and its
+UGF from 0.6071 to 0.6065 MHz. wake_us (10.16 us) and startup (10.77 us) did not move in their printed
+digits.
+
+### Ld retuned
+
+The tank route is 2.6 fF, not the 15 fF that Ld had been centred on. With 8.5 nH the chain's gain
+peaked at 2.460 GHz at tt and varied by 1.10 dB over 2.40 to 2.48 GHz. Two hand runs of the rf
+bench at tt on the same tree (peak and spread read from the .ac sweep of 2.38 to 2.50 GHz in 2 MHz
+steps) gave:
+
+| Ld | peak | spread in band | gain | nf | S11 |
+|---|---|---|---|---|---|
+| 8.5 nH | 2.460 GHz | 1.10 dB | 34.42 dB | 4.840 dB | -10.17 dB |
+| 8.7 nH | 2.432 GHz | 0.75 dB | 34.54 dB | 4.841 dB | -10.30 dB |
+| 8.6 nH | 2.446 GHz | 0.68 dB | 34.55 dB | 4.840 dB | -10.23 dB |
+
+Ld is 8.6 nH from commit 6bdc1e6 on. In the signoff run of that commit S11 at ff_hot moved from
+-9.16 to -8.91 dB against the CI run of commit 1555854, and gain at ss_cold from 24.47 to 23.66 dB,
+because the tank now sits lower at both ends of the spread. Every row that was met is still met.
+
+### The core against the chain
+
+The core's configuration simulates the whole extracted core with the inductors in the bench, and
+the rf bench finds the pair's, M2's and the sink's devices in it by model and by the flattened
+names of the nets on their gate and drain (design review, finding X4). In the two runs on commit
+6bdc1e6 the core and the chain agree within 0.02 dB in gain, 0.002 dB in nf and 0.02 dB in S11:
+
+| figure | chain tt | core tt | chain ss_cold | core ss_cold | chain ff_hot | core ff_hot |
+|---|---|---|---|---|---|---|
+| gain (dB) | 34.55 | 34.57 | 23.66 | 23.68 | 39.81 | 39.83 |
+| nf (dB) | 4.840 | 4.839 | 6.884 | 6.882 | 3.504 | 3.503 |
+| s11 (dB) | -10.23 | -10.22 | -8.94 | -8.94 | -8.91 | -8.89 |
+| k_min | 98.6 | 98.5 | 295.2 | 295.0 | 33.7 | 33.6 |
+| delta_max | 0.724 | 0.727 | 0.730 | 0.733 | 0.723 | 0.725 |
+
+So the chain with its generated wire loads stands for the drawn core, and the chain's other rows,
+which the core's configuration does not repeat, see the same wiring. The core's spec group took 84 s
+for its three corners, with one rf run a corner.
+
+### Failures and fixes
+
+- Magic wrote the core's FIXED_BBOX at twice its size, so the first LEF was 516 by 698 um. The
+  script sets no FIXED_BBOX, and the LEF takes the layout's own bounding box.
+- The LEF lists each pin's whole net, down to li1 inside the leaves, so it is about 490 kB. signoff's
+  LEF check passes it (every piece of metal under a PIN or an OBS).
+
+### Open points
+
+- The wire loads count couplings between nets as loads to ground. No run compared them with the
+  couplings left in place.
+- crossing_s11 was not run again on commit 6bdc1e6. At the locked corners S11 at ff_hot now has
+  0.91 dB of margin against 1.16 dB before.
+- The core leaves about a third of its area empty, mostly beside lna_bias and in fbb_amp's rows.
+
 ## Every leaf drawn
 
 lna_buf, rf_dcblock, lna_bias, fbb_dac and fbb_amp now have layout scripts too, and each leaf is
@@ -110,11 +216,13 @@ commit 1555854, against 5.3 minutes for the two drawn leaves in the CI run of co
   is listed in signoff/pending.
 - lna_bias leaves about 28% of its area empty beside the small devices, and fbb_amp's MIM units sit
   in a column of their own rather than over the devices. Both can shrink when the core is placed.
-- The nets between leaves carry no wiring yet. They come with the core's extraction.
+- The nets between leaves carried no wiring at this stage. The core's extraction gave it (section
+  The core drawn).
 - The tank now peaks at 2.48 GHz at tt against 2.45 GHz with the 15 fF estimate, so the gain varies
   by 1.30 dB across the band at tt (0.60 dB before) and falls 5.1 dB below the peak at one band edge
   at ff_hot (4.1 dB before), from the rf benches' wide sweeps of the two runs above. Ld stays at
   8.5 nH until the core's extraction gives the tank's wiring between lna_gm2, lna_buf and Ld's pin.
+  It became 8.6 nH once it did (section The core drawn).
 - The model's trim yield at ff_hot is 97% in this run against 77.5% in the CI run of commit d7b9ace,
   and its spread of IDD at code 8 before trim fell from a sigma of 44 to 45 uA to 31 to 32 uA over
   the three processes.
