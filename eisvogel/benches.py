@@ -47,8 +47,10 @@ MISMATCH_NET = (("xopen",), "ib_gm2")
 
 
 def schematic_text():
-    """Every subcircuit of ip/, for following the core's hierarchy down to a leaf."""
-    return "\n".join(path.read_text() for path in sorted((ROOT / "ip").glob("*.spice")))
+    """The core's schematic as LVS reads it: every subcircuit of ip/ but the chain's generated wire loads,
+    for following the core's hierarchy down to a leaf."""
+    return "\n".join(path.read_text() for path in sorted((ROOT / "ip").glob("*.spice"))
+                     if path.name != "eisvogel_wiring.spice")
 
 
 @dataclass

@@ -224,16 +224,13 @@ def compose(body_path, header, netlist, root, params=None, overrides=None, fills
     return "\n".join(head) + "\n" + text + "\n"
 
 
-def _instance(schematic_text, cell, instance):
-    """The words of one instance line of a subcircuit."""
+def instance_nodes(schematic_text, cell, instance):
+    """(nodes, subcircuit) of one instance line of a subcircuit."""
     for words in subckt_lines(schematic_text, cell):
         if words[0].lower() == instance.lower():
-            return words
+            nodes = [word for word in words[1:] if "=" not in word]
+            return nodes[:-1], nodes[-1]
     raise ValueError(f"no instance {instance} in subcircuit {cell}")
-
-
-def _instance_cell(words):
-    return [word for word in words[1:] if "=" not in word][-1]
 
 
 def resolve_net(schematic_text, top, path, net):
@@ -243,10 +240,8 @@ def resolve_net(schematic_text, top, path, net):
     """
     maps, cell = [], top
     for instance in path:
-        words = _instance(schematic_text, cell, instance)
-        child = _instance_cell(words)
+        nodes, child = instance_nodes(schematic_text, cell, instance)
         ports = subckt_ports(schematic_text, child)
-        nodes = [word for word in words[1:] if "=" not in word][:-1]
         if len(nodes) != len(ports):
             raise ValueError(f"{instance} in {cell} has {len(nodes)} nodes, and {child} has {len(ports)} ports")
         maps.append(dict(zip(ports, nodes)))
@@ -292,7 +287,7 @@ def branch_currents(netlist_text, schematic_text, top, top_path, path, model, ga
     """
     leaf = top
     for instance in path:
-        leaf = _instance_cell(_instance(schematic_text, leaf, instance))
+        _, leaf = instance_nodes(schematic_text, leaf, instance)
     if defines(netlist_text, leaf):
         return device_currents(netlist_text, leaf, ".".join([top_path] + [p.lower() for p in path]), model, gate,
                                drain)

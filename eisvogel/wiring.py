@@ -5,10 +5,9 @@ from collections import defaultdict
 from pathlib import Path
 
 from . import spice
+from .benches import CORE, ROOT, schematic_text
 
-ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
-CORE = "eisvogel_core"
 OPEN = ("xopen",)
 
 # leaves that the chain simulates from their own extraction, by instance in the open core
@@ -33,16 +32,20 @@ def wire_loads(core_text, leaf_texts, schematic):
     extracted leaves already carry on it."""
     ports = spice.subckt_ports(schematic, "eisvogel_wiring")
     core = net_capacitance(core_text, CORE)
+    nets = _nets(core_text, CORE)
     loads = {}
     for port in ports:
         if port in ("vss", SPLIT[0]):
             continue
         net = spice.flat_net(schematic, CORE, OPEN, port)
+        if net not in nets:
+            raise ValueError(f"the core's extraction has no net {net} for {port}")
         loads[port] = core.get(net, 0.0)
 
     for instance, leaf in EXTRACTED_LEAVES.items():
         own = net_capacitance(leaf_texts[leaf], leaf)
-        for leaf_port, node in zip(spice.subckt_ports(schematic, leaf), _nodes(schematic, instance)):
+        nodes, _ = spice.instance_nodes(schematic, "eisvogel_core_open", instance)
+        for leaf_port, node in zip(spice.subckt_ports(schematic, leaf), nodes):
             if node in loads:
                 loads[node] -= own.get(leaf_port, 0.0)
 
@@ -56,9 +59,12 @@ def wire_loads(core_text, leaf_texts, schematic):
     return {port: max(farad, 0.0) for port, farad in loads.items()}
 
 
-def _nodes(schematic, instance):
-    words = next(words for words in spice.subckt_lines(schematic, "eisvogel_core_open") if words[0].lower() == instance)
-    return [word for word in words[1:] if "=" not in word][:-1]
+def _nets(text, cell):
+    """Every name on a port or a device line of one subcircuit, nets among them."""
+    names = set(spice.subckt_ports(text, cell))
+    for words in spice.subckt_lines(text, cell):
+        names.update(word for word in words[1:] if "=" not in word)
+    return names
 
 
 def text(ports, loads, run):
@@ -93,7 +99,7 @@ def main(argv):
         print("usage: python3 -m eisvogel.wiring RUN  (RUN names the commit or run that drew the core)",
               file=sys.stderr)
         return 2
-    schematic = "\n".join(path.read_text() for path in sorted((ROOT / "ip").glob("*.spice")))
+    schematic = schematic_text()
     needed = [CORE, *EXTRACTED_LEAVES.values(), SPLIT[3]]
     missing = [name for name in needed if not (EXTRACTED / f"{name}.spice").is_file()]
     if missing:
@@ -101,7 +107,7 @@ def main(argv):
         return 1
     texts = {name: (EXTRACTED / f"{name}.spice").read_text() for name in needed}
     loads = wire_loads(texts[CORE], texts, schematic)
-    ports = spice.subckt_ports((ROOT / "ip" / "eisvogel_wiring_drawn.spice").read_text(), "eisvogel_wiring")
+    ports = spice.subckt_ports(schematic, "eisvogel_wiring")
     (ROOT / "ip" / "eisvogel_wiring.spice").write_text(text(ports, loads, argv[0]))
     for port, farad in loads.items():
         print(f"{port} {farad * 1e15:.2f} fF")

@@ -2,7 +2,7 @@ import pytest
 
 from eisvogel import wiring
 
-SCHEMATIC = "\n".join(path.read_text() for path in sorted((wiring.ROOT / "ip").glob("*.spice")))
+SCHEMATIC = wiring.schematic_text()
 
 CORE = """* eisvogel_core, extracted by Magic
 .subckt eisvogel_core rfin rfdc gate stage1 inter tank out iref en b3 b2 b1 b0 vdd vss
@@ -12,6 +12,7 @@ C2 pw vss 120f
 C3 xopen_tap pw 4f
 C4 xopen_ib_gm2 vdd 500f
 C5 rfdc vss 9f
+X0 xopen_ib_buf xopen_ib_dac xopen_ib_amp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 .ends
 """
 LEAVES = {
@@ -39,6 +40,12 @@ def test_wire_loads_refuse_leaves_above_the_core():
     leaves = dict(LEAVES, lna_in=".subckt lna_in in out pw en vdd vss\nC0 in vss 90f\n.ends\n")
     with pytest.raises(ValueError):
         wiring.wire_loads(CORE, leaves, SCHEMATIC)
+
+
+def test_wire_loads_refuse_a_net_missing_from_the_core():
+    # the core's extraction names the DAC's tap otherwise, so the tap's load can't be read
+    with pytest.raises(ValueError, match="xopen_tap"):
+        wiring.wire_loads(CORE.replace("xopen_tap", "xopen_xdac_tap"), LEAVES, SCHEMATIC)
 
 
 def test_text_keeps_the_port_order():

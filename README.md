@@ -139,9 +139,11 @@ extracted core itself, with the inductors in the bench, for gain, nf, s11, k_min
 Keeping those three as schematics holds the chain's run time. One trim run at tt took a median of
 30.3 s with lna_buf and rf_dcblock extracted against 26.0 s before them (commit b765595), and one
 iip3 run at tt 60.4 s against 62.7 s, over three paired whole-process runs of each `signoff sim
-signoff/eisvogel.toml BENCH --corner tt`. The whole of CI took 7.1 minutes in the CI run of commit
-1555854, before the core. The core's own configuration adds its DRC (20 s), LVS (12 s), extraction
-(11 s), LEF check, fault and three rf runs (84 s) in its signoff run on commit 6bdc1e6.
+signoff/eisvogel.toml BENCH --corner tt`. The whole of CI took 12.8 minutes in the CI run of commit
+e381a41, with the core, against 7.1 minutes in the CI run of commit 1555854, before it. In the
+first the core's own configuration took 26 s for DRC, 17 s for LVS, 17 s for extraction, 4 s for
+the LEF check, 101 s for the three rf runs and 15 s for its fault, and the chain's spec items 459 s.
+Both are single runs on a shared machine, so their times are rough.
 
 ## Results
 
