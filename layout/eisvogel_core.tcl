@@ -318,11 +318,18 @@ foreach bit {b3 b2 b1 b0} {
     pin $bit metal3 [expr {$right - 1.0}] [expr {$y_bit($bit) - 0.15}] $right [expr {$y_bit($bit) + 0.15}] $index input signal
     incr index
 }
-pin vdd metal5 0 [expr {$y_vdd - 1.5}] $right [expr {$y_vdd + 1.5}] 14 inout power
-pin vss metal5 0 [expr {$y_vss - 1.5}] $right [expr {$y_vss + 1.5}] 15 inout ground
+# The rails are labelled at both ends only, so that the abstract offers them at the edge.
+foreach x0 [list 0 [expr {$right - 1.0}]] {
+    pin vdd metal5 $x0 [expr {$y_vdd - 1.5}] [expr {$x0 + 1.0}] [expr {$y_vdd + 1.5}] 14 inout power
+    pin vss metal5 $x0 [expr {$y_vss - 1.5}] [expr {$x0 + 1.0}] [expr {$y_vss + 1.5}] 15 inout ground
+}
 
+# abstract
+# OBS_BBOX spreads the obstruction over the whole cell on every metal, where -hide alone would stop at each
+# layer's own paint and leave met4 open over fbb_amp. -pinonly keeps each pin to its label at the edge.
 select top cell
+property OBS_BBOX [box values]
 save eisvogel_core
 gds write eisvogel_core
-lef write eisvogel_core
+lef write eisvogel_core -hide -pinonly
 quit -noprompt
