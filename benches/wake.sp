@@ -1,18 +1,18 @@
-wake: power-down exit from en, and the reference dropping out with en high, at codes 0, 8 and 15
+wake: en rising and the reference dropping out at codes 0, 8 and 15, and en falling at codes 0 and 15
 .include ip/ind_q8.spice
 .include ip/eisvogel.spice
 
-* Each case is set by its times: the supply ramp (from v0 times vdd to vdd over t_ramp), en's rise at t_en and
-* the reference's dropout from t_drop to t_back.
+* Each case is set by its times: the supply ramp (from v0 times vdd to vdd over t_ramp), en's edge at t_en from
+* en0 to en1, and the reference's dropout from t_drop to t_back.
 .param code=8
-.param v0=0 t_ramp=100u en0=0 t_en=101u t_drop=1 t_back=2
+.param v0=0 t_ramp=100u en0=0 en1=1 t_en=101u t_drop=1 t_back=2
 
 Vdd vdd 0 pwl(0 {v0*vdd} {t_ramp} {vdd})
 Vss vss 0 0
 
 * en and the code pins follow the supply. A braced expression goes into a B-source's expression as text,
 * so each bit sits in parentheses of its own.
-Venc enc 0 pwl(0 {en0} {t_en} {en0} {t_en + 1e-8} 1)
+Venc enc 0 pwl(0 {en0} {t_en} {en0} {t_en + 1e-8} {en1})
 Ben en 0 v = v(vdd)*v(enc)
 Bb3 b3 0 v = v(vdd)*({floor(code/8)})
 Bb2 b2 0 v = v(vdd)*({floor(code/4) - 2*floor(code/8)})
@@ -84,6 +84,34 @@ foreach k 0 8 15
   let vpw = v(xdut.xcore.pw)
   set record = "wake_iref_c{$k}.dat"
   wrdata $record idd vpw
+end
+
+* en falls 1 us into a steady supply, from the operating point with en high
+foreach k 0 15
+  alterparam code=$k
+  alterparam v0=1
+  alterparam t_ramp=1n
+  alterparam en0=1
+  alterparam en1=0
+  alterparam t_en=1u
+  alterparam t_drop=1
+  alterparam t_back=2
+  reset
+  * Gear, because the trapezoidal rule rings from step to step in i(vdd) after the edge, by about 1 uA at
+  * ss_cold, which is the very level that this case times.
+  option method=gear
+  tran 10n 5u 0 20n
+  let idd = -i(vdd)
+  let vpw = v(xdut.xcore.pw)
+  * the code pins again, so that a stale plot of the other code is caught
+  let x3 = v(b3)/(v(vdd) + 1e-12)
+  let x2 = v(b2)/(v(vdd) + 1e-12)
+  let x1 = v(b1)/(v(vdd) + 1e-12)
+  let x0 = v(b0)/(v(vdd) + 1e-12)
+  let pins = 8*x3 + 4*x2 + 2*x1 + x0
+  let pin_off = abs(x3*(1 - x3)) + abs(x2*(1 - x2)) + abs(x1*(1 - x1)) + abs(x0*(1 - x0))
+  set record = "wake_sleep_c{$k}.dat"
+  wrdata $record idd vpw pins pin_off
 end
 .endc
 .end

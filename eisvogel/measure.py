@@ -489,5 +489,28 @@ def settle_time(t, y, tol=0.01):
     return float(elapsed)
 
 
+def time_under(t, y, level):
+    """Time from t[0] until |y| falls under level for good, interpolated between the samples either side."""
+    t = _scale(t, "time")
+    y = np.abs(_finite(y, "signal").astype(float))
+    _same_length(t, y)
+    if not level > 0:
+        raise ValueError("level must be positive")
+
+    above = np.nonzero(y >= level)[0]
+    if above.size == 0:
+        return 0.0
+    i = above[-1]
+    if i == y.size - 1:
+        raise ValueError(f"signal ends at {y[-1]:.3g}, never under {level:.3g}")
+    crossed = t[i] + (t[i + 1] - t[i]) * (y[i] - level) / (y[i] - y[i + 1])
+    elapsed = crossed - t[0]
+    # the record must show the signal staying under for as long again as it took to get there
+    if t[-1] - t[0] < 2 * elapsed:
+        raise ValueError(f"record ends at {t[-1] - t[0]:.4g} s, under twice the time {elapsed:.4g} s to fall under "
+                         f"{level:.3g}")
+    return float(elapsed)
+
+
 def peak(y):
     return float(np.max(_finite(y, "signal")))

@@ -74,6 +74,41 @@ def _check_pins(name, code, pins, pin_off):
                          f"not code {code}")
 
 
+# the sleep case: when en falls, the supply current that counts as asleep, and how still the macro must be
+# before the edge (each signal within this fraction of its value at the edge)
+WAKE_SLEEP_EN_S = 1e-6
+SLEEP_IDD_A = 1e-6
+SLEEP_CODES = (0, 15)
+SETTLED_TOL = 0.01
+
+
+def _check_settled(name, t, signals, start):
+    before = t <= start
+    if before.sum() < 2:
+        raise ValueError(f"{name}: no record before en falls at {start:.3g} s")
+    for label, signal in signals.items():
+        held = signal[before]
+        drift = abs(held - held[-1]).max()
+        if not drift <= SETTLED_TOL * abs(held[-1]):
+            raise ValueError(f"{name}: {label} moves by {drift:.3g} before en falls, so the macro had not settled")
+
+
+def _sleep(folder, figures):
+    for code in SLEEP_CODES:
+        name = f"wake_sleep_c{code}.dat"
+        t, idd, vpw, pins, pin_off = _columns(folder, name, ("time", "idd", "vpw", "pins", "pin_off"))
+        _check_pins(name, code, pins, pin_off)
+        _check_settled(name, t, {"idd": idd, "vpw": vpw}, WAKE_SLEEP_EN_S)
+        t_after, idd_after = _after(t, [idd], WAKE_SLEEP_EN_S)
+        try:
+            figures[f"sleep_us_c{code}"] = measure.time_under(t_after, idd_after, SLEEP_IDD_A) * 1e6
+        except ValueError as error:
+            raise ValueError(f"{name}: supply current after en falls: {error}") from None
+        figures[f"pw_min_v_c{code}"] = float(vpw.min())
+    figures["sleep_us"] = max(figures[f"sleep_us_c{code}"] for code in SLEEP_CODES)
+    figures["pw_min_v"] = min(figures[f"pw_min_v_c{code}"] for code in SLEEP_CODES)
+
+
 def wake(folder):
     figures = {}
     for code in CODES:
@@ -93,6 +128,7 @@ def wake(folder):
             figures[f"pw_final_v_{tag}"] = vpw[-1]
     figures["wake_us"] = max(value for name, value in figures.items() if name.startswith("wake_us_"))
     figures["pw_overshoot_mv"] = max(value for name, value in figures.items() if name.startswith("pw_overshoot_mv_"))
+    _sleep(folder, figures)
     return figures
 
 

@@ -349,6 +349,22 @@ def test_settle_bad_signal(y):
         measure.settle_time(np.linspace(0, 1, 11), y)
 
 
+def test_time_under_falling_exponential():
+    t = np.linspace(2e-6, 2e-6 + 20 * TAU, 20001)
+    y = 1e-3 * np.exp(-(t - t[0]) / TAU)
+    assert measure.time_under(t, y, 1e-6) == pytest.approx(TAU * math.log(1000), rel=2e-3)
+    assert measure.time_under(t, -y, 1e-6) == pytest.approx(TAU * math.log(1000), rel=2e-3)
+    assert measure.time_under(t, y, 2e-3) == 0.0
+
+
+def test_time_under_never_or_too_short_fails():
+    t = np.linspace(0, 20 * TAU, 20001)
+    with pytest.raises(ValueError, match="never under"):
+        measure.time_under(t, 2e-6 + 1e-3 * np.exp(-t / TAU), 1e-6)
+    with pytest.raises(ValueError, match="twice"):
+        measure.time_under(t, 1e-3 * np.exp(-t / (2 * TAU)), 1e-6)
+
+
 def test_peak():
     assert measure.peak([0.1, 0.45, -0.7, 0.3]) == 0.45
     with pytest.raises(ValueError):

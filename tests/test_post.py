@@ -10,6 +10,7 @@ from conftest import ROOT, write_wrdata
 from eisvogel import post
 
 TAU = 1e-6
+SLEEP_TAU = 0.3e-6
 
 
 def _loop_file(folder, code, gain, f2):
@@ -135,9 +136,25 @@ def test_iip3_wrong_columns_fail(tmp_path, capsys):
     assert status != 0 and "vs" in err
 
 
+def _sleep_file(folder, code, tau=SLEEP_TAU, floor_a=0.0, dip_mv=0.0, end_s=11e-6, pins=None):
+    """A sleep record: 1.4 mA and the tap until en falls, then a first-order fall of both to floor_a and 0 V,
+    with a dip of the p-well 5 us after the edge, and the code pins."""
+    start = post.WAKE_SLEEP_EN_S
+    t = np.linspace(0, end_s, int(round(end_s / 5e-9)) + 1)
+    fall = np.where(t > start, np.exp(-np.clip(t - start, 0, None) / tau), 1)
+    vpw = 0.025 * (code + 1) * fall - dip_mv * 1e-3 * np.exp(-((t - start - 5e-6) / 0.05e-6) ** 2)
+    idd = floor_a + (1.4e-3 - floor_a) * fall
+    spelt = np.full_like(t, code if pins is None else pins)
+    write_wrdata(folder / f"wake_sleep_c{code}.dat",
+                 {"time": t, "idd": idd, "vpw": vpw, "pins": spelt, "pin_off": np.zeros_like(t)})
+
+
 def _wake_files(folder, tau=TAU, pins=None, pin_off=0.0, bump_mv=0.0):
     """Wake records at codes 0, 8 and 15: a first-order rise after each case's start, optionally a bump
-    on the p-well 20 us after the reference returns, and the code pins as the deck records them."""
+    on the p-well 20 us after the reference returns, and the code pins as the deck records them; and the
+    sleep records at codes 0 and 15."""
+    for code in post.SLEEP_CODES:
+        _sleep_file(folder, code)
     starts = {**post.WAKE_EN_S, "iref": post.WAKE_IREF_BACK_S}
     for code in (0, 8, 15):
         final = 0.025 * (code + 1)
@@ -180,6 +197,94 @@ def test_wake_missing_pin_columns_fail(tmp_path, capsys):
     write_wrdata(tmp_path / "wake_steady_c15.dat", {name: table[name] for name in ("time", "idd", "vpw")})
     status, _, err = _run(tmp_path, "wake", capsys)
     assert status != 0 and "pins" in err
+
+
+# The current falls from 1.4 mA, so it is under 1 uA after tau ln(1400).
+def test_sleep_known_answer(tmp_path, capsys):
+    _wake_files(tmp_path)
+    _sleep_file(tmp_path, 0, tau=0.5e-6, dip_mv=4)
+    status, figures, _ = _run(tmp_path, "wake", capsys)
+    assert status == 0
+    assert figures["sleep_us_c0"] == pytest.approx(0.5 * math.log(1400), rel=0.01)
+    assert figures["sleep_us_c15"] == pytest.approx(0.3 * math.log(1400), rel=0.01)
+    assert figures["sleep_us"] == figures["sleep_us_c0"]
+    assert figures["pw_min_v_c0"] == pytest.approx(-0.004, abs=2e-4)
+    assert figures["pw_min_v"] == figures["pw_min_v_c0"]
+    assert figures["pw_min_v_c15"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("slow_code", [0, 15])
+def test_sleep_slowest_code_and_lowest_well(tmp_path, capsys, slow_code):
+    _wake_files(tmp_path)
+    for code in post.SLEEP_CODES:
+        slow = code == slow_code
+        _sleep_file(tmp_path, code, tau=2 * SLEEP_TAU if slow else SLEEP_TAU, dip_mv=6 if slow else 2)
+    status, figures, _ = _run(tmp_path, "wake", capsys)
+    assert status == 0
+    fast_code = 15 - slow_code
+    assert figures["sleep_us"] == figures[f"sleep_us_c{slow_code}"] > figures[f"sleep_us_c{fast_code}"]
+    assert figures["sleep_us"] == pytest.approx(0.6 * math.log(1400), rel=0.01)
+    assert figures["pw_min_v"] == figures[f"pw_min_v_c{slow_code}"] < figures[f"pw_min_v_c{fast_code}"]
+
+
+def test_sleep_counts_current_back_into_the_supply(tmp_path, capsys):
+    # 2 uA flowing back into vdd 3 us after the edge keeps the macro awake until it is gone
+    _wake_files(tmp_path)
+    table = post.measure.read_wrdata(tmp_path / "wake_sleep_c15.dat")
+    t, idd = table["time"], table["idd"]
+    table["idd"] = idd - 2e-6 * np.exp(-((t - 4e-6) / 0.1e-6) ** 2)
+    write_wrdata(tmp_path / "wake_sleep_c15.dat", table)
+    status, figures, _ = _run(tmp_path, "wake", capsys)
+    assert status == 0
+    assert 3.0 < figures["sleep_us"] == figures["sleep_us_c15"] < 3.2
+
+
+def test_sleep_current_never_under_1ua_fails(tmp_path, capsys):
+    _wake_files(tmp_path)
+    _sleep_file(tmp_path, 15, floor_a=1.5e-6)
+    status, figures, err = _run(tmp_path, "wake", capsys)
+    assert status != 0 and figures == {} and "wake_sleep_c15.dat" in err and "never under" in err
+
+
+def test_sleep_record_too_short_fails(tmp_path, capsys):
+    # under 1 uA 7.2 us after the edge, with 3 us of record left to show that it stays there
+    _wake_files(tmp_path)
+    _sleep_file(tmp_path, 15, tau=7.2e-6 / math.log(1400))
+    status, _, err = _run(tmp_path, "wake", capsys)
+    assert status != 0 and "wake_sleep_c15.dat" in err and "twice" in err
+
+
+def test_sleep_unsettled_before_the_edge_fails(tmp_path, capsys):
+    _wake_files(tmp_path)
+    table = post.measure.read_wrdata(tmp_path / "wake_sleep_c0.dat")
+    t, idd = table["time"], table["idd"]
+    table["idd"] = np.where(t <= post.WAKE_SLEEP_EN_S, idd * (1 - 0.5 * np.exp(-t / 0.2e-6)), idd)
+    write_wrdata(tmp_path / "wake_sleep_c0.dat", table)
+    status, _, err = _run(tmp_path, "wake", capsys)
+    assert status != 0 and "wake_sleep_c0.dat" in err and "settled" in err
+
+
+def test_sleep_record_of_the_other_code_fails(tmp_path, capsys):
+    _wake_files(tmp_path)
+    _sleep_file(tmp_path, 15, pins=0)
+    status, figures, err = _run(tmp_path, "wake", capsys)
+    assert status != 0 and figures == {} and "not code 15" in err
+
+
+def test_sleep_missing_record_fails(tmp_path, capsys):
+    _wake_files(tmp_path)
+    (tmp_path / "wake_sleep_c15.dat").unlink()
+    status, figures, err = _run(tmp_path, "wake", capsys)
+    assert status != 0 and figures == {} and "wake_sleep_c15.dat" in err
+
+
+@pytest.mark.parametrize("text", [" time idd vpw\n 0 1.4e-3 oops\n", " time idd\n 0 1.4e-3\n 1e-6 1.4e-3\n",
+                                  " time idd vpw\n 0 1.4e-3 0.4\n 1e-6 1.4e-3"])
+def test_sleep_garbled_record_fails(tmp_path, capsys, text):
+    _wake_files(tmp_path)
+    (tmp_path / "wake_sleep_c0.dat").write_text(text)
+    status, figures, err = _run(tmp_path, "wake", capsys)
+    assert status != 0 and figures == {} and "wake_sleep_c0.dat" in err
 
 
 def test_missing_or_unset_folder(tmp_path, capsys):
