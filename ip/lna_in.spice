@@ -6,11 +6,13 @@
 
 * MN1 sits in the isolated p-well pw over deep n-well at vdd.
 * L = 0.25 gives more body-bias reach than 0.15 at about the same current.
-XMN1 out in tail pw sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-* The pair's noise factor grows with its gate capacitance at a fixed current density, and Lg's loss
-* falls with it. These widths (about 0.4 pF at the gate, 125 uA at code 8) sit near the optimum.
+XMN1 out in tail pw sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
+* The pair is 28 and 56 fingers so that the tt trim lands on code 11 and mismatch samples, about two
+* codes either side, stay below code 15. One finger more on MN1 (two on MP1) lifts IDD after trim at
+* the ff process and code 0 to 1.515 mA, too close to 1.54 mA for the samples. The width costs noise
+* at tt, since the gate grows by 16% (about 0.52 pF) while the trimmed current grows by only 10%.
 * MP1 stays at L = 0.15, because the pfet's threshold rises steeply with L.
-XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
 
 * power-down footer under MN1's sources, in the substrate
 * Sized by its drop alone: 4.8 ohm at ff_hot keeps the drop under 5 mV up to 1 mA of pair current.
