@@ -6,13 +6,13 @@
 
 * MN1 sits in the isolated p-well pw over deep n-well at vdd.
 * L = 0.25 gives more body-bias reach than 0.15 at about the same current.
-XMN1 out in tail pw sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
-* The pair is 28 and 56 fingers so that the tt trim lands on code 11 and mismatch samples, about two
-* codes either side, stay below code 15. One finger more on MN1 (two on MP1) lifts IDD after trim at
-* the ff process and code 0 to 1.515 mA, too close to 1.54 mA for the samples. The width costs noise
-* at tt, since the gate grows by 16% (about 0.52 pF) while the trimmed current grows by only 10%.
+XMN1 out in tail pw sky130_fd_pr__nfet_01v8_lvt w=130 l=0.25 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
+* 26 and 52 fingers, 8% wider than the first cut, so that the tt trim still finds its code (13 of 15)
+* with the pair's share raised to about 175 uA. Wider reaches lower codes but costs more noise in gate
+* capacitance than its current saves (28 and 56 fingers gave 4.98 dB at tt), and it lifts IDD at the
+* ff process and code 0 towards 1.54 mA.
 * MP1 stays at L = 0.15, because the pfet's threshold rises steeply with L.
-XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
+XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
 
 * power-down footer under MN1's sources, in the substrate
 * Sized by its drop alone: 4.8 ohm at ff_hot keeps the drop under 5 mV up to 1 mA of pair current.
