@@ -15,13 +15,18 @@ Rin in vss 50
 
 .control
 set num_threads=1
-save i(vmeas) v(ib)
+save i(vmeas) v(ib) v(xgm2.cas) v(xgm2.s2)
 tran 10p 3n
 unlet idm vibm
 meas tran idm avg i(vmeas) from=2n to=3n
 meas tran vibm avg v(ib) from=2n to=3n
+meas tran vcasm avg v(xgm2.cas) from=2n to=3n
+meas tran vsm avg v(xgm2.s2) from=2n to=3n
+let vds = vcasm - vsm
 let id = idm * 1e6
 echo "m2_id_ua = $&id"
 echo "ib_v = $&vibm"
+echo "m2_vds_v = $&vds"
+echo "m2_source_v = $&vsm"
 .endc
 .end

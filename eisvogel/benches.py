@@ -37,7 +37,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 # The devices are looked up in the netlist, because an extracted cell splits and renames them.
 BRANCHES = {
     "i_pair_ma": (("xopen", "xin"), LVT, "in", "out"),
-    "i_gm2_ma": (("xopen", "xgm2"), NFET, "g2", "cas"),
+    "i_gm2_ma": (("xopen", "xgm2"), LVT, "g2", "cas"),
     "i_buf_ma": (("xopen", "xbuf"), NFET, "ib", "out"),
 }
 # the pair's pfet, for the noise budget of a flat core

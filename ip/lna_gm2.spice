@@ -5,24 +5,66 @@
 * The top plate is on g2, so the bottom plate's load to the substrate falls on the driven side.
 XCc g2 in sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* mirror diode for the 90 uA from ib, 3 fingers of M2's 3 um finger
-* Its drain sits at xd, held by a replica of the cascode near M2's drain voltage, so the ratio
-* stays within 1% over the process corners. Drawn as separate fingers, 3 um ones match better
-* than 1 um ones in the kit's mismatch model (about 6.7% against 8.6% of M2's current over 60
-* samples of the extracted cell).
-XMD xd ib vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.305 as=1.305 pd=9.87 ps=9.87
-* replica of the cascode, gate on vdd like it (M2's current moves by 0.5% over the process corners)
-XMDC ib vdd xd vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* mirror input
+* The 90 uA from ib passes Ri and the replica cascode into the diode's drain (xd). The diode's
+* gate (gd) sits about 0.25 V above its degenerated source, too high for lna_bias's output, so a
+* pfet follower from the sense node drives it, and ib only has to clear xd.
+* Ri (about 1.8 kohm) lifts ib by 0.16 V to 0.76 to 0.81 V over the corners, near the plain
+* diode's 0.73 to 0.83 V. Lower, lna_bias's output DIBL put 5.2% on the leg at ff_hot.
+XRi ib sense vss sky130_fd_pr__res_high_po_0p35 l=0.8
+* replica of the cascode, gate on vdd like it, so xd follows cas
+XMDC sense vdd xd vss sky130_fd_pr__nfet_01v8_lvt w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* mirror diode, 3 fingers of M2's 3 um finger on the same degeneration
+XMD xd gd sd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=3 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XRD1 sd vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRD2 sd vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRD3 sd vss vss sky130_fd_pr__res_high_po_1p41 l=34
+* follower, in its own n-well on gd
+* Wide, so that its V_SG stays near 0.35 V and sense keeps the replica saturated. It carries only
+* the pull-up's current.
+XMF vss sense gd gd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* pull-up, 0.15 uA at ss_cold (in triode, gd 60 mV under vdd) to 1.5 uA at ff_hot
+XMU gd vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate feed, about 60 kohm, far above the stage1 node impedance
-XRb ib g2 vss sky130_fd_pr__res_high_po_0p35 l=60
+XRb gd g2 vss sky130_fd_pr__res_high_po_0p35 l=60
 
 * M2 is 19 fingers of the diode's finger, for about 0.57 mA, the rest of the 1.40 mA after the
 * pair's 0.13 mA at mid-scale. The interstage puts the pair's current into M2's gate capacitance,
 * so M2's noise referred to the input grows with the square of that capacitance and falls only
 * with gm. L = 0.15 and 57 um keep the gate near 0.1 pF.
-XM2 cas g2 vss vss sky130_fd_pr__nfet_01v8 w=57 l=0.15 nf=19 ad=8.265 as=8.265 pd=62.51 ps=62.51
+XM2 cas g2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=57 l=0.15 nf=19 ad=8.265 as=8.265 pd=62.51 ps=62.51
 * cascode with its gate on vdd, wide to lift cas and isolate the tank
-XMC out vdd cas vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+* Low threshold, so that M2 keeps 0.15 V of V_DS at ss_cold (0.04 V above V_DSAT).
+XMC out vdd cas vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+
+* source degeneration, one unit a finger of M2 and of the diode
+* The threshold mismatch of a 1.35 um2 diode spread M2's current by 5.9%. About 0.25 V across
+* these units divides it by 1 + gm R, about 5 at M2's gm/I of 16 /V. The units are 1.41 um
+* wide and 34 um long, so the ratio holds within 0.2% over mismatch.
+XRS1 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS2 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS3 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS4 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS5 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS6 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS7 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS8 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS9 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS10 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS11 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS12 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS13 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS14 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS15 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS16 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS17 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS18 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+XRS19 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=34
+* bypass of M2's source, about 5.4 pF (12 ohm at 2.44 GHz against M2's 1/gm of about 110 ohm)
+XCs1 s2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCs2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCs3 s2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCs4 s2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * tank capacitor, about 0.32 pF, with 9 nH and the buffer gate at 2.44 GHz
 XCt out vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5

@@ -1,4 +1,4 @@
-# lna_gm2 layout: cascoded common-source stage, its mirror interdigitated with the diode
+# lna_gm2 layout: cascoded common-source stage, its degenerated mirror interdigitated with the diode
 
 # sizes, as in the schematic (total gate width in um)
 set finger 3.0
@@ -11,6 +11,14 @@ set mc_w 160
 set mc_nf 32
 set cascode_l 0.15
 set rb_l 60
+set ri_l 0.8
+set mf_w 80
+set mf_nf 16
+set mu_w 1
+set mu_l 3
+set unit_l 34
+set unit_pitch 1.89
+set cs_side 25
 set cc_side 28
 set ct_side 12.5
 
@@ -130,8 +138,8 @@ set diode_at {}
 for {set k 0} {$k < $md_fingers} {incr k} {
     lappend diode_at [expr {1 + round(($k + 0.5) * $active / double($md_fingers) - 0.5)}]
 }
-set top_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $finger l $mirror_l nf 1 guard 0 topc 1 botc 0]
-set bottom_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $finger l $mirror_l nf 1 guard 0 topc 0 botc 1]
+set top_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w $finger l $mirror_l nf 1 guard 0 topc 1 botc 0]
+set bottom_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w $finger l $mirror_l nf 1 guard 0 topc 0 botc 1]
 set x_ibr 2.6
 set row_x0 3.2
 set row_pitch 1.0
@@ -155,10 +163,14 @@ for {set i 0} {$i <= $active + 1} {incr i} {
 }
 set row_x1 [expr {[lindex $row end 2] + 0.7}]
 
-# row wiring: sources down to vss on m2, diode drains up to xd on m2, M2 drains to cas on m3
-# M2's drains are taken up on the spot to an m3 bar over the fingers. Columns run up past g2's bar
-# would load cas with about 12 fF to g2 and 60 fF to the substrate.
-set y_vss [expr {-$f - 1.1}]
+# row wiring
+# M2's sources go down to the s2 bar on m3, the diode's to the sd bar on m2 below it, and the
+# dummies to the ring. Diode drains go up to xd on m2, M2 drains to cas on an m3 bar over the
+# fingers, so that no column runs past g2's bar (about 12 fF of cas to g2 and 60 fF to the
+# substrate when they did).
+set y_s2 [expr {-$f - 1.0}]
+set y_sd [expr {-$f - 1.8}]
+set y_vss [expr {-$f - 3.2}]
 set y_xd [expr {$f + 1.1}]
 set y_cas [expr {$f + 2.1}]
 set y_drain -0.1
@@ -171,13 +183,15 @@ foreach device $row {
     set xd [expr {$xc + 0.22}]
     via1_column $xs 0 [expr {$finger - 0.5}]
     via1_column $xd 0 [expr {$finger - 0.5}]
-    rect m2 [expr {$xs - 0.13}] [expr {$y_vss - 0.3}] [expr {$xs + 0.13}] 0.3
     switch $kind {
         m2 {
+            rect m2 [expr {$xs - 0.13}] [expr {$y_s2 - 0.225}] [expr {$xs + 0.13}] 0.3
+            via via2 $xs $y_s2 0.28 0.28
             via via2 $xd $y_drain 0.28 0.28
             lappend m2_pads $xc
         }
         md {
+            rect m2 [expr {$xs - 0.13}] [expr {$y_sd - 0.15}] [expr {$xs + 0.13}] 0.3
             rect m2 [expr {$xd - 0.13}] -0.3 [expr {$xd + 0.13}] [expr {$y_xd + 0.15}]
             lappend md_pads $xc
         }
@@ -188,6 +202,8 @@ foreach device $row {
         }
     }
 }
+rect m3 [expr {[lindex $m2_pads 0] - 0.5}] [expr {$y_s2 - 0.2}] [expr {[lindex $m2_pads end] - 0.22 + 0.3}] [expr {$y_s2 + 0.2}]
+rect m2 [expr {[lindex $md_pads 0] - 0.35}] [expr {$y_sd - 0.15}] [expr {[lindex $md_pads end] - 0.09}] [expr {$y_sd + 0.15}]
 
 # passives and cascodes above the row
 set y_band [expr {$y_cas + 0.6}]
@@ -201,10 +217,10 @@ set x_g2 [expr {[lindex $rb 2] - 1.08}]
 set y_ring [expr {[lindex $rb 3] + 1.5}]
 set y_dev [expr {$y_ring + 1.5}]
 
-set mdc [place XMDC sky130_fd_pr__nfet_01v8 [expr {$x_ibr + 3}] $y_dev w [expr {$mdc_w / double($mdc_nf)}] l $cascode_l nf $mdc_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
+set mdc [place XMDC sky130_fd_pr__nfet_01v8_lvt [expr {$x_ibr + 3}] $y_dev w [expr {$mdc_w / double($mdc_nf)}] l $cascode_l nf $mdc_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
 set x_xd [expr {$x_ibr + 1.5}]
 set x_vdd [expr {[lindex $mdc 2] + 1.5}]
-set mc [place XMC sky130_fd_pr__nfet_01v8 [expr {[lindex $mdc 2] + 3}] $y_dev w [expr {$mc_w / double($mc_nf)}] l $cascode_l nf $mc_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
+set mc [place XMC sky130_fd_pr__nfet_01v8_lvt [expr {[lindex $mdc 2] + 3}] $y_dev w [expr {$mc_w / double($mc_nf)}] l $cascode_l nf $mc_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
 set x_out [expr {[lindex $mc 2] + 1.5}]
 set x_cas [expr {[lindex $mc 2] + 3}]
 set x_mc [expr {([lindex $mc 0] + [lindex $mc 2]) / 2}]
@@ -226,6 +242,93 @@ box values [um [expr {[lindex $ring 0] + 0.6}]] [um [expr {$y_vss - 0.13}]] [um 
 paint via1
 rect m2 [lindex $ring 0] [expr {$y_vss - 0.3}] [lindex $ring 2] [expr {$y_vss + 0.3}]
 
+# degeneration units below the ring
+# One row of equal units with a dummy at each end, the diode's three spread through M2's
+# nineteen as the fingers are. Tops go up to s2 (m3) or sd (m2), bottoms to a vss bar.
+set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $unit_l guard 0]
+set y_sdb [expr {$y_vss - 1.1}]
+set y_s2b [expr {$y_vss - 2.2}]
+set y_unit_top [expr {$y_s2b - 0.6}]
+set x_unit0 [expr {[lindex $ring 0] + 2.4}]
+set units {}
+for {set k 0} {$k <= $active + 1} {incr k} {
+    set x [expr {$x_unit0 + $k * $unit_pitch}]
+    box values [um $x] 0 [um $x] 0
+    set name [getcell $unit_cell]
+    lassign [bbox_of $name] x0 y0 x1 y1
+    select cell $name
+    move to [um [expr {$x - ($x1 - $x0) / 2}]] [um [expr {$y_unit_top - ($y1 - $y0)}]]
+    set y_unit_bottom [expr {$y_unit_top - ($y1 - $y0)}]
+    if {$k == 0 || $k == $active + 1} {
+        set kind dummy
+    } elseif {$k in $diode_at} {
+        set kind sd
+    } else {
+        set kind s2
+    }
+    lappend units [list $kind $x]
+}
+set y_head_top [expr {$y_unit_top - 1.08}]
+set y_head_bottom [expr {$y_unit_bottom + 1.08}]
+set sd_x {}
+foreach unit $units {
+    lassign $unit kind x
+    via via1 $x $y_head_top 0.6 1.2
+    via via1 $x $y_head_bottom 0.6 1.2
+    switch $kind {
+        s2 {
+            rect m2 [expr {$x - 0.3}] [expr {$y_head_top - 0.6}] [expr {$x + 0.3}] [expr {$y_s2b + 0.2}]
+            via via2 $x $y_s2b 0.4 0.4
+        }
+        sd {
+            rect m2 [expr {$x - 0.3}] [expr {$y_head_top - 0.6}] [expr {$x + 0.3}] [expr {$y_sdb + 0.15}]
+            lappend sd_x $x
+        }
+        dummy {
+            rect m2 [expr {$x - 0.3}] [expr {$y_head_top - 0.6}] [expr {$x + 0.3}] $y_vss
+        }
+    }
+}
+set x_unit1 [lindex $units end 1]
+rect m2 [expr {$x_unit0 - 1.5}] [expr {$y_head_bottom - 0.6}] [expr {$x_unit1 + 1.5}] [expr {$y_head_bottom + 0.6}]
+foreach x [list [expr {$x_unit0 - 1.2}] [expr {$x_unit1 + 1.2}]] {
+    rect m2 [expr {$x - 0.3}] [expr {$y_head_bottom - 0.6}] [expr {$x + 0.3}] $y_vss
+}
+rect m2 [expr {[lindex $sd_x 0] - 0.3}] [expr {$y_sdb - 0.15}] [expr {[lindex $sd_x end] + 0.3}] [expr {$y_sdb + 0.15}]
+
+# s2 and sd across the ring
+set x_s2_drops [list [expr {[lindex $m2_pads 0] - 0.22}] [expr {[lindex $m2_pads end] - 0.22}]]
+foreach x $x_s2_drops {
+    rect m3 [expr {$x - 0.3}] [expr {$y_s2b - 0.3}] [expr {$x + 0.3}] [expr {$y_s2 + 0.2}]
+}
+rect m3 [expr {min([lindex $x_s2_drops 0], [lindex $units 1 1]) - 0.4}] [expr {$y_s2b - 0.3}] [expr {max([lindex $x_s2_drops end], [lindex $units end-1 1]) + 0.4}] [expr {$y_s2b + 0.3}]
+set x_sd_drop [expr {[lindex $md_pads 1] - 0.22}]
+via via2 $x_sd_drop $y_sd 0.28 0.28
+rect m3 [expr {$x_sd_drop - 0.3}] [expr {$y_sdb - 0.3}] [expr {$x_sd_drop + 0.3}] [expr {$y_sd + 0.2}]
+via via2 $x_sd_drop $y_sdb 0.28 0.28
+
+# s2's bypass, four MIM units over the resistor row
+# Their bottom plates share one m3 sheet on vss, and m4 strips take the top plates up to s2.
+set x_cs0 [expr {[lindex $ring 0] + 1.4}]
+set y_cs_top [expr {$y_s2b - 2.0}]
+set cs {}
+foreach {name column line} {XCs1 0 0 XCs2 1 0 XCs3 0 1 XCs4 1 1} {
+    set bbox [place $name sky130_fd_pr__cap_mim_m3_1 0 0 w $cs_side l $cs_side]
+    set cs_w [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set cs_h [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    select cell $name
+    move to [um [expr {$x_cs0 + $column * ($cs_w + 1.6)}]] [um [expr {$y_cs_top - ($line + 1) * $cs_h - $line * 1.6}]]
+    lappend cs [bbox_of $name]
+}
+set y_cs_bottom [lindex $cs end 1]
+rect m3 $x_cs0 $y_cs_bottom [lindex $cs end 2] $y_cs_top
+foreach column {0 1} {
+    set x [expr {[lindex $cs $column 0] + $cs_side / 2.0}]
+    rect m4 [expr {$x - 1.0}] [expr {[lindex $cs [expr {$column + 2}] 1] + 2}] [expr {$x + 1.0}] [expr {$y_s2b + 0.3}]
+    via via3 $x $y_s2b 0.4 0.4
+}
+via via2 [expr {[lindex $cs 0 2] + 0.8}] $y_head_bottom 0.4 1.0
+
 # cascode and replica straps, their gates joined at x_vdd
 # Both are drawn with viasrc -30 and viadrn +30, which keeps the sources' m1 on the lower 30% of
 # each finger and the drains' on the upper 30%.
@@ -237,6 +340,79 @@ foreach x [list [expr {[lindex $mdc 2] - 0.265}] [expr {[lindex $mc 0] + 0.265}]
     sky130::mcon_draw
 }
 
+# follower, pull-up and Ri, left of the ring
+# Three m3 columns between the follower and the ring carry sense, vss and gd.
+set x_sense [expr {[lindex $ring 0] - 4.4}]
+set x_vss_left [expr {[lindex $ring 0] - 3.2}]
+set x_gd [expr {[lindex $ring 0] - 2.0}]
+set y_sense [expr {$y_top - 1.25}]
+set mf [place XMF sky130_fd_pr__pfet_01v8 0 $y_dev w [expr {$mf_w / double($mf_nf)}] l $cascode_l nf $mf_nf guard 1 viagl 100 viagr 100 viasrc -30 viadrn +30]
+select cell XMF
+move to [um [expr {$x_sense - 0.9 - ([lindex $mf 2] - [lindex $mf 0])}]] [um $y_dev]
+set mf [bbox_of XMF]
+set mf_finger [expr {$mf_w / double($mf_nf)}]
+lassign [strap $mf $mf_finger $cascode_l $mf_nf $x_sense $x_vss_left $x_gd] y_mf_drain y_mf_source y_mf_gate
+set y_mf_gate_top [expr {[lindex $mf 1] + [lindex $mf 3] - $y_mf_gate}]
+
+via via2 $x_sense $y_mf_gate 0.28 0.28
+via via2 $x_sense $y_mf_gate_top 0.28 0.28
+rect m3 [expr {$x_sense - 0.3}] [expr {$y_mf_gate - 0.3}] [expr {$x_sense + 0.3}] [expr {$y_sense + 0.3}]
+via via2 $x_sense $y_sense 0.28 0.28
+
+via via2 $x_vss_left $y_mf_drain 0.4 0.6
+rect m3 [expr {$x_vss_left - 0.3}] [expr {$y_vss - 0.3}] [expr {$x_vss_left + 0.3}] [expr {$y_mf_drain + 0.3}]
+via via2 $x_vss_left $y_vss 0.28 0.28
+rect m2 [expr {$x_vss_left - 0.3}] [expr {$y_vss - 0.3}] [lindex $ring 0] [expr {$y_vss + 0.3}]
+
+via via2 $x_gd $y_mf_source 0.4 0.6
+rect m3 [expr {$x_gd - 0.3}] [expr {$y_rb - 0.3}] [expr {$x_gd + 0.3}] [expr {$y_mf_source + 0.3}]
+set y_well_tie [expr {$y_dev + 0.5}]
+rect m1 [expr {[lindex $mf 2] - 0.4}] [expr {$y_well_tie - 0.15}] [expr {$x_gd + 0.15}] [expr {$y_well_tie + 0.15}]
+via via1 $x_gd $y_well_tie 0.3 0.3
+via via2 $x_gd $y_well_tie 0.3 0.3
+
+# Ri from ib to sense, along the sense track
+set ri [place XRi sky130_fd_pr__res_high_po_0p35 0 0 l $ri_l guard 0]
+select cell XRi
+rotate 90
+set ri [bbox_of XRi]
+select cell XRi
+move to [um [expr {$x_sense - 0.9 - ([lindex $ri 2] - [lindex $ri 0])}]] [um [expr {$y_sense - ([lindex $ri 3] - [lindex $ri 1]) / 2.0}]]
+set ri [bbox_of XRi]
+set x_ri_sense [expr {[lindex $ri 2] - 1.08}]
+set x_ri_ib [expr {[lindex $ri 0] + 1.08}]
+via via1 $x_ri_sense $y_sense 0.3 0.3
+rect m2 [expr {$x_ri_sense - 0.3}] [expr {$y_sense - 0.2}] [expr {$x_ibr + 0.3}] [expr {$y_sense + 0.2}]
+via via1 $x_ri_ib $y_sense 0.3 0.3
+rect m2 [expr {$x_ri_ib - 0.3}] [expr {$y_sense - 0.3}] [expr {$x_ri_ib + 0.3}] [expr {$y_sense + 0.3}]
+
+# pull-up, in its own n-well on vdd, left of the follower
+set mu [place XMU sky130_fd_pr__pfet_01v8 0 $y_dev w $mu_w l $mu_l nf 1 guard 1 topc 0 botc 1 viagl 100 viagr 100]
+select cell XMU
+move to [um [expr {[lindex $mf 0] - 2.0 - ([lindex $mu 2] - [lindex $mu 0])}]] [um $y_dev]
+set mu [bbox_of XMU]
+set x_mu [expr {([lindex $mu 0] + [lindex $mu 2]) / 2}]
+set y_mu [expr {([lindex $mu 1] + [lindex $mu 3]) / 2}]
+set x_mu_source [expr {$x_mu - $mu_l / 2.0 - 0.145}]
+set x_mu_drain [expr {$x_mu + $mu_l / 2.0 + 0.145}]
+set y_mu_diff [expr {$y_mu + 0.18}]
+set y_mu_gate [expr {$y_mu - 0.64}]
+set x_vdd_left [expr {[lindex $mu 0] - 0.8}]
+rect m1 [expr {$x_vdd_left - 0.15}] [expr {$y_mu_diff - 0.15}] [expr {$x_mu_source + 0.115}] [expr {$y_mu_diff + 0.15}]
+via via1 $x_vdd_left $y_mu_diff 0.3 0.3
+via via2 $x_vdd_left $y_mu_diff 0.3 0.3
+rect m3 [expr {$x_vdd_left - 0.3}] [expr {$y_mu_diff - 0.3}] [expr {$x_vdd_left + 0.3}] [expr {$y_top + 0.3}]
+via via1 $x_mu_drain $y_mu_diff 0.26 0.5
+set y_mu_gd [expr {$y_dev - 0.9}]
+rect m2 [expr {$x_mu_drain - 0.2}] [expr {$y_mu_gd - 0.2}] [expr {$x_mu_drain + 0.2}] $y_mu_diff
+rect m2 [expr {$x_mu_drain - 0.2}] [expr {$y_mu_gd - 0.2}] [expr {$x_gd + 0.3}] [expr {$y_mu_gd + 0.2}]
+via via2 $x_gd $y_mu_gd 0.28 0.28
+via via1 $x_mu $y_mu_gate 0.5 0.26
+set y_mu_vss [expr {$y_mu_gd - 0.8}]
+rect m2 [expr {$x_mu - 0.2}] [expr {$y_mu_vss - 0.2}] [expr {$x_mu + 0.2}] $y_mu_gate
+rect m2 [expr {$x_mu - 0.2}] [expr {$y_mu_vss - 0.2}] [expr {$x_vss_left + 0.3}] [expr {$y_mu_vss + 0.2}]
+via via2 $x_vss_left $y_mu_vss 0.28 0.28
+
 # g2: M2's gates, Rb and Cc's top plate
 set g2_x0 [expr {[lindex $m2_pads 0] - 0.145}]
 set g2_x1 [expr {max([lindex $m2_pads end] + 0.145, $x_g2 + 0.15)}]
@@ -247,13 +423,17 @@ set x_cc [expr {[lindex $cc 0] + $cc_side - 0.3}]
 rect m2 [expr {$x_g2 - 0.3}] [expr {$y_g2 - 0.3}] [expr {$x_cc + 0.3}] [expr {$y_g2 + 0.3}]
 cap_drop $x_cc [expr {[lindex $cc 1] + 2}] $y_g2
 
-# ib: diode gates, Rb, replica drain
+# gd: diode gates and Rb, over to the follower's column
 rect m1 [expr {$x_ibr - 0.15}] [expr {-$y_pad - 0.145}] [expr {[lindex $md_pads end] + 0.145}] [expr {-$y_pad + 0.145}]
 rect m1 [expr {$x_ibr - 0.15}] [expr {-$y_pad}] [expr {$x_ibr + 0.15}] $y_rb
 via via1 $x_ibr $y_rb 0.3 0.3
 via via2 $x_ibr $y_rb 0.3 0.3
-rect m3 [expr {$x_ibr - 0.3}] [expr {$y_rb - 0.2}] [expr {$x_ibr + 0.3}] [expr {$y_ib + 0.3}]
+rect m3 [expr {$x_gd - 0.3}] [expr {$y_rb - 0.3}] [expr {$x_ibr + 0.3}] [expr {$y_rb + 0.3}]
+
+# sense: replica drain up and over to the follower's gate column
+rect m3 [expr {$x_ibr - 0.3}] [expr {$y_ib - 0.3}] [expr {$x_ibr + 0.3}] [expr {$y_sense + 0.3}]
 via via2 $x_ibr $y_ib 0.4 0.6
+via via2 $x_ibr $y_sense 0.4 0.4
 
 # xd and cas tracks
 rect m2 [expr {$x_xd - 0.2}] [expr {$y_xd - 0.15}] [expr {[lindex $md_pads end] + 0.35}] [expr {$y_xd + 0.15}]
@@ -275,7 +455,7 @@ cap_drop $x_mc [expr {[lindex $ct 1] + 2}] $y_out
 set x_ct [expr {[lindex $ct 2] - 0.26}]
 rect m2 [expr {$x_vdd - 0.3}] [expr {min($y_mdc_bar, $y_mc_bar) - 0.18}] [expr {$x_vdd + 0.3}] [expr {$y_top + 0.3}]
 via via2 $x_vdd $y_top
-rect m3 [expr {$x_vdd - 0.3}] [expr {$y_top - 0.3}] [expr {$x_ct + 0.3}] [expr {$y_top + 0.3}]
+rect m3 [expr {$x_vdd_left - 0.3}] [expr {$y_top - 0.3}] [expr {$x_ct + 0.3}] [expr {$y_top + 0.3}]
 cap_drop $x_ct [expr {[lindex $ct 1] + 2}] $y_top 0
 
 # ports
@@ -288,7 +468,7 @@ set x_in [expr {[lindex $cc 2] - 0.26}]
 rect m4 [expr {$x_in - 0.2}] [expr {[lindex $cc 3] - 3}] [expr {$x_in + 0.2}] [expr {[lindex $cc 3] - 1}]
 port_label in metal4 $x_in [expr {[lindex $cc 3] - 2}] 1
 port_label out metal3 $x_out [expr {$y_out_strap + 1}] 2
-port_label ib metal3 $x_ibr [expr {$y_ring + 0.5}] 3
+port_label ib metal2 $x_ri_ib $y_sense 3
 port_label vdd metal2 $x_vdd [expr {$y_top - 1}] 4
 port_label vss metal2 [expr {[lindex $ring 0] + 2}] $y_vss 5
 
