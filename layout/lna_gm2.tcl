@@ -5,20 +5,20 @@ set finger 3.0
 set mirror_l 0.15
 set md_fingers 3
 set m2_fingers 19
-set mdc_w 35
+set mdc_w 49
 set mdc_nf 7
 set mc_w 160
 set mc_nf 32
 set cascode_l 0.15
 set rb_l 60
-set ri_l 0.8
-set mf_w 80
-set mf_nf 16
+set ri_l 0.6
+set mf_w 160
+set mf_nf 32
 set mu_w 1
 set mu_l 3
 set unit_l 34
 set unit_pitch 1.89
-set cs_side 25
+set cs_side 30
 set cc_side 28
 set ct_side 12.5
 
@@ -322,6 +322,8 @@ foreach {name column line} {XCs1 0 0 XCs2 1 0 XCs3 0 1 XCs4 1 1} {
 }
 set y_cs_bottom [lindex $cs end 1]
 rect m3 $x_cs0 $y_cs_bottom [lindex $cs end 2] $y_cs_top
+set x_cs_right [expr {[lindex $cs 1 0] + $cs_side / 2.0}]
+rect m3 [expr {[lindex $units 1 1] - 0.4}] [expr {$y_s2b - 0.3}] [expr {$x_cs_right + 0.4}] [expr {$y_s2b + 0.3}]
 foreach column {0 1} {
     set x [expr {[lindex $cs $column 0] + $cs_side / 2.0}]
     rect m4 [expr {$x - 1.0}] [expr {[lindex $cs [expr {$column + 2}] 1] + 2}] [expr {$x + 1.0}] [expr {$y_s2b + 0.3}]
