@@ -6,13 +6,11 @@
 
 * MN1 sits in the isolated p-well pw over deep n-well at vdd.
 * L = 0.25 gives more body-bias reach than 0.15 at about the same current.
-XMN1 out in tail pw sky130_fd_pr__nfet_01v8_lvt w=130 l=0.25 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
-* 26 and 52 fingers, 8% wider than the first cut, so that the tt trim still finds its code (13 of 15)
-* with the pair's share raised to about 175 uA. Wider reaches lower codes but costs more noise in gate
-* capacitance than its current saves (28 and 56 fingers gave 4.98 dB at tt), and it lifts IDD at the
-* ff process and code 0 towards 1.54 mA.
+XMN1 out in tail pw sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+* The pair's noise factor grows with its gate capacitance at a fixed current density, and Lg's loss
+* falls with it. These widths (about 0.4 pF at the gate, 125 uA at code 8) sit near the optimum.
 * MP1 stays at L = 0.15, because the pfet's threshold rises steeply with L.
-XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66
+XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
 
 * power-down footer under MN1's sources, in the substrate
 * Sized by its drop alone: 4.8 ohm at ff_hot keeps the drop under 5 mV up to 1 mA of pair current.

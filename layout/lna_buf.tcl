@@ -4,7 +4,7 @@
 set finger 5.0
 set mirror_l 1.0
 set diode_fingers 4
-set sink_fingers 18
+set sink_fingers 19
 set follower_w 60
 set follower_l 0.15
 set follower_nf 12

@@ -1,12 +1,12 @@
 # lna_in layout: current-reuse input pair with shunt feedback, MN1 in its own p-well over deep n-well
 
 # sizes, as in the schematic (total gate width in um)
-set mn1_w 130
+set mn1_w 120
 set mn1_l 0.25
-set mn1_nf 26
-set mp1_w 260
+set mn1_nf 24
+set mp1_w 240
 set mp1_l 0.15
-set mp1_nf 52
+set mp1_nf 48
 set footer_w 250
 set footer_l 0.15
 set footer_nf 20
