@@ -74,20 +74,22 @@ set y_en [expr {$y_ib_buf + 1.5}]
 set y_pw [expr {$y_en + 1.5}]
 
 # RF row, lna_in upside down so that its gate and drain trunks end near the top edge
+# It stands 12 um above the upper track, so that lna_gm2's source bypass clears the tracks.
 set x_in 81.425
-set y_in [expr {$y_pw + 2.0 + 94.4}]
+set y_in [expr {$y_pw + 12.0 + 94.4}]
 set top [expr {$y_in + 9.8}]
 set x_dcb 39.74
 set y_dcb [expr {$top - 26.8}]
 set x_gm2 [expr {$x_in + 72.71 + 3 + 67.1}]
 set y_gm2 [expr {$top - 41.45}]
 set tank_y 20.45
-set x_buf [expr {$x_gm2 - 0.39 + 3 + 16}]
+# lna_buf right of lna_gm2's follower, with its vdd drop clear of the channel's columns
+set x_buf [expr {$x_gm2 + 29.79 + 6.0 + 16}]
 set y_buf [expr {$y_gm2 + $tank_y + 20.875}]
 
 # channel at the right, one column for each of fbb_amp's ports
 set x_ch [dict create vss 248.5 ib 250.0 inp 251.5 out 253.0 en 254.5 vdd 256.0]
-set right 258.0
+set right 281.0
 
 place Xdcb rf_dcblock 0 $x_dcb $y_dcb
 place Xin lna_in v $x_in $y_in
@@ -154,20 +156,25 @@ lassign [at Xbuf 20.875 11.9] x2 -
 hwire m3 $y [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] 0.4
 via via2 $x2 $y 0.3 0.3
 
-# lna_gm2's ib, vss and vdd
-lassign [at Xgm2 2.6 4.5] x y
-vwire m3 $x $y [expr {$y_gm2 - 3.6}] 0.6
-via via3 $x [expr {$y_gm2 - 3.3}] 0.32 0.32
-vwire m4 $x [expr {$y_gm2 - 3.3}] $y_ib_gm2
+# lna_gm2's ib from Ri's end straight down on m4, past the follower and beside the bypass
+lassign [at Xgm2 -8.38 16.6] x y
+via via2 $x $y 0.3 0.3
+rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+via via3 $x $y 0.32 0.32
+vwire m4 $x $y $y_ib_gm2
 via via3 $x $y_ib_gm2 0.32 0.32
 set x_ib_gm2 $x
-lassign [at Xgm2 8 -2.6] x y
-via via2 $x $y 0.3 0.3
-vwire m3 $x $y [expr {$y - 1.0}]
-via via3 $x [expr {$y - 0.7}] 0.32 0.32
-rail_tap $x [expr {$y - 0.7}] $y_vss
-lassign [at Xgm2 12.13 17.85] x y
-via via3 $x $y 0.32 0.32
+
+# lna_gm2's vss from the bypass's bottom-plate sheet, and vdd along the mirror row and down beside it
+lassign [at Xgm2 20.0 -71.0] x y
+set y_foot [expr {$y_gm2 - 71.3 - 1.2}]
+vwire m3 $x $y $y_foot 0.6
+via via3 $x [expr {$y_foot + 0.3}] 0.32 0.32
+rail_tap $x [expr {$y_foot + 0.3}] $y_vss
+lassign [at Xgm2 12.13 17.85] x0 y
+lassign [at Xgm2 -0.8 17.85] x -
+via via3 $x0 $y 0.32 0.32
+hwire m4 $y [expr {$x0 - 0.2}] [expr {$x + 0.2}]
 rail_tap $x $y $y_vdd
 
 # out: the sink drains' bar straight out to the right edge
