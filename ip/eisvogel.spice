@@ -28,8 +28,8 @@ Xopen rfin rfdc gate stage1 inter tank out iref en b3 b2 b1 b0 pw pw vdd vss eis
 * the three inductors outside the core
 .subckt eisvogel_inductors rfdc gate stage1 inter tank vdd
 * Lg, less the DC block's reactance, resonates the extracted gate's 0.41 to 0.51 pF over the corners.
-* 10.6 nH rather than the 10.8 nH that centres S11 between ss_cold and ff_hot, because the smaller
-* value takes 0.05 dB off the noise figure of the worst mismatch sample at tt.
+* 10.6 nH leaves S11 less margin at ss_cold than 10.8 nH (-8.39 against -8.92 dB) and more at ff_hot,
+* and takes 0.05 dB off the noise figure of the worst mismatch sample at tt.
 XLg rfdc gate ind_q8 l=10.6n
 * L3 sits just below its series resonance with Cc and M2's gate, so the pair's current flows into
 * M2's gate while the drain stays low (4.6 dB below the gate at tt). At ff_hot the drain swings 6 dB
