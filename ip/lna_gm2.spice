@@ -26,7 +26,17 @@ XRD3 sd vss vss sky130_fd_pr__res_high_po_1p41 l=34
 * the pull-up's current.
 XMF vss sense gd gd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 * pull-up, 0.15 uA at ss_cold (in triode, gd 60 mV under vdd), 0.65 uA at tt, 1.5 uA at ff_hot
-XMU gd vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU gd off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+* lna_bias holds ib at vss with en low. The inverter then lifts off, which turns the pull-up off
+* and holds gd, and so M2's gate, at vss.
+* The pfet's gate sits 0.31 to 0.47 V under vdd with the stage on, so it is long and leaks nanoamperes.
+XMXP off ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXN off ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold, regular threshold and L = 0.5, so that its leakage with the stage on stays far below the pull-up's
+XMH gd off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * gate feed, about 60 kohm, far above the stage1 node impedance
 XRb gd g2 vss sky130_fd_pr__res_high_po_0p35 l=60
 

@@ -16,6 +16,9 @@ set mf_w 160
 set mf_nf 32
 set mu_w 1
 set mu_l 3
+set xp_l 8
+set xn_l 0.5
+set mh_l 0.5
 set unit_l 34
 set unit_pitch 1.89
 set cs_side 30
@@ -410,10 +413,72 @@ rect m2 [expr {$x_mu_drain - 0.2}] [expr {$y_mu_gd - 0.2}] [expr {$x_mu_drain + 
 rect m2 [expr {$x_mu_drain - 0.2}] [expr {$y_mu_gd - 0.2}] [expr {$x_gd + 0.3}] [expr {$y_mu_gd + 0.2}]
 via via2 $x_gd $y_mu_gd 0.28 0.28
 via via1 $x_mu $y_mu_gate 0.5 0.26
+
+# power-down inverter and hold, in a row below the pull-up and the follower
+# Each is drawn like the pull-up, one finger of 1 um in its own ring, the source joined to the ring
+# on m1. The inverter's output (off) runs on m2 above the row to the pull-up's gate.
+proc place_small {name device l x y top} {
+    set bbox [place $name $device 0 $y w 1 l $l nf 1 guard 1 topc $top botc [expr {1 - $top}] viagl 100 viagr 100]
+    select cell $name
+    move to [um $x] [um $y]
+    set bbox [bbox_of $name]
+    set xc [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
+    set yc [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
+    set side [expr {$top ? -1 : 1}]
+    return [list $bbox [expr {$xc - $l / 2.0 - 0.145}] $xc [expr {$xc + $l / 2.0 + 0.145}] \
+        [expr {$yc + $side * 0.18}] [expr {$yc - $side * 0.64}]]
+}
+set y_pd [expr {$y_mu_gd - 6.4}]
+lassign [place_small XMXP sky130_fd_pr__pfet_01v8 $xp_l [lindex $mu 0] $y_pd 0] xp x_xp_source x_xp x_xp_drain y_xp_diff y_xp_gate
+lassign [place_small XMXN sky130_fd_pr__nfet_01v8 $xn_l [expr {[lindex $xp 2] + 2.0}] $y_pd 0] xn x_xn_source x_xn x_xn_drain y_xn_diff y_xn_gate
+lassign [place_small XMH sky130_fd_pr__nfet_01v8 $mh_l [expr {[lindex $xn 2] + 2.0}] $y_pd 1] mh x_mh_source x_mh x_mh_drain y_mh_diff y_mh_gate
+set y_off [expr {[lindex $mh 3] + 0.8}]
 set y_mu_vss [expr {$y_mu_gd - 0.8}]
-rect m2 [expr {$x_mu - 0.2}] [expr {$y_mu_vss - 0.2}] [expr {$x_mu + 0.2}] $y_mu_gate
-rect m2 [expr {$x_mu - 0.2}] [expr {$y_mu_vss - 0.2}] [expr {$x_vss_left + 0.3}] [expr {$y_mu_vss + 0.2}]
+
+# vdd: the inverter's pfet source and its ring
+rect m1 [expr {$x_vdd_left - 0.15}] [expr {$y_xp_diff - 0.15}] [expr {$x_xp_source + 0.115}] [expr {$y_xp_diff + 0.15}]
+via via1 $x_vdd_left $y_xp_diff 0.3 0.3
+via via2 $x_vdd_left $y_xp_diff 0.3 0.3
+rect m3 [expr {$x_vdd_left - 0.3}] [expr {$y_xp_diff - 0.3}] [expr {$x_vdd_left + 0.3}] $y_mu_diff
+
+# vss: the nfets' sources and rings, up on m3 to the vss track
+set x_vss_pd {}
+foreach {x_source y_diff bbox} [list $x_xn_source $y_xn_diff $xn $x_mh_source $y_mh_diff $mh] {
+    set x [expr {[lindex $bbox 0] - 1.0}]
+    rect m1 [expr {$x - 0.15}] [expr {$y_diff - 0.15}] [expr {$x_source + 0.115}] [expr {$y_diff + 0.15}]
+    via via1 $x $y_diff 0.3 0.3
+    via via2 $x $y_diff 0.3 0.3
+    rect m3 [expr {$x - 0.3}] [expr {$y_diff - 0.3}] [expr {$x + 0.3}] [expr {$y_mu_vss + 0.3}]
+    via via2 $x $y_mu_vss 0.28 0.28
+    lappend x_vss_pd $x
+}
+rect m2 [expr {[lindex $x_vss_pd 0] - 0.3}] [expr {$y_mu_vss - 0.2}] [expr {$x_vss_left + 0.3}] [expr {$y_mu_vss + 0.2}]
 via via2 $x_vss_left $y_mu_vss 0.28 0.28
+
+# ib: the inverter's gates, from Ri's ib end on m2 and m3
+via via1 $x_xp $y_xp_gate 0.5 0.26
+via via1 $x_xn $y_xn_gate 0.5 0.26
+rect m2 [expr {$x_xp - 0.25}] [expr {$y_xp_gate - 0.2}] [expr {$x_xn + 0.25}] [expr {$y_xp_gate + 0.2}]
+via via2 $x_xp $y_xp_gate 0.28 0.28
+rect m3 [expr {$x_xp - 0.3}] [expr {$y_xp_gate - 0.3}] [expr {$x_xp + 0.3}] [expr {$y_sense + 0.3}]
+via via2 $x_xp $y_sense 0.28 0.28
+rect m2 [expr {$x_xp - 0.3}] [expr {$y_sense - 0.2}] $x_ri_ib [expr {$y_sense + 0.2}]
+
+# off: the inverter's drains, the hold's gate and the pull-up's gate
+foreach x [list $x_xp_drain $x_xn_drain] y [list $y_xp_diff $y_xn_diff] {
+    via via1 $x $y 0.26 0.5
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y_off + 0.2}]
+}
+via via1 $x_mh $y_mh_gate 0.5 0.26
+rect m2 [expr {$x_mh - 0.2}] $y_mh_gate [expr {$x_mh + 0.2}] [expr {$y_off + 0.2}]
+rect m2 [expr {$x_mu - 0.2}] [expr {$y_off - 0.2}] [expr {$x_mh + 0.2}] [expr {$y_off + 0.2}]
+rect m2 [expr {$x_mu - 0.2}] [expr {$y_off - 0.2}] [expr {$x_mu + 0.2}] $y_mu_gate
+
+# gd: the hold's drain, up on m3 to the pull-up's gd track
+via via1 $x_mh_drain $y_mh_diff 0.26 0.5
+via via2 $x_mh_drain $y_mh_diff 0.28 0.28
+rect m3 [expr {$x_mh_drain - 0.3}] [expr {$y_mh_diff - 0.3}] [expr {$x_mh_drain + 0.3}] [expr {$y_mu_gd + 0.3}]
+via via2 $x_mh_drain $y_mu_gd 0.28 0.28
 
 # g2: M2's gates, Rb and Cc's top plate
 set g2_x0 [expr {[lindex $m2_pads 0] - 0.145}]
