@@ -36,6 +36,11 @@ XMXP off ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XMXN off ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold, regular threshold and L = 0.5, so that its leakage with the stage on stays far below the pull-up's
 XMH gd off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wake boost, diode-connected from sense to gd
+* On wake gd starts at vss, the diode takes none of ib's current and sense rises towards vdd, so this
+* lifts gd to within a threshold of sense at ib's current instead of the pull-up's. With the stage on,
+* sense sits 0.14 to 0.4 V under gd and it is off.
+XMB gd sense sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate feed, about 60 kohm, far above the stage1 node impedance
 XRb gd g2 vss sky130_fd_pr__res_high_po_0p35 l=60

@@ -19,6 +19,7 @@ set mu_l 3
 set xp_l 8
 set xn_l 0.5
 set mh_l 0.5
+set mb_l 0.15
 set unit_l 34
 set unit_pitch 1.89
 set cs_side 30
@@ -414,7 +415,7 @@ rect m2 [expr {$x_mu_drain - 0.2}] [expr {$y_mu_gd - 0.2}] [expr {$x_gd + 0.3}] 
 via via2 $x_gd $y_mu_gd 0.28 0.28
 via via1 $x_mu $y_mu_gate 0.5 0.26
 
-# power-down inverter and hold, in a row below the pull-up and the follower
+# power-down inverter, hold and wake boost, in a row below the pull-up and the follower
 # Each is drawn like the pull-up, one finger of 1 um in its own ring, the source joined to the ring
 # on m1. The inverter's output (off) runs on m2 above the row to the pull-up's gate.
 proc place_small {name device l x y top} {
@@ -432,6 +433,7 @@ set y_pd [expr {$y_mu_gd - 6.4}]
 lassign [place_small XMXP sky130_fd_pr__pfet_01v8 $xp_l [lindex $mu 0] $y_pd 0] xp x_xp_source x_xp x_xp_drain y_xp_diff y_xp_gate
 lassign [place_small XMXN sky130_fd_pr__nfet_01v8 $xn_l [expr {[lindex $xp 2] + 2.0}] $y_pd 0] xn x_xn_source x_xn x_xn_drain y_xn_diff y_xn_gate
 lassign [place_small XMH sky130_fd_pr__nfet_01v8 $mh_l [expr {[lindex $xn 2] + 2.0}] $y_pd 1] mh x_mh_source x_mh x_mh_drain y_mh_diff y_mh_gate
+lassign [place_small XMB sky130_fd_pr__nfet_01v8_lvt $mb_l [expr {[lindex $mh 2] + 2.0}] $y_pd 0] mb x_mb_source x_mb x_mb_drain y_mb_diff y_mb_gate
 set y_off [expr {[lindex $mh 3] + 0.8}]
 set y_mu_vss [expr {$y_mu_gd - 0.8}]
 
@@ -452,6 +454,12 @@ foreach {x_source y_diff bbox} [list $x_xn_source $y_xn_diff $xn $x_mh_source $y
     via via2 $x $y_mu_vss 0.28 0.28
     lappend x_vss_pd $x
 }
+set x [expr {[lindex $mb 0] - 1.0}]
+rect m1 [expr {$x - 0.15}] [expr {$y_mb_diff - 0.15}] [expr {[lindex $mb 0] + 0.3}] [expr {$y_mb_diff + 0.15}]
+via via1 $x $y_mb_diff 0.3 0.3
+via via2 $x $y_mb_diff 0.3 0.3
+rect m3 [expr {$x - 0.3}] [expr {$y_mb_diff - 0.3}] [expr {$x + 0.3}] [expr {$y_mu_vss + 0.3}]
+via via2 $x $y_mu_vss 0.28 0.28
 rect m2 [expr {[lindex $x_vss_pd 0] - 0.3}] [expr {$y_mu_vss - 0.2}] [expr {$x_vss_left + 0.3}] [expr {$y_mu_vss + 0.2}]
 via via2 $x_vss_left $y_mu_vss 0.28 0.28
 
@@ -474,7 +482,20 @@ rect m2 [expr {$x_mh - 0.2}] $y_mh_gate [expr {$x_mh + 0.2}] [expr {$y_off + 0.2
 rect m2 [expr {$x_mu - 0.2}] [expr {$y_off - 0.2}] [expr {$x_mh + 0.2}] [expr {$y_off + 0.2}]
 rect m2 [expr {$x_mu - 0.2}] [expr {$y_off - 0.2}] [expr {$x_mu + 0.2}] $y_mu_gate
 
-# gd: the hold's drain, up on m3 to the pull-up's gd track
+# sense: the boost's gate and source, over to the follower's gate column
+# Its source and drain are 0.44 um apart, so their via1 get no side enclosure.
+via via1 $x_mb $y_mb_gate 0.5 0.26
+via1_column $x_mb_source $y_mb_diff 0.5
+rect m2 [expr {$x_mb_source - 0.13}] [expr {$y_mb_gate - 0.2}] [expr {$x_mb_source + 0.13}] [expr {$y_mb_diff + 0.25}]
+rect m2 [expr {$x_mb - 0.25}] [expr {$y_mb_gate - 0.2}] [expr {$x_sense + 0.2}] [expr {$y_mb_gate + 0.2}]
+via via2 $x_sense $y_mb_gate 0.28 0.28
+rect m3 [expr {$x_sense - 0.3}] [expr {$y_mb_gate - 0.3}] [expr {$x_sense + 0.3}] $y_mf_gate
+
+# gd: the boost's drain and the hold's, up on m3 to the pull-up's gd track
+via1_column $x_mb_drain $y_mb_diff 0.5
+via via2 $x_mb_drain $y_mb_diff 0.28 0.28
+rect m3 [expr {$x_mb_drain - 0.3}] [expr {$y_mb_diff - 0.3}] [expr {$x_mb_drain + 0.3}] [expr {$y_mu_gd + 0.3}]
+via via2 $x_mb_drain $y_mu_gd 0.28 0.28
 via via1 $x_mh_drain $y_mh_diff 0.26 0.5
 via via2 $x_mh_drain $y_mh_diff 0.28 0.28
 rect m3 [expr {$x_mh_drain - 0.3}] [expr {$y_mh_diff - 0.3}] [expr {$x_mh_drain + 0.3}] [expr {$y_mu_gd + 0.3}]
