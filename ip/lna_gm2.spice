@@ -26,20 +26,26 @@ XRD3 sd vss vss sky130_fd_pr__res_high_po_1p41 l=34
 * the pull-up's current.
 XMF vss sense gd gd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 * pull-up, 0.15 uA at ss_cold (in triode, gd 60 mV under vdd), 0.65 uA at tt, 1.5 uA at ff_hot
+* Its gate is the power-down inverter's output, at vss with the stage on.
 XMU gd off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
 * lna_bias holds ib at vss with en low. The inverter then lifts off, which turns the pull-up off
 * and holds gd, and so M2's gate, at vss.
-* The pfet's gate sits 0.31 to 0.47 V under vdd with the stage on, so it is long and leaks nanoamperes.
+* With the stage on the pfet's gate sits only 0.31 to 0.47 V under vdd, so it is long (a few pA).
+* Against the strong nfet the trip point is 0.35 to 0.39 V, well under ib's 0.79 V.
 XMXP off ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nfet at L = 0.5, so that it leaks little with ib at vss and still overrides the pfet
 XMXN off ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold, regular threshold and L = 0.5, so that its leakage with the stage on stays far below the pull-up's
+* hold, regular threshold at L = 0.5, so that it leaks 1 to 3 pA with the stage on, far under the
+* pull-up's 0.15 uA
 XMH gd off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wake boost, diode-connected from sense to gd
 * On wake gd starts at vss, the diode takes none of ib's current and sense rises towards vdd, so this
 * lifts gd to within a threshold of sense at ib's current instead of the pull-up's. With the stage on,
-* sense sits 0.14 to 0.4 V under gd and it is off.
+* sense sits 0.14 to 0.4 V under gd and it is off. Low threshold, so that gd gets further before
+* the pull-up takes over (M2's gate within 1% in 7.0 us at ss_cold, against 10.6 us without it).
 XMB gd sense sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate feed, about 60 kohm, far above the stage1 node impedance
