@@ -58,6 +58,8 @@ demo: layout
 	@grep -E '^row (gain_typ|nf|s11),' build/demo.log
 
 # each block's shortest bench once at the crossings of the ranges, outside CI; logs in build/crossings
+# rf runs without its mismatch samples there, which would be 20 runs a crossing; trim keeps them for the
+# trim window.
 CROSSING_CONFIG := signoff/crossings/eisvogel.toml
 CROSSING_CORNERS := ss_cold_hi ff_hot_lo ss_cold_rclow ff_hot_rchigh ss_hot_lo
 CROSSING_BENCHES := in_op amp_dc loop startup startup_slow trim rf quiet
@@ -66,7 +68,8 @@ crossings:
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
-	      signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$( [ $$bench = in_op ] && echo --schematic ) > build/crossings/$$bench.$$corner.log 2>&1; \
+	      signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$( [ $$bench = in_op ] && echo --schematic ) \
+	        $$( [ $$bench = rf ] && echo --samples 0 ) > build/crossings/$$bench.$$corner.log 2>&1; \
 	    done ) & \
 	done; wait
 	@signoff sim signoff/eisvogel.toml trim --corner ff_hot --samples 20 -j 3 > build/crossings/trim.ff_samples.log 2>&1 || true

@@ -413,3 +413,88 @@ the rest of X5 the drawn core. Both are built.
        0.05 dB budget, and its drop at ff_hot is 3.9 mV.
      - ``rf`` at tt with the footer and, by hand, with it shorted on the extracted lna_in (design
        notes, section "Power-down").
+
+Findings on the third revision: the specification over mismatch, gain control and standby
+-------------------------------------------------------------------------------------------
+
+With the macro drawn, the third revision judges every row that a mismatch sample can move over 20
+fixed-seed samples, then plans gain control and a standby mode. Y1 comes from runs of the landed
+chain with the samples (seeds 1 to 20) of ``signoff sim ... --samples 20``. Y2 to Y7 were found by
+hand calculation from the kit's model cards, the netlists and the measured figures, and nothing
+else was simulated in that part of the review. Y1 and Y2 are built. Y3 to Y7 concern gain control and
+standby, which are not built yet and stand in signoff/pending as gain_control and standby; their
+last column names the run that is planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - test or run
+   * - Y1
+     - tt, 20 samples, each trimmed on its own transistors: NF 4.64 to 5.27 dB (6 above 5.0), codes
+       5 to 15 (8 not reached), because M2's mirror spread 516 to 669 uA (sigma 5.9%) and the trim,
+       which aims the whole supply current, put that error into the pair. CI judged only IDD over
+       mismatch.
+     - serious
+     - M2 and its diode degenerated on nfet_01v8_lvt with res_high_po units and a 7.3 pF MIM bypass,
+       the diode's gate driven by a pfet follower, so that ib keeps its voltage for lna_bias. The
+       rows of the specification that a sample moves are judged over 20 samples.
+     - Own rows nf_mismatch, gain_mismatch, s11_mismatch, trim_reach_mismatch at tt and
+       idd_trim_mismatch_corners at the ss and ff processes, 20 samples each, in
+       signoff/eisvogel.toml; mirror_spread in signoff/lna_gm2.toml. In the signoff runs on commit
+       619d846: nf 4.609 to 4.965 dB, gain 35.24 to 36.42 dB, S11 -10.55 to -10.41 dB, IDD 1.306 to
+       1.346 mA (ss) and 1.462 to 1.505 mA (ff), mirror spread 1.42%, all met; 2 of 20 samples not
+       reached at code 15, pending.
+   * - Y2
+     - tt: with the fixed branches at 10 uA sigma the worst of 20 samples still sits near 5.0 dB,
+       degeneration lifts ib_gm2 towards lna_bias's output, and a larger diode alone stops near 1.5%.
+     - serious
+     - Degeneration only with lvt devices and a follower, which keeps ib at 0.79 to 0.83 V. Raising
+       the pair's share was tried with wider pairs and a smaller lna_buf sink (three sample runs in
+       doc/design_notes.md): the wider gate cost more noise than the current saved, so the pair stays
+       as landed and Lg moves to 10.6 nH. trim_reach_mismatch stays missed with three records.
+     - ``rf`` over 20 samples at tt for four configurations (design notes, section "The
+       specification over mismatch"); lna_bias's own row with the new lna_gm2 as its load, 1.58,
+       4.85 and 3.62% (signoff/lna_bias.toml on commit 619d846).
+   * - Y3
+     - Gain control by split cascodes alone gives exactly 18.06 dB and leaves the pair's and M2's
+       swing unchanged, so the lowest setting compresses near the highest's input level.
+     - serious
+     - Not built yet. The plan names the node that limits the lowest setting at each corner and acts
+       at or before M2 where that is M2's gate.
+     - Planned: p1db in the lowest setting at every corner, printing the swing at the gate and at
+       M2's gate (own row p1db_low).
+   * - Y4
+     - Standby with the footer alone lifts MN1's terminals by 0.5 to 0.8 V, and about 110 fC steps
+       the p-well by about 25 mV, faster than the follower.
+     - serious
+     - Not built yet. MN1's terminals are to stay within about 60 mV of their bias in standby.
+     - Planned: a chain transient toggling stby at codes 0 and 15 at ss_cold and ff_hot (own row
+       standby_pw_shift).
+   * - Y5
+     - Standby current with only the two 90 uA legs cut is about 81 uA against 80 uA, and releasing
+       the large mirror's gate costs about 0.9 us on wake.
+     - serious
+     - Not built yet. lna_gm2's new follower holds M2's gate at vss in power-down and wakes it on
+       ib's current; standby must hold or restore it within the wake budget.
+     - Planned: idd_standby and wake_standby_us at ss_cold and ff_hot, codes 0 and 15.
+   * - Y6
+     - S11 at the crossings misses at -7.79 dB (ss, res and cap low) and -7.99 dB (ff, res and cap
+       high), at opposite ends of the match, so Lg alone trades one for the other.
+     - moderate
+     - Not built yet, with gain control. Lg at 10.6 nH moves the ss end
+       further: -7.15 dB there and -8.93 dB at the ff crossing (``make crossings`` on commit 619d846).
+     - ``make crossings`` in every gain setting (pending row crossing_s11).
+   * - Y7
+     - Settling judged with a 2.44 GHz tone for about 1.2 us an event would take 2 to 4 CPU hours.
+     - moderate
+     - Settling is to be judged on the bias nodes with a short tone burst. The en-falling case of
+       the wake bench (own row sleep_us) already judges the supply current alone and runs in Gear
+       for 5 us at codes 0 and 15.
+     - Planned: one case of each mode timed at tt. sleep_us is 0.82 to 1.29 us over the corners
+       (signoff run on commit 619d846), and its two runs add about 3 s to the 40 s wake bench at tt
+       (hand runs of the deck).

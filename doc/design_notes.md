@@ -5,6 +5,171 @@ at a row that is still missed. Every figure names the run that gave it and says 
 from the schematic or from extracted leaves. Runs named `signoff sim` were made on the working tree
 while designing, one bench at a time.
 
+## The specification over mismatch
+
+Twenty fixed-seed mismatch samples of the landed chain at tt (commit f7d8932, `signoff sim
+signoff/eisvogel.toml rf --corner tt --samples 20`, each sample trimmed on its own transistors) gave
+a noise figure of 4.64 to 5.27 dB, with 6 samples above 5.0 dB, and 8 samples ended at code 15 with
+trim_reached = 0. The trim aims the whole supply current at 1.40 mA and the pair is the only branch
+that moves with the code, so every error of the fixed branches lands in the pair. M2's mirror,
+whose diode was 3 fingers of 3 by 0.15 um, spread 516 to 669 uA on lna_gm2 alone (sigma 5.9%) and
+carried most of that error (design review, findings Y1 and Y2).
+
+The rows over mismatch now sit in signoff/eisvogel.toml with `samples = 20`: nf_mismatch,
+gain_mismatch, s11_mismatch and trim_reach_mismatch at tt, and idd_trim_mismatch_corners at the
+slow and fast processes. signoff/lna_gm2.toml holds mirror_spread on the extracted cell.
+
+### M2's mirror
+
+A larger diode alone cannot reach 2%, because M2's own 8.55 um2 already gives about 1.5%. So M2
+and its diode are degenerated: both are nfet_01v8_lvt, each finger has one 1.41 um res_high_po unit
+of 34 um in its source (19 units on M2's source node s2, 3 on the diode's), and four 30 um MIM units
+(about 7.3 pF, 9 ohm at 2.44 GHz) bypass s2. At 0.24 V across the units and gm/I of about 16 /V,
+1 + gm R is about 4.9. The units keep the ratio by construction, and at 1.41 um they match to about
+0.2%.
+
+The degeneration lifts the diode's gate by the drop, and the lvt threshold gives back only about
+70 mV at L = 0.15 um. With the diode's gate on ib, ib sat at 1.018 V at ss_cold and lna_bias's 2880
+um output had 0.15 V of V_SD, so its error there was 8.31% against 5%. A pfet follower (MF, 160 um
+in its own n-well) therefore drives the diode's gate gd from the sense node below Ri, and a weak
+pull-up (MU, 1 by 3 um) biases it. ib then only has to clear the replica cascode, and it sits at
+0.79 to 0.83 V over the corners, as the plain diode did. M2's cascode and the replica moved to lvt
+as well, so that M2 keeps 0.15 V of V_DS at ss_cold.
+
+| attempt | change | figures |
+|---|---|---|
+| landed | nfet_01v8 diode, 3 fingers | 516 to 669 uA, sigma 5.9% (extracted) |
+| 1 | lvt, 0.20 V of degeneration, diode's gate on ib (schematic) | sigma 2.0%, ib 1.018 V at ss_cold, lna_bias 8.31% there |
+| 2 | follower 20/0.15 with a 0.42/8 pull-up (schematic) | sigma 2.17%; with a 40 um follower lna_bias reached 5.23% at ff_hot, because ib fell to 0.5 V |
+| 3 | Ri lifts ib by 0.14 V, 34 um units, first drawing | sigma 1.43% extracted, the chain's nf at tt 4.907 dB at code 11 |
+| 4 | replica 49 um, follower 160 um, 7.3 pF bypass | sigma 1.69% extracted (554 to 585 uA), nf at tt 4.839 dB |
+
+The figures of attempts 1 and 2 are from `signoff sim signoff/lna_gm2.toml mirror --corner tt
+--samples 20 --schematic` and `signoff sim signoff/lna_bias.toml mirror --corner C`, those of 3 and
+4 from `signoff run signoff/lna_gm2.toml` on the extracted cell and `signoff sim
+signoff/eisvogel.toml rf --corner tt`. The spread of attempt 4 is higher than that of attempt 3
+although the mirror's devices are the same size, because the redrawn cell lists its devices in
+another order and so draws their mismatch in another order.
+
+On the extracted cell M2 carries 570.2, 568.7 and 573.5 uA at tt, ss_cold and ff_hot (557 to 616),
+ib sits at 0.790, 0.834 and 0.827 V, and M2's V_DS is 0.292, 0.150 and 0.447 V. lna_bias's own row
+stays at 1.58, 4.85 and 3.62%, and its lna_gm2 leg improved from 85.66 to 86.18 uA at ss_cold.
+
+### lna_gm2 in power-down
+
+The first drawing of the follower left its pull-up MU with the gate on vss, so it stayed on with en
+low. lna_bias holds ib_gm2 at vss in power-down, which puts sense and the follower's gate at vss, so
+MU's current flowed through the follower and gd settled where the follower carried it (0.39 V at
+tt, 0.48 V at ss_cold, 0.25 V at ff_hot). At ff_hot that let M2 and its diode conduct, and idd_off
+rose from 0.033 to 3.36 uA (`signoff sim signoff/eisvogel.toml idd_off --corner ff_hot` on commit
+e1b5134).
+
+A small inverter on ib (pfet 1 by 8 um, nfet 1 by 0.5 um) now drives MU's gate, and an nfet (1 by
+0.5 um) holds gd at vss with the inverter's output. With the stage on, ib sits at 0.79 to 0.83 V and
+the output stays at vss, so MU works as before. In power-down the output rises to vdd, MU is off and
+M2's gate is at vss. Because gd now wakes from vss, MU alone took 10.6 us at ss_cold to bring M2's
+gate within 1% (hand runs of the wake deck of a run folder). A diode-connected lvt nfet (1 by
+0.15 um) from sense to gd carries ib's current into gd while the diode is starved and brings that
+to 7.0 us. With the stage on it is reverse-biased by 0.14 to 0.4 V, and M2's current does not move.
+The wake figures stay where the p-well sets them.
+
+### The pair's share
+
+The plan asked for about 25 uA more in the pair after trim at tt as well. lna_buf's sink at 18
+fingers instead of 19 gives the trimmed pair 22 uA, but the landed pair then needs more than code 15
+at tt, so the pair must widen. The pair's current after trim is the target less the fixed branches
+whatever its width, so the width only moves the code, and at a given current its gate costs noise.
+The nominal runs (`signoff sim signoff/eisvogel.toml BENCH --corner C --samples 0`, extracted RF
+leaves, the landed lna_gm2, on the pair's branch while it was designed) gave:
+
+| pair (MN1/MP1 fingers), sink, Lg | code at tt | pair after trim | nf at tt | IDD after trim, ff / ss process |
+|---|---|---|---|---|
+| 24/48, 19, 10.8 nH (landed) | 12 | 152 uA | 4.84 dB | 1.4898 / 1.3284 mA |
+| 24/48, 18, 10.8 nH | 15, not reached | 180 uA | 4.64 dB | 1.4676 / 1.3063 mA |
+| 26/52, 18, 10.1 nH | 13 | 174 uA | 4.80 dB | 1.4867 / 1.3133 mA |
+| 27/54, 18, 9.9 nH | 12 | 171 uA | 4.93 dB | 1.4962 / 1.3168 mA |
+| 28/56, 18, 9.5 nH | 11 | 168 uA | 4.98 dB | 1.5057 / 1.3203 mA |
+
+Ratios of 40/40 and MN1 lengths of 0.18 and 0.35 um were worse. For a trim on code 11, IDD at the ff
+process and code 0 comes to about 1.409 mA plus 0.573 times the pair's current at tt, whichever
+fixed branch gives the current up.
+
+With the degenerated mirror in place, 20 samples at tt (`signoff sim signoff/eisvogel.toml rf
+--corner tt --samples 20`) decided it:
+
+| configuration | nominal code, nf | nf over 20 samples | above 5.0 dB | code 15 not reached |
+|---|---|---|---|---|
+| landed pair, sink 19, Lg 10.8 nH (commit 0f6dee0) | 12, 4.839 dB | 4.648 to 4.996 dB | 0 | 2 |
+| 26/52, sink 18, Lg 10.1 nH (commit e1b5134) | 14, 4.733 dB | 4.625 to 5.058 dB | 1 | 2 |
+| 28/56, sink 18, Lg 9.5 nH | 12, 4.912 dB | 4.722 to 5.108 dB | 5 | 1 |
+| landed pair, sink 19, Lg 10.6 nH (chosen, before lna_gm2's power-down devices) | 12, 4.785 dB | 4.591 to 4.945 dB | 0 | 2 |
+| the same with them (`signoff run signoff/eisvogel.toml` on commit 619d846) | 12, 4.785 dB | 4.609 to 4.965 dB | 0 | 2 |
+
+The pair and lna_buf therefore stay as landed, and Lg moves to 10.6 nH, which takes 0.05 dB off
+every sample at the cost of S11 margin at ss_cold (-8.39 against -8.92 dB in `signoff sim
+signoff/eisvogel.toml rf --corner ss_cold`; -10.66 dB at ff_hot). In the 20-sample trim bench on
+commit e1b5134 (the 26/52 pair) the fixed branches spread by sigma 11.2 uA: M2 7.0, lna_buf's sink 4.9 and the rest
+2.0 uA, with lna_buf and the rest correlated by 0.83. The common part is lna_bias's large mirror
+reference, whose error moves both 90 uA legs, M2 and the sink together. The pair spreads by 14.8 uA,
+more than the fixed branches, because the trim extrapolates log(IDD) beyond code 12, where the fixed
+1.25 mA makes it flatter than the pair's own log, and it picks too high a code.
+
+trim_reach_mismatch stays missed, with 2 of 20 samples ending at code 15 with trim_reached = 0, and
+stands in signoff/pending with its three records ("trim_reach_mismatch, attempt 1: M2's mirror
+degenerated", "attempt 2: the pair's share raised with a wider pair" and "attempt 3: a pair wide
+enough for a nominal code of 12"). Both samples draw more than 1.40 mA at code 15, so the miss is the
+trim's extrapolation and not the current. What remains is lna_bias's common reference error, about
+a third of the fixed branches' spread, which needs a larger reference mirror than the cell holds now.
+
+### Crossings
+
+`make crossings` on commit 619d846 (rf at the crossings without its mismatch samples, since those
+would be 20 runs a crossing; trim with its 20 samples) gave the trim window held in every sample at
+every crossing: 1.279 to 1.323 mA at the ss process with res and cap low and 1.473 to 1.511 mA at the
+ff process with res and cap high, where commit d7b9ace had 5 and 3 of 20 samples outside. The fixed
+branches' smaller spread did that. S11 at the ss crossing with res and cap low moved from -7.79 to
+-7.15 dB with Lg at 10.6 nH, while the ff crossing with res and cap high now holds at -8.93 dB, so
+crossing_s11 stays pending with the gain-control work, which must hold -8 dB there in every setting.
+The noise figure still misses at the three ss crossings (5.48, 6.79 and 5.77 dB), as at ss_cold.
+The 100 us supply ramp with en tied high overshoots by 18.4 to 59.5 mV at code 0 at the crossings.
+
+### Open points
+
+- The two samples that miss trim_reach_mismatch carry more than 1.40 mA at code 15. The remaining
+  spread is a third lna_bias's common reference error, which a larger large-mirror reference would
+  cut, at the cost of lna_bias's area and of headroom at ss_cold, where its own row has 0.15 percentage points left.
+- S11 at ss_cold has 0.39 dB of margin with Lg at 10.6 nH, against 0.92 dB at 10.8 nH.
+- M2's source bypass lowered K at ff_hot from about 34 to 28.7.
+- lna_gm2's follower wakes M2's gate from vss in about 7 us at ss_cold, inside the p-well's wake
+  time. A standby that keeps the p-well must hold or restore that gate faster.
+
+### The core re-placed
+
+The new lna_gm2 is 97 by 110 um against 67 by 42 um. Its source bypass hangs 68 um below the mirror
+row, and its follower block sits left of the ring, which the core mirrors to the right. The RF row
+therefore stands 12 um above the tracks over the rails instead of 2 um, lna_buf moved right of the
+follower block, and the core grew from 258 by 349 um to 281 by 359 um. lna_gm2's vdd and ib now drop
+beside the bypass on m4, and its vss comes from the bypass's bottom-plate sheet. The first drawing
+failed DRC twice, on an m3 pad under ib's stacked vias (met3.6) and on two via4 on the vdd rail
+0.3 um apart (via4.2), where lna_buf's vdd drop landed next to the channel's. `make wiring` on the
+re-placed layout then moved the tank's wire load from 2.6 to 5.2 fF, since the tank now runs over the
+follower block to lna_buf, and the output's from 1.9 to 1.0 fF. With it the chain's gain peaks at
+2.450 GHz at tt (wide sweep of the signoff run on commit 619d846), so Ld stays at 8.6 nH.
+
+### The abstract and entering power-down
+
+Magic's `lef write -hide` still gave each pin its whole straight run on its own layer (78 um for
+rfin), and obstructed each layer only as far as its own paint, which left met4 open over fbb_amp.
+`-pinonly` cuts each pin to its label, and the cell's OBS_BBOX property spreads the obstruction over
+the whole cell on every metal. vdd and vss are labelled at both ends of their rails only. The LEF fell
+from 11,092 lines (493 kB) to 193 lines (4.5 kB).
+
+The wake bench gained en falling from the settled macro at codes 0 and 15. With the default
+trapezoidal integration the supply current alternated in sign from one step to the next after the
+edge, by about 1 uA at ss_cold, so ss_cold at code 15 never read under 1 uA and tt read 1.84 us. The
+case now runs in Gear, where the decay is smooth and matches the trapezoidal run's average. The post
+script also checks that the macro had settled before the edge and that the pins spell the code.
+
 ## The core drawn
 
 layout/eisvogel_core.tcl places the seven drawn leaves as subcells and joins them with straight
@@ -100,8 +265,9 @@ for its three corners, with one rf run a corner.
 
 - Magic wrote the core's FIXED_BBOX at twice its size, so the first LEF was 516 by 698 um. The
   script sets no FIXED_BBOX, and the LEF takes the layout's own bounding box.
-- The LEF lists each pin's whole net, down to li1 inside the leaves, so it is about 490 kB. signoff's
-  LEF check passes it (every piece of metal under a PIN or an OBS).
+- The LEF listed each pin's whole net, down to li1 inside the leaves, so it was about 490 kB.
+  signoff's LEF check passed it (every piece of metal under a PIN or an OBS). It is now an abstract
+  (section "The abstract and entering power-down").
 
 ### Open points
 
