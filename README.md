@@ -159,17 +159,17 @@ extracted core itself, with the inductors in the bench, for gain, nf, s11, k_min
 Keeping those three as schematics holds the chain's run time. One trim run at tt took a median of
 30.3 s with lna_buf and rf_dcblock extracted against 26.0 s before them (commit b765595), and one
 iip3 run at tt 60.4 s against 62.7 s, over three paired whole-process runs of each `signoff sim
-signoff/eisvogel.toml BENCH --corner tt`. The whole of CI took 12.8 minutes in the CI run of commit
-e381a41, with the core, against 7.1 minutes in the CI run of commit 1555854, before it. In the
-first the core's own configuration took 26 s for DRC, 17 s for LVS, 17 s for extraction, 4 s for
-the LEF check, 101 s for the three rf runs and 15 s for its fault, and the chain's spec items 459 s.
-Both are single runs on a shared machine, so their times are rough.
+signoff/eisvogel.toml BENCH --corner tt`. The whole of CI took 14.8 minutes in the CI run of commit
+daf4cf6 (`bash .ci/run` in a fresh clone with an empty HOME), with the rows over mismatch, against
+12.8 minutes in the CI run of commit e381a41, before them. In the first the chain's spec items took
+552 s, 20 rf runs and 40 more trim runs among them, and the core's three rf runs 111 s. Both are
+single runs on a shared machine, so their times are rough.
 
 ## Results
 
 The tables hold the figures of `signoff run signoff/eisvogel.toml` and `signoff run
 signoff/eisvogel_core.toml` on commit 619d846, on 2026-12-24. The verdicts were SIGNOFF OPEN for
-the chain (36 of 39 spec items, all three planted faults caught) and SIGNOFF OPEN for the core (DRC,
+the chain (34 of 37 spec items, all three planted faults caught) and SIGNOFF OPEN for the core (DRC,
 LVS, LEF and its feedback fault passed, 5 of 6 spec items). In the chain's rows lna_in, lna_gm2,
 lna_buf and rf_dcblock are the extracted layouts (capacitance only), and lna_bias, fbb_dac and
 fbb_amp are schematics, with the drawn core's wire loads on every net between leaves. signoff's own
