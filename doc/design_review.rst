@@ -455,8 +455,9 @@ last column names the run that is planned.
      - serious
      - Degeneration only with lvt devices and a follower, which keeps ib at 0.79 to 0.83 V. Raising
        the pair's share was tried with wider pairs and a smaller lna_buf sink (three sample runs in
-       doc/design_notes.md): the wider gate cost more noise than the current saved, so the pair stays
-       as landed and Lg moves to 10.6 nH. trim_reach_mismatch stays missed with three records.
+       the design notes, section "The pair's share"): the wider gate cost more noise than the
+       current saved, so the pair stays as landed and Lg moves to 10.6 nH. trim_reach_mismatch stays
+       missed with three records.
      - ``rf`` over 20 samples at tt for four configurations (design notes, section "The
        specification over mismatch"); lna_bias's own row with the new lna_gm2 as its load, 1.58,
        4.85 and 3.62% (signoff/lna_bias.toml on commit 619d846).

@@ -251,7 +251,7 @@ The wake bench prints the p-well's lowest value after en falls as pw_min_v: -0.8
 The rf bench also prints each block's part of the noise factor F. At tt F = 3.01, of which the source
 gives 1, the pair 1.01 (the power-down footer's noise included), Lg's loss 0.42, Rf 0.05, L3 0.15,
 lna_gm2 0.35, Ld and lna_buf 0.03. On the flat core it can tell only the pair (found by its nets),
-the inductors and the rest of the core apart. doc/design_notes.md records the attempts at the rows
+the inductors and the rest of the core apart. The design notes record the attempts at the rows
 over mismatch, what extraction moved, the attempts at nf and s11, the change that met nf at tt, the
 footer's cost, and the crossings of the ranges.
 
