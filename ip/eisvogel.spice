@@ -5,12 +5,12 @@
 
 * gain chain
 Xdcb rfin rfdc rf_dcblock
-Xin gate stage1 pw en vdd vss lna_in
+Xin gate stage1 pw ib_in en vdd vss lna_in
 Xgm2 inter tank ib_gm2 vdd vss lna_gm2
 Xbuf tank out ib_buf vdd vss lna_buf
 
 * body-bias path
-Xbias iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss lna_bias
+Xbias iref ib_gm2 ib_buf ib_dac ib_amp ib_in en vdd vss lna_bias
 Xdac ib_dac tap b3 b2 b1 b0 vdd vss fbb_dac
 Xamp tap inn pw ib_amp en vdd vss fbb_amp
 

@@ -1,5 +1,5 @@
 * lna_bias: 10 uA reference mirrored to the gain stages' diodes, the DAC and the op-amp
-.subckt lna_bias iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss
+.subckt lna_bias iref ib_gm2 ib_buf ib_dac ib_amp ib_in en vdd vss
 
 * reference diode and sinks
 * L = 8 for matching (about 0.26% of current a device) and small DIBL. Rn drops the diode's
@@ -8,6 +8,8 @@ XRn iref nsw vss sky130_fd_pr__res_high_po_0p35 l=19.1
 XMNR nref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 10 uA for the small pfet mirror
 XMNS pgate ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 10 uA sunk from lna_in's current floor
+XMNF ib_in ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 20 uA for the large pfet mirror
 XMNQ qgate ngate vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
