@@ -63,11 +63,13 @@ demo: layout
 CROSSING_CONFIG := signoff/crossings/eisvogel.toml
 CROSSING_CORNERS := ss_cold_hi ff_hot_lo ss_cold_rclow ff_hot_rchigh ss_hot_lo
 CROSSING_BENCHES := in_op amp_dc loop startup startup_slow trim rf quiet
+# typical and fast transistors cold at low supply, for rf alone
+CROSSING_RF_CORNERS := tt_cold_lo ff_cold_lo
 
 crossings:
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  ( for corner in $(CROSSING_CORNERS); do \
+	  ( for corner in $(CROSSING_CORNERS) $$( [ $$bench = rf ] && echo $(CROSSING_RF_CORNERS) ); do \
 	      signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$( [ $$bench = in_op ] && echo --schematic ) \
 	        $$( [ $$bench = rf ] && echo --samples 0 ) > build/crossings/$$bench.$$corner.log 2>&1; \
 	    done ) & \

@@ -16,7 +16,8 @@ Xamp tap inn pw ib_amp en vdd vss fbb_amp
 
 * The drawn core's wiring is its metal, so this is empty in its LVS schematic. The chain, whose
 * leaves are simulated one by one, fills it with the core's wire loads.
-Xwiring rfin rfdc gate stage1 inter tank out iref en b3 b2 b1 b0 pw inn tap ib_gm2 ib_buf ib_dac ib_amp vss
+Xwiring rfin rfdc gate stage1 inter tank out iref en b3 b2 b1 b0 pw inn tap ib_gm2 ib_buf ib_dac ib_amp ib_in
++ vss
 + eisvogel_wiring
 .ends eisvogel_core_open
 
