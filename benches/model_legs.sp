@@ -8,7 +8,10 @@ Iref vdd iref 10u
 .include benches/code_pins.inc
 
 * bias and body-bias path, the follower closed on its output as in the top
-Xbias iref ib_gm2_m ib_buf_m ib_dac ib_amp vdd vdd 0 lna_bias
+Xbias iref ib_gm2_m ib_buf_m ib_dac ib_amp ib_in vdd vdd 0 lna_bias
+* lna_in's floor sink, at 0.5 V
+Vin_ib n_in ib_in 0
+Vin n_in 0 0.5
 Xdac ib_dac tap b3 b2 b1 b0 vdd 0 fbb_dac
 Xamp tap pw pw ib_amp vdd vdd 0 fbb_amp
 

@@ -13,7 +13,7 @@ set msg_nf 40
 # Drain order along each row, one letter for each drain diffusion and its two fingers. Every device
 # is symmetric about the row's centre, and the sources between them are all on the rail. Each
 # mirror is drawn as two equal rows of this order.
-set sink_order {Q R S Q Q S R Q}
+set sink_order {Q S R F Q Q F R S Q}
 set small_order {D A R D A R R A D R A D}
 
 # Q at four places in each half and G and B alternating between them, the second half mirroring
@@ -50,6 +50,11 @@ proc via {kind x y {w 0.4} {h 0.4}} {
 proc pitch {l} {
     set half [expr {round(max($l, 0.185) / 2.0 * 200) / 200.0}]
     return [expr {2 * $half + 2 * 0.145}]
+}
+
+# width of a guarded device, ring to ring
+proc row_width {l nf} {
+    return [expr {$nf * [pitch $l] + 2 * 0.835}]
 }
 
 # A guarded device with its lower left corner at x y. Returns its box, the x of every diffusion
@@ -113,16 +118,18 @@ proc dummy_tie {device k} {
     rect m1 [expr {min($xc, $xg) - 0.115}] [expr {$yp - 0.115}] [expr {max($xc, $xg) + 0.115}] [expr {$yp + 0.115}]
 }
 
-# Columns onto an m2 bar at height y, run left to x_end.
+# Columns onto an m2 bar at height y, which reaches left at least to x_end.
 proc bar {device ks y x_end {h 0.6}} {
     set columns [dict get $device columns]
+    set x_first $x_end
     set x_last $x_end
     foreach k $ks {
         set x [lindex $columns $k]
         via via1 $x $y 0.26 [expr {$h - 0.1}]
+        set x_first [expr {min($x_first, $x - 0.13)}]
         set x_last [expr {max($x_last, $x)}]
     }
-    rect m2 $x_end [expr {$y - $h / 2}] [expr {$x_last + 0.13}] [expr {$y + $h / 2}]
+    rect m2 $x_first [expr {$y - $h / 2}] [expr {$x_last + 0.13}] [expr {$y + $h / 2}]
 }
 
 # Gates of the listed fingers joined by an m1 bar over their upper or lower contacts, lifted to m2
@@ -138,16 +145,18 @@ proc gate_bar {device fingers side x_end} {
 }
 
 # Gates of single fingers lifted to m2 on their own contacts, for rows whose fingers belong to
-# different gate nets.
+# different gate nets. The m2 run reaches left at least to x_end.
 proc gate_pads {device fingers side x_end} {
     set y [dict get $device [expr {$side eq "high" ? "pad_high" : "pad_low"}]]
+    set x_first $x_end
     set x_last $x_end
     foreach k $fingers {
         set x [finger_x $device $k]
         via via1 $x $y 0.26 0.26
+        set x_first [expr {min($x_first, $x - 0.13)}]
         set x_last [expr {max($x_last, $x)}]
     }
-    rect m2 $x_end [expr {$y - 0.18}] [expr {$x_last + 0.13}] [expr {$y + 0.18}]
+    rect m2 $x_first [expr {$y - 0.18}] [expr {$x_last + 0.13}] [expr {$y + 0.18}]
     return $y
 }
 
@@ -156,14 +165,14 @@ load lna_bias
 cellname delete (UNNAMED)
 
 # trunks on m3 in a channel left of the devices, one for each net
-set nets {vss vdd en enb iref nsw nref ngate pgate pdrain qgate qdrain ib_gm2 ib_buf ib_dac ib_amp}
+set nets {vss vdd en enb iref nsw nref ngate pgate pdrain qgate qdrain ib_gm2 ib_buf ib_dac ib_amp ib_in}
 set x_trunk [dict create]
 set i 0
 foreach net $nets {
     dict set x_trunk $net [expr {0.5 + $i}]
     incr i
 }
-set x_dev [expr {[llength $nets] + 1.5}]
+set x_dev [expr {[llength $nets] + 0.5}]
 set taps [dict create]
 foreach net $nets {
     dict set taps $net {}
@@ -206,10 +215,17 @@ proc rail_columns {nf} {
 }
 
 # nfet sinks: two equal rows, each with a dummy at both ends
+# The rows are wider than the mirrors. They end flush with the large mirror and reach left under
+# the trunks and past the origin, which keeps the trunks, the ports and the cell's right side where
+# eisvogel_core expects them.
 set sink_nf [expr {2 * [llength $sink_order] + 2}]
+set small_nf [expr {2 * [llength $small_order] + 2}]
+set large_nf [expr {2 * [llength [large_order]] + 2}]
+set x_right [expr {$x_dev + [row_width $mirror_l $small_nf] + 2 + [row_width $mirror_l $large_nf]}]
+set x_sink [expr {$x_right - [row_width $sink_l $sink_nf]}]
 set y 0
 foreach row {1 2} {
-    set d [place XSINK$row sky130_fd_pr__nfet_01v8 $x_dev $y $sink_finger $sink_l $sink_nf]
+    set d [place XSINK$row sky130_fd_pr__nfet_01v8 $x_sink $y $sink_finger $sink_l $sink_nf]
     set yc [dict get $d yc]
     lassign [dict get $d box] - - x1 y1
     ring_bridge $d left [expr {$yc - 2}] [expr {$yc + 2}]
@@ -217,10 +233,11 @@ foreach row {1 2} {
     dummy_tie $d 0
     dummy_tie $d [expr {$sink_nf - 1}]
     bar $d [rail_columns $sink_nf] [expr {$yc - 1.8}] [tap vss [expr {$yc - 1.8}]] 0.5
-    bar $d [drain_columns $sink_order R] [expr {$yc - 0.6}] [tap nref [expr {$yc - 0.6}]] 0.5
-    bar $d [drain_columns $sink_order S] [expr {$yc + 0.6}] [tap pgate [expr {$yc + 0.6}]] 0.5
+    bar $d [drain_columns $sink_order R] [expr {$yc - 0.9}] [tap nref [expr {$yc - 0.9}]] 0.5
+    bar $d [drain_columns $sink_order S] [expr {$yc}] [tap pgate [expr {$yc}]] 0.5
+    bar $d [drain_columns $sink_order F] [expr {$yc + 0.9}] [tap ib_in [expr {$yc + 0.9}]] 0.5
     bar $d [drain_columns $sink_order Q] [expr {$yc + 1.8}] [tap qgate [expr {$yc + 1.8}]] 0.5
-    gate_pads $d [drain_fingers $sink_order {S Q}] high [tap ngate [dict get $d pad_high]]
+    gate_pads $d [drain_fingers $sink_order {S F Q}] high [tap ngate [dict get $d pad_high]]
     gate_pads $d [drain_fingers $sink_order R] low [tap iref [dict get $d pad_low]]
     set y [expr {$y1 + 1.2}]
 }
@@ -299,8 +316,6 @@ foreach {name device w l drain gate rail} {
 # pfet mirrors in two rows, the small one nearer the trunks, each with a dummy at both ends
 # The levels of the m2 bars are shared by both mirrors, and each net has its own.
 set y [expr {$y + 0.5}]
-set small_nf [expr {2 * [llength $small_order] + 2}]
-set large_nf [expr {2 * [llength [large_order]] + 2}]
 foreach row {1 2} {
     set small [place XSMALL$row sky130_fd_pr__pfet_01v8 $x_dev $y $mirror_finger $mirror_l $small_nf]
     set large [place XLARGE$row sky130_fd_pr__pfet_01v8 [expr {[lindex [dict get $small box] 2] + 2}] $y $mirror_finger $mirror_l $large_nf]
@@ -326,7 +341,8 @@ foreach row {1 2} {
     set fingers {}
     for {set k 1} {$k < $large_nf - 1} {incr k} { lappend fingers $k }
     gate_bar $large $fingers low [tap qgate [dict get $large pad_low]]
-    set y [expr {[lindex [dict get $large box] 3] + 2}]
+    set y_top [lindex [dict get $large box] 3]
+    set y [expr {$y_top + 2}]
 }
 
 # trunks, each a little below its lowest tap for the port's label
@@ -335,18 +351,26 @@ dict for {net ys} $taps {
     rect m3 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
 
-# ports
-proc port_label {name index} {
-    global x_trunk taps
+# ib_in's trunk runs on up to the top edge, the side that faces lna_in in the core
+set x [dict get $x_trunk ib_in]
+rect m3 [expr {$x - 0.25}] [expr {[tcl::mathfunc::max {*}[dict get $taps ib_in]] + 0.3}] [expr {$x + 0.25}] $y_top
+
+# ports, each at its trunk's lower end but ib_in at its upper one
+proc port_label {name index y} {
+    global x_trunk
     set x [dict get $x_trunk $name]
-    set y [expr {[tcl::mathfunc::min {*}[dict get $taps $name]] - 0.7}]
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c metal3
     port make $index
 }
 set index 1
-foreach name {iref ib_gm2 ib_buf ib_dac ib_amp en vdd vss} {
-    port_label $name $index
+foreach name {iref ib_gm2 ib_buf ib_dac ib_amp ib_in en vdd vss} {
+    if {$name eq "ib_in"} {
+        set y [expr {$y_top - 0.5}]
+    } else {
+        set y [expr {[tcl::mathfunc::min {*}[dict get $taps $name]] - 0.7}]
+    }
+    port_label $name $index $y
     incr index
 }
 
