@@ -13,7 +13,12 @@ Rs src rfin 50
 Xdcb rfin rfdc rf_dcblock
 Xind rfdc gate stage1 inter tank vdd eisvogel_inductors
 Vmeas gate gin dc 0
-Xin gin stage1 pw vdd vdd vss lna_in
+Xin gin stage1 pw ib vdd vdd vss lna_in
+
+* lna_bias's 10 uA sink on ib
+Iref vdd ref 10u
+XMref ref ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMsink ib ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * p-well at the DAC tap (k + 1) x 25 mV
 Vpw pwsrc 0 {(code+1)*25m}

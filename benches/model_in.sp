@@ -8,16 +8,24 @@ Vpw pw 0 {pw_v}
 
 * copy a drives port 1 and copy b port 2, each port through 1 uF that leaves the DC free; the other
 * port is an AC short
-Xa ina outa pw vdd vdd 0 lna_in
+Xa ina outa pw iba vdd vdd 0 lna_in
 C1a ina p1a 1u
 V1a p1a 0 dc 0 ac 1
 C2a outa p2a 1u
 V2a p2a 0 dc 0 ac 0
-Xb inb outb pw vdd vdd 0 lna_in
+Xb inb outb pw ibb vdd vdd 0 lna_in
 C1b inb p1b 1u
 V1b p1b 0 dc 0 ac 0
 C2b outb p2b 1u
 V2b p2b 0 dc 0 ac 1
+
+* lna_bias's 10 uA sink, one for each copy's ib
+Irefa vdd refa 10u
+XMrefa refa refa 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMsinka iba refa 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+Irefb vdd refb 10u
+XMrefb refb refb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMsinkb ibb refb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * short-circuit noise currents of copy a, as voltages across 1 ohm without noise
 H1 n1 0 V1a 1

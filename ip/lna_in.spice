@@ -28,8 +28,11 @@ XRg in rg vss sky130_fd_pr__res_high_po_0p35 l=60
 * nw can fall no lower than one V_SG above ib, about 0.45 V of forward bias at 1.14 V, where the
 * junction still carries well under 1 nA at 0 C.
 XMPF vss ib nw nw sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XRu1 vdd ru vss sky130_fd_pr__res_high_po_0p35 l=100
-XRu2 ru nw vss sky130_fd_pr__res_high_po_0p35 l=100
+* Ru, 200 um in all, is drawn as four segments beside the vdd trunk.
+XRu1 vdd ru1 vss sky130_fd_pr__res_high_po_0p35 l=50
+XRu2 ru1 ru2 vss sky130_fd_pr__res_high_po_0p35 l=50
+XRu3 ru2 ru3 vss sky130_fd_pr__res_high_po_0p35 l=50
+XRu4 ru3 nw vss sky130_fd_pr__res_high_po_0p35 l=50
 * ib to vdd with en low, when lna_bias's sink is off and the pair floats
 XMPH ib en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
