@@ -72,6 +72,7 @@ set y_ib_gm2 [expr {$y_vdd + 3.5}]
 set y_ib_buf [expr {$y_ib_gm2 + 1.5}]
 set y_en [expr {$y_ib_buf + 1.5}]
 set y_pw [expr {$y_en + 1.5}]
+set y_ib_in [expr {$y_pw + 1.5}]
 
 # RF row, lna_in upside down so that its gate and drain trunks end near the top edge
 # It stands 12 um above the upper track, so that lna_gm2's source bypass clears the tracks.
@@ -231,6 +232,15 @@ via via3 $x_en_out $y_en_pin 0.32 0.32
 hwire m3 $y_en_pin $x_en_out $right 0.3
 lassign [at Xbias 4.5 0.0] x y_iref
 hwire m3 $y_iref [expr {$x - 0.25}] $right 0.3
+
+# lna_bias's ib_in up on m4 past the rails and tracks, then along its own track to lna_in's ib
+lassign [at Xbias 16.5 123.2] x y
+via via3 $x $y 0.32 0.32
+vwire m4 $x $y $y_ib_in
+via via3 $x $y_ib_in 0.32 0.32
+lassign [at Xin 17.5 94.0] x_ib_in y_top
+hwire m3 $y_ib_in [expr {$x_ib_in - 0.2}] [expr {$x + 0.2}] 0.4
+vwire m3 $x_ib_in [expr {$y_ib_in - 0.2}] $y_top 0.4
 
 # ib_dac across the trunks on m4 to the string's top
 lassign [at Xdac 19.2 -5.0] x_itop y
