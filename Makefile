@@ -63,8 +63,8 @@ demo: layout
 CROSSING_CONFIG := signoff/crossings/eisvogel.toml
 CROSSING_CORNERS := ss_cold_hi ff_hot_lo ss_cold_rclow ff_hot_rchigh ss_hot_lo
 CROSSING_BENCHES := in_op amp_dc loop startup startup_slow trim rf quiet
-# typical and fast transistors cold at low supply, for rf alone
-CROSSING_RF_CORNERS := tt_cold_lo ff_cold_lo
+# typical and fast transistors at the ends of supply and temperature, for rf alone
+CROSSING_RF_CORNERS := tt_cold_lo ff_cold_lo tt_cold_hi tt_hot_lo tt_hot_hi ff_cold_hi
 
 crossings:
 	@mkdir -p build/crossings
