@@ -499,3 +499,9 @@ last column names the run that is planned.
      - Planned: one case of each mode timed at tt. sleep_us is 0.82 to 1.29 us over the corners
        (signoff run on commit 619d846), and its two runs add about 3 s to the 40 s wake bench at tt
        (hand runs of the deck).
+   * - Y8
+     - tt and ff, 1.14 V, 0 C: pair 37 and 57 uA, NF 6.14 and 5.62 dB at the trimmed code.
+     - serious
+     - A current floor forward biases MP1's own n-well.
+     - Own rows nf_cold_lo (4.87 and 4.48 dB, ``make crossings`` on commit ece38ea) and
+       floor_overshoot.

@@ -14,19 +14,20 @@ XMN1 out in tail pw sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=24 ad=17.4 as=18
 XMP1 out in vdd nw sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
 
 * current floor on MP1's n-well
-* The pair's current falls about fourfold from 1.2 V and 27 C to 1.14 V and 0 C at a fixed code.
+* At a fixed code the pair's current falls about fourfold from 1.2 V and 27 C to 1.14 V and 0 C.
 * A 7-finger slice of MP1 on the pair's gate voltage is compared with the 10 uA that lna_bias sinks
 * from ib. Once the slice carries less, ib falls, the follower pulls nw down and forward biases
-* MP1 and the slice, which holds the pair near 48 / 7 x 10 uA. Above that current the slice pulls
-* ib up, the follower is off and Ru holds nw at vdd, so the trim at 1.2 V and 27 C sees the pair as before.
+* MP1 and the slice, which holds the pair near 48 / 7 x 10 uA. Above that the slice pulls ib up,
+* the follower is off and Ru holds nw at vdd. At 27 C the floor props up the low codes only, so
+* the trim still reaches 1.40 mA at tt.
 XMPR rd rg vdd nw sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * The slice's drain sits one pfet V_SG above vss, near the pair's output, so that DIBL does not
 * set the ratio to MP1.
 XMPC ib vss rd nw sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * Rg keeps the slice's gate off the RF gate node, about 60 kohm.
 XRg in rg vss sky130_fd_pr__res_high_po_0p35 l=60
-* nw can fall no lower than one V_SG above ib, about 0.45 V of forward bias at 1.14 V, where the
-* junction still carries well under 1 nA at 0 C.
+* nw can fall no lower than one V_SG above ib, about 0.4 V of forward bias at 1.14 V and 0 C,
+* where the junction still carries well under 1 nA. At 2 um the limit was 0.34 V.
 XMPF vss ib nw nw sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * Ru, 200 um in all, is drawn as four segments beside the vdd trunk.
 XRu1 vdd ru1 vss sky130_fd_pr__res_high_po_0p35 l=50

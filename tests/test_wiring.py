@@ -12,12 +12,13 @@ C2 pw vss 120f
 C3 xopen_tap pw 4f
 C4 xopen_ib_gm2 vdd 500f
 C5 rfdc vss 9f
+C6 xopen_ib_in vss 70f
 X0 xopen_ib_buf xopen_ib_dac xopen_ib_amp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 .ends
 """
 LEAVES = {
     "rf_dcblock": ".subckt rf_dcblock rfin out\nC0 out untied_substrate 8f\n.ends\n",
-    "lna_in": ".subckt lna_in in out pw en vdd vss\nC0 in vss 25f\nC1 in pw 1f\n.ends\n",
+    "lna_in": ".subckt lna_in in out pw ib en vdd vss\nC0 in vss 25f\nC1 in pw 1f\nC2 ib vss 2f\n.ends\n",
     "lna_gm2": ".subckt lna_gm2 in out ib vdd vss\nC0 ib vss 10f\n.ends\n",
     "lna_buf": ".subckt lna_buf in out ib vdd vss\n.ends\n",
     "fbb_amp": ".subckt fbb_amp inp inn out ib en vdd vss\nC0 inn vss 19f\n.ends\n",
@@ -34,10 +35,12 @@ def test_wire_loads_less_the_extracted_leaves():
     assert loads["pw"] == pytest.approx(104e-15)
     assert loads["rfdc"] == pytest.approx(1e-15)
     assert loads["out"] == 0.0
+    # ib_in: the core's route less lna_in's own 2 fF on ib
+    assert loads["ib_in"] == pytest.approx(68e-15)
 
 
 def test_wire_loads_refuse_leaves_above_the_core():
-    leaves = dict(LEAVES, lna_in=".subckt lna_in in out pw en vdd vss\nC0 in vss 90f\n.ends\n")
+    leaves = dict(LEAVES, lna_in=".subckt lna_in in out pw ib en vdd vss\nC0 in vss 90f\n.ends\n")
     with pytest.raises(ValueError):
         wiring.wire_loads(CORE, leaves, SCHEMATIC)
 

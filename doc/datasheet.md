@@ -2,11 +2,13 @@
 
 eisvogel-front is the 2.4 GHz low-noise amplifier of an always-on OOK wake-up receiver, a hard macro
 on SKY130 for one 1.2 V rail. It takes the antenna from a 50 ohm port and drives the 200 fF input of
-the envelope detector, with about 34 dB of gain at 2.44 GHz for 1.68 mW at typical. The input pair
+the envelope detector, with about 36 dB of gain at 2.44 GHz for 1.68 mW at typical. The input pair
 is a current-reuse complementary stage, self-biased at its trip point by a shunt resistor. Its NMOS
 (MN1, nfet_01v8_lvt) sits in an isolated p-well over deep n-well, and a 4-bit code on pins sets the
 forward bias of that p-well. The body bias moves MN1's threshold and with it the pair's current, and
-a production trim uses this to set the supply current of each part at 1.2 V and 27 C.
+a production trim uses this to set the supply current of each part at 1.2 V and 27 C. The pair's
+PMOS (MP1) sits in an n-well of its own, which a current floor forward biases whenever the pair
+would carry less than about 48 / 7 x 10 uA, cold and at low supply.
 
 ## Block diagram
 
@@ -23,13 +25,14 @@ a production trim uses this to set the supply current of each part at 1.2 V and 
                                |
   b3 b2 b1 b0 ----------> [ fbb_dac ]   16-segment res_high_po string, pass-gate tree
 
-  iref 10 uA ----> [ lna_bias ] --> ib_gm2 and ib_buf (90 uA each), ib_dac and ib_amp (10 uA each)
+  iref 10 uA ----> [ lna_bias ] --> ib_gm2 and ib_buf (90 uA each), ib_dac and ib_amp (10 uA each),
+                                    ib_in (10 uA sink, lna_in's current floor on MP1's n-well)
 
   en -----------> lna_in's footer, lna_bias's switches, fbb_amp's hold (low: power-down)
 ```
 
-Every leaf is drawn and signed off alone: lna_in (the MN1 and MP1 pair, Rf and the p-well decap
-Cpw), lna_gm2 (Cc, M2 with its cascode and degenerated mirror, and the tank capacitor Ct), lna_buf (an nfet
+Every leaf is drawn and signed off alone: lna_in (the MN1 and MP1 pair, Rf, the p-well decap Cpw
+and the current floor), lna_gm2 (Cc, M2 with its cascode and degenerated mirror, and the tank capacitor Ct), lna_buf (an nfet
 source follower), the DC block rf_dcblock, lna_bias, fbb_dac and fbb_amp. The DC block Cdc (six MIM
 units, 6.16 pF on the schematic at tt by `signoff sim signoff/rf_dcblock.toml cs --corner tt
 --schematic`, and 6.46 pF extracted in the CI run of commit 1555854) sits ahead of Lg with its bottom plates
@@ -42,7 +45,7 @@ rfdc to gate, L3 from stage1 to inter, Ld from vdd to tank).
 
 | view | file | contents |
 |---|---|---|
-| layout | build/layout/eisvogel_core.gds and .mag, from `make layout` | 281 by 359 um, 100879 um2, DRC clean, LVS matched |
+| layout | build/layout/eisvogel_core.gds and .mag, from `make layout` | 281 by 359 um, 100880 um2, DRC clean, LVS matched |
 | abstract | build/layout/eisvogel_core.lef, from `make layout` | CLASS BLOCK, 281 by 359 um, 15 pins, each only its 1 um shape at the edge on met3, met4 or met5 (vdd and vss at both ends of their rails), and the whole core obstructed on met1 to met5 |
 | netlist stub | ip/eisvogel_core.v | a blackbox module with en and b3 to b0 as inputs and every other pin inout |
 | schematic | `eisvogel_core` in ip/eisvogel.spice | the LVS reference, with the leaves in ip/ |
@@ -88,11 +91,11 @@ to vdd is supported only for supply ramps of 1 us or faster (see Power-down and 
 
 The three corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res and cap high) and ff_hot (ff,
 1.26 V, 70 C, res and cap low). At every corner the code is the one that the production trim picks
-at 1.2 V and 27 C for that corner's process and passives: 12 at tt, 15 at ss and 0 at ff.
+at 1.2 V and 27 C for that corner's process and passives: 9 at tt, 15 at ss and 0 at ff.
 
 ## Electrical characteristics
 
-Every figure comes from two runs on commit 619d846: `signoff run signoff/eisvogel.toml` (the chain)
+Every figure comes from two runs on commit ece38ea: `signoff run signoff/eisvogel.toml` (the chain)
 and `signoff run signoff/eisvogel_core.toml` (the core), named in the project README, section
 Results. In the chain lna_in, lna_gm2, lna_buf and rf_dcblock are their extracted layouts
 (capacitance only), lna_bias, fbb_dac and fbb_amp are schematics, and every net between leaves
@@ -103,48 +106,49 @@ samples, where they are over the 20 samples.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 25.00 (ss_cold) | 35.85 | 40.16 (ff_hot) | dB | extracted core |
-| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 23.71 (ss_cold) | 34.87 | 38.55 (ff_hot) | dB | chain |
-| gain of a -40 dBm tone | 2.44 GHz, transient | 24.56 (ss_cold) | 32.46 | 34.49 (ff_hot) | dB | chain |
-| noise figure | 2.44 GHz, source at 290 K | 3.48 (ff_hot) | 4.78 | 6.72 (ss_cold) | dB | extracted core |
-| noise figure over mismatch | 2.44 GHz, tt, 20 samples each trimmed on its own transistors | 4.61 | | 4.97 | dB | chain |
-| gain over mismatch | 2.44 GHz, tt, 20 samples | 35.24 | | 36.42 | dB | chain |
-| S11, worst in band | 2.40 to 2.48 GHz | -10.59 (ff_hot) | -10.48 | -8.39 (ss_cold) | dB | extracted core |
-| S11 over mismatch, worst in band | tt, 20 samples | -10.55 | | -10.41 | dB | chain |
-| input capacitance at the gate | 2.44 GHz, Miller included | 0.410 (ss_cold) | 0.451 | 0.485 (ff_hot) | pF | chain |
-| IIP3 | two tones, code 8 | -38.1 (ff_hot) | -35.8 | -26.9 (ss_cold) | dBm | chain |
-| input 1 dB compression point | 2.44 GHz tone, trimmed code | -48.1 (ff_hot) | -45.4 | -36.2 (ss_cold) | dBm | chain |
-| Rollett K, least | 0.1 to 10 GHz | 28.7 (ff_hot) | 65.5 | 155 (ss_cold) | | extracted core |
-| abs(Delta), largest | 0.1 to 10 GHz | 0.725 (ff_hot) | 0.726 | 0.733 (ss_cold) | | extracted core |
-| supply current | at the corner | 1.224 (ss_cold) | 1.399 | 2.107 (ff_hot) | mA | chain |
-| supply current after trim | 1.2 V, 27 C, corner's process | 1.328 (ss) | 1.399 | 1.483 (ff) | mA | chain |
-| supply current after trim over mismatch | 1.2 V, 27 C, tt, 20 samples | 1.396 | | 1.408 | mA | chain |
-| supply current after trim over mismatch | 1.2 V, 27 C, ss process with res and cap high, 20 samples | 1.306 | | 1.346 | mA | chain |
-| supply current after trim over mismatch | 1.2 V, 27 C, ff process with res and cap low, 20 samples | 1.462 | | 1.505 | mA | chain |
-| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.298 (ss) | 1.371 | 1.560 (ff) | mA | chain |
-| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.679 | | mW | chain |
-| current with en low, from vdd and into iref | codes 0 and 15, reference still driven | 0.00023 (ss_cold) | 0.00095 | 0.050 (ff_hot) | uA | chain |
-| wake-up from en, slowest of codes 0, 8, 15 | steady supply, or en raised after a 100 us ramp | 9.15 (ff_hot) | 10.16 | 11.35 (ss_cold) | us | chain |
-| entry into power-down, slower of codes 0 and 15 | en falling until IDD stays under 1 uA | 0.82 (ff_hot) | 1.03 | 1.29 (ss_cold) | us | chain |
+| gain, v(out) over half the source EMF | 2.44 GHz, .ac | 28.63 (ss_cold) | 35.70 | 39.79 (ff_hot) | dB | extracted core |
+| gain, lowest in band | 2.40 to 2.48 GHz, .ac | 27.25 (ss_cold) | 34.67 | 38.10 (ff_hot) | dB | chain |
+| gain of a -40 dBm tone | 2.44 GHz, transient | 27.64 (ss_cold) | 32.40 | 34.40 (ff_hot) | dB | chain |
+| noise figure | 2.44 GHz, source at 290 K | 3.46 (ff_hot) | 4.71 | 5.49 (ss_cold) | dB | extracted core |
+| noise figure over mismatch | 2.44 GHz, tt, 20 samples each trimmed on its own transistors | 4.47 | | 4.84 | dB | chain |
+| gain over mismatch | 2.44 GHz, tt, 20 samples | 35.21 | | 36.51 | dB | chain |
+| S11, worst in band | 2.40 to 2.48 GHz | -13.27 (tt) | -13.27 | -11.56 (ff_hot) | dB | extracted core |
+| S11 over mismatch, worst in band | tt, 20 samples | -13.34 | | -13.06 | dB | chain |
+| input capacitance at the gate | 2.44 GHz, Miller included | 0.424 (ss_cold) | 0.434 | 0.482 (ff_hot) | pF | chain |
+| IIP3 | two tones, code 8 | -38.0 (ff_hot) | -36.2 | -29.9 (ss_cold) | dBm | chain |
+| input 1 dB compression point | 2.44 GHz tone, trimmed code | -47.8 (ff_hot) | -45.3 | -39.9 (ss_cold) | dBm | chain |
+| Rollett K, least | 0.1 to 10 GHz | 24.0 (ff_hot) | 51.7 | 93.4 (ss_cold) | | extracted core |
+| abs(Delta), largest | 0.1 to 10 GHz | 0.724 (ff_hot) | 0.726 | 0.733 (ss_cold) | | extracted core |
+| supply current | at the corner | 1.273 (ss_cold) | 1.396 | 2.131 (ff_hot) | mA | chain |
+| supply current after trim | 1.2 V, 27 C, corner's process | 1.368 (ss) | 1.396 | 1.500 (ff) | mA | chain |
+| supply current after trim over mismatch | 1.2 V, 27 C, tt, 20 samples | 1.394 | | 1.408 | mA | chain |
+| supply current after trim over mismatch | 1.2 V, 27 C, ss process with res and cap high, 20 samples | 1.348 | | 1.386 | mA | chain |
+| supply current after trim over mismatch | 1.2 V, 27 C, ff process with res and cap low, 20 samples | 1.475 | | 1.520 | mA | chain |
+| supply current at code 8, untrimmed | 1.2 V, 27 C, corner's process | 1.356 (ss) | 1.392 | 1.574 (ff) | mA | chain |
+| power after trim | 1.2 V, 27 C, tt, body-bias path included | | 1.675 | | mW | chain |
+| current with en low, from vdd and into iref | codes 0 and 15, reference still driven | 0.00024 (ss_cold) | 0.0013 | 0.114 (ff_hot) | uA | chain |
+| wake-up from en, slowest of codes 0, 8, 15 | steady supply, or en raised after a 100 us ramp | 9.22 (ff_hot) | 10.23 | 11.30 (ss_cold) | us | chain |
+| entry into power-down, slower of codes 0 and 15 | en falling until IDD stays under 1 uA | 0.87 (ff_hot) | 1.04 | 1.26 (ss_cold) | us | chain |
 | follower phase margin, worst of codes 0, 8, 15 | into pw | 70.9 (ff_hot) | 73.4 | 75.6 (ss_cold) | deg | chain |
 | follower unity-gain frequency, highest of codes 0, 8, 15 | into pw | 0.50 (ss_cold) | 0.61 | 0.71 (ff_hot) | MHz | chain |
 | follower error abs(v(pw) - v(tap)), worst code | codes 0 to 15 | 0.42 (ss_cold) | 0.53 | 1.16 (ff_hot) | mV | chain |
 | DAC step, least between codes | codes 0 to 15 | 23.0 (ff_hot) | 25.1 | 26.9 (ss_cold) | mV | chain |
-| start-up with en tied high, slowest of codes 0, 8, 15 | 1 us supply ramp | 9.71 (ff_hot) | 10.77 | 12.08 (ss_cold) | us | chain |
-| model gain error | 2.44 GHz, trimmed code | 0.089 (ss_cold) | 0.159 | 0.159 (tt) | dB | model against chain |
-| model noise figure error | 2.44 GHz, trimmed code | 0.004 (ss_cold) | 0.018 | 0.039 (ff_hot) | dB | model against chain |
+| current floor, nw's overshoot after a kick, worst of codes 0, 8, 15 | lna_in with its chain loads, 4 uA drawn from ib for 0.3 us | 0 (ff_hot) | 9.8 | 9.8 (tt) | % | chain |
+| start-up with en tied high, slowest of codes 0, 8, 15 | 1 us supply ramp | 9.74 (ff_hot) | 10.80 | 12.00 (ss_cold) | us | chain |
+| model gain error | 2.44 GHz, trimmed code | 0.072 (ss_cold) | 0.125 | 0.138 (ff_hot) | dB | model against chain |
+| model noise figure error | 2.44 GHz, trimmed code | 0.011 (ss_cold) | 0.029 | 0.034 (ff_hot) | dB | model against chain |
 | trim yield, 200 draws | 1.2 V, 27 C, corner's process | 100 | 100 | 100 | % | model |
 
-The chain and the extracted core give the same rf figures within 0.03 dB in gain, 0.003 dB in
+The chain and the extracted core give the same rf figures within 0.03 dB in gain, 0.002 dB in
 noise figure and 0.01 dB in S11:
 
 | figure | chain tt | core tt | chain ss_cold | core ss_cold | chain ff_hot | core ff_hot |
 |---|---|---|---|---|---|---|
-| gain (dB) | 35.83 | 35.85 | 24.98 | 25.00 | 40.14 | 40.16 |
-| noise figure (dB) | 4.785 | 4.784 | 6.718 | 6.716 | 3.477 | 3.476 |
-| S11, worst in band (dB) | -10.49 | -10.48 | -8.39 | -8.39 | -10.60 | -10.59 |
-| Rollett K, least | 65.7 | 65.5 | 155.5 | 155.1 | 28.7 | 28.7 |
-| abs(Delta), largest | 0.724 | 0.726 | 0.729 | 0.733 | 0.723 | 0.725 |
+| gain (dB) | 35.69 | 35.70 | 28.61 | 28.63 | 39.77 | 39.79 |
+| noise figure (dB) | 4.710 | 4.709 | 5.487 | 5.486 | 3.461 | 3.460 |
+| S11, worst in band (dB) | -13.28 | -13.27 | -11.81 | -11.82 | -11.57 | -11.56 |
+| Rollett K, least | 52.0 | 51.7 | 93.6 | 93.4 | 24.2 | 24.0 |
+| abs(Delta), largest | 0.723 | 0.726 | 0.729 | 0.733 | 0.722 | 0.724 |
 
 Every ss_cold figure rests on code 15, where the p-well sits at 0.43 V, beyond the 0.3 V to which
 the kit validates the nfet_01v8_lvt model (see Body bias).
@@ -153,12 +157,12 @@ the kit validates the nfet_01v8_lvt model (see Body bias).
 
 ![S11 against frequency at the three corners](datasheet_s11.png)
 
-With Ld at 8.6 nH the gain peaks at 2.45 GHz at tt and stays within 1.06 dB across the band
-there. With res and cap high it peaks at 2.375 GHz (ss_cold), and with them low at 2.575 GHz
-(ff_hot), which costs up to 5.2 dB against the peak at one band edge (the chain's wide sweeps in the
-run above). The match is centred near 2.38 GHz at tt, near 2.25 GHz at ff_hot and near 2.50 GHz at
-ss_cold. Lg is set a little below the value that balances the two ends, because the smaller value
-lowers the noise figure of every mismatch sample, and ss_cold keeps 0.39 dB of margin.
+With Ld at 8.6 nH the gain peaks at 2.45 GHz at tt and stays within 1.16 dB across the band
+there. With res and cap high it peaks at 2.35 GHz (ss_cold), and with them low at 2.575 GHz
+(ff_hot), which costs up to 5.5 dB against the peak at one band edge (the chain's wide sweeps in the
+run above). The match is centred near 2.40 GHz at tt, near 2.25 GHz at ff_hot and near 2.45 GHz at
+ss_cold. With the current floor the pair's input resistance no longer climbs cold, so every corner
+keeps at least 3.5 dB of margin on S11.
 
 ### Over mismatch
 
@@ -167,14 +171,12 @@ measured at tt, so that the part measured is the part trimmed. The trim aims the
 current, so a sample whose fixed branches draw more leaves less for the pair, and its noise figure
 rises. The noise figure over the samples of the run above:
 
-| noise figure at 2.44 GHz | 4.60 to 4.70 dB | 4.70 to 4.80 dB | 4.80 to 4.90 dB | 4.90 to 5.00 dB | above 5.00 dB |
-|---|---|---|---|---|---|
-| samples | 4 | 6 | 6 | 4 | 0 |
+| noise figure at 2.44 GHz | 4.40 to 4.60 dB | 4.60 to 4.70 dB | 4.70 to 4.80 dB | 4.80 to 4.90 dB | above 4.90 dB |
+| samples | 2 | 8 | 7 | 3 | 0 |
 
-The pair then carries 132 to 177 uA and the codes run from 9 to 15. Two samples end at code 15 with
-trim_reached = 0, although each draws more than 1.40 mA there (1.402 and 1.404 mA), because the
-trim extrapolates log(IDD) above code 12 and overestimates the code. The project's row for the
-trim's reach over the samples is therefore still missed (Rows not met).
+The pair then carries 122 to 176 uA and the codes run from 4 to 14, and every sample's trim reaches
+1.40 mA. The current floor carries part of the bias in the weaker samples, which narrows the spread
+of the noise figure (4.61 to 4.97 dB before the floor).
 
 ## Trim
 
@@ -185,32 +187,32 @@ end code and reports trim_reached = 0. Last, a -40 dBm tone at 2.44 GHz checks t
 chosen code is at least 10 dB. The SoC then holds b3..b0 at that code. The procedure is in
 eisvogel/trim.py, and the trim bench runs it on the whole chain in one ngspice run.
 
-For example at tt the part draws 1.3492 mA at code 4 and 1.3991 mA at code 12. The line through
-them puts 1.40 mA at code 12.14, so the trim picks code 12 and the part draws 1.399 mA.
+For example at tt the part draws 1.3816 mA at code 4 and 1.4133 mA at code 12. The line through
+them puts 1.40 mA at code 8.6, so the trim picks code 9 and the part draws 1.396 mA.
 
 | corner (trim at 1.2 V, 27 C) | IDD at code 4 | IDD at code 12 | code | trim_reached | IDD after trim | tone gain at the code |
 |---|---|---|---|---|---|---|
-| tt | 1.349 mA | 1.399 mA | 12 | 1 | 1.399 mA | 32.46 dB |
-| ss_cold (ss, res and cap high) | 1.287 mA | 1.313 mA | 15 | 0 | 1.328 mA | 28.38 dB |
-| ff_hot (ff, res and cap low) | 1.517 mA | 1.613 mA | 0 | 0 | 1.482 mA | 32.93 dB |
+| tt | 1.382 mA | 1.413 mA | 9 | 1 | 1.396 mA | 32.40 dB |
+| ss_cold (ss, res and cap high) | 1.351 mA | 1.362 mA | 15 | 0 | 1.368 mA | 29.64 dB |
+| ff_hot (ff, res and cap low) | 1.532 mA | 1.625 mA | 0 | 0 | 1.500 mA | 33.03 dB |
 
-These come from the chain's run named above. The trim moves the supply current by only about
-0.1 mA from code 0 to code 15, so the ss and ff processes end at an end code. Their current still
+These come from the chain's run named above. The trim moves the supply current by only 0.06 mA
+from code 0 to code 15 at tt, because lna_in's current floor holds the pair at about 116 uA at the
+low codes (181 uA at code 15), so the ss and ff processes end at an end code. Their current still
 lands in the 1.26 to 1.54 mA window, because every mirror holds its current over the process and
-only the pair's current moves. The tt part trims four codes above mid-scale, where code 8 gives
-1.371 mA (2.1% under the target). Over the 20 fixed-seed mismatch samples at tt the trimmed code
-spreads from 9 to 15 (2, 2, 6, 3, 3, 1 and 3 samples at codes 9 to 15), two of the three at code 15
-with trim_reached = 0, and every sample lands between 1.396 and 1.408 mA. At the ss process the 20
-samples land between 1.306 and 1.346 mA, and at the ff process between 1.462 and 1.505 mA, inside
-the window at both. The fixed branches spread by about 11 uA (sigma) over the samples, after M2's
-mirror was degenerated (design notes, section "The specification over mismatch").
+only the pair's current moves. Over the 20 fixed-seed mismatch samples at tt the trimmed code
+spreads from 4 to 14, every sample reaches its target, and every sample lands between 1.394 and
+1.408 mA. At the ss process the 20 samples land between 1.348 and 1.386 mA, and at the ff process
+between 1.475 and 1.520 mA, inside the window at both. The fixed branches spread by about 11 uA
+(sigma) over the samples, after M2's mirror was degenerated (design notes, section "The
+specification over mismatch").
 
 ![Supply current against trim code at 1.2 V and 27 C](datasheet_idd.png)
 
 The dashed curves are the model of eisvogel/model.py at every code. It takes each block's two-port
 and currents from the block's own simulation at the corner and solves the chain's nodal equations.
-Against the whole chain at the trimmed code it is within 0.16 dB in gain, 0.04 dB in noise figure and
-0.001% in supply current at every corner, and its own trim picks the same code as the transistors'.
+Against the whole chain at the trimmed code it is within 0.14 dB in gain, 0.04 dB in noise figure and
+0.03% in supply current at every corner, and its own trim picks the same code as the transistors'.
 
 The trim yield runs the same trim on the model over 200 draws (seed 2440) of the spread that 20
 fixed-seed mismatch samples of lna_in and the other legs give. A draw passes when its current after
@@ -218,9 +220,9 @@ trim is within 10% of 1.40 mA and the gain check passes.
 
 | process | IDD at code 8 before trim | IDD after trim | trim yield |
 |---|---|---|---|
-| tt | 1.338 to 1.402 mA (sigma 11.6 uA) | 1.393 to 1.411 mA (sigma 3.7 uA) | 100% |
-| ss, res and cap high | 1.265 to 1.328 mA (sigma 11.2 uA) | 1.295 to 1.357 mA (sigma 11.3 uA) | 100% |
-| ff, res and cap low | 1.530 to 1.591 mA (sigma 11.6 uA) | 1.453 to 1.514 mA (sigma 11.4 uA) | 100% |
+| tt | 1.371 to 1.411 mA (sigma 8.6 uA) | 1.393 to 1.406 mA (sigma 2.2 uA) | 100% |
+| ss, res and cap high | 1.332 to 1.376 mA (sigma 8.9 uA) | 1.343 to 1.388 mA (sigma 9.1 uA) | 100% |
+| ff, res and cap low | 1.557 to 1.594 mA (sigma 7.8 uA) | 1.482 to 1.518 mA (sigma 8.0 uA) | 100% |
 
 ## Body bias
 
@@ -252,40 +254,58 @@ below. The other codes follow code 15 along the string, which gives the last col
 | ff_hot (res low) | 0.024 V | 0.207 V | 0.368 V | 13 to 15 (code 12 at 0.30 V) |
 
 At the crossings with res high and 70 C, the p-well at code 15 reaches 0.458 V at ss and 1.14 V and
-0.485 V at ff and 1.26 V with cap high (startup_slow in `make crossings` on commit 619d846), and the
+0.485 V at ff and 1.26 V with cap high (startup_slow in `make crossings` on commit ece38ea), and the
 follower holds it within 0.66 and 0.88 mV of the tap there (amp_dc).
+
+MP1's n-well nw is the other body that the macro biases, and it needs no pin. lna_in compares a
+slice of MP1 (7 of its 48 fingers) on the pair's gate voltage with 10 uA that lna_bias sinks. While
+the pair carries more than about 48 / 7 x 10 uA, a 200 kohm resistor holds nw at vdd. Below that, a
+follower pulls nw down and forward biases MP1 until the pair carries that current, or until nw is
+one pfet V_SG above vss, which allows about 0.4 V of forward bias at 1.14 V and 0 C. At 1.2 V and
+27 C the floor holds the typical pair at about 116 uA at the low codes, so it takes part in the
+trim there. In the chain's run named above nw settles at vdd at every code at ff_hot, and the floor
+stands at its limit at ss_cold, where the pair carries 62 uA instead of the 20 uA it carried
+without the floor.
 
 ## Stability
 
-The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 28.7 and
-abs(Delta) at most 0.729, and the extracted core with K at least 28.7 and abs(Delta) at most 0.733.
+The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 24.2 and
+abs(Delta) at most 0.729, and the extracted core with K at least 24.0 and abs(Delta) at most 0.733.
 K fell from about 34 at ff_hot with M2's source bypass, whose capacitive source gives M2 a small
 negative input resistance. The S-parameters come from an .sp analysis in its own netlist with port 2
 DC-blocked on the bench side. L3 is kept below the series resonance of its branch, so the pair's
 drain stays at a low impedance at tt. At ss_cold the gate's own conductance is slightly negative
 (about -10 uS, against the 2.4 mS that the source gives there through Lg), which K covers. As a check
-in the time domain, a 50 ps kick with no input leaves at most 0.009 mV peak-to-peak at out from 15
+in the time domain, a 50 ps kick with no input leaves at most 0.011 mV peak-to-peak at out from 15
 to 25 ns after it, at codes 0, 8 and 15 (the chain's run).
 
 The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phase margin is at least
 70.9 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
 
+The current floor on MP1's n-well is a loop too. Drawing 4 uA more from ib for 0.3 us pulls nw
+down by 107 to 110 mV at tt, and nw returns with at most 9.8% of that as overshoot (code 0, where
+the floor holds the pair), and 0.5% at code 8 (the floor_loop bench, lna_in with its chain loads).
+At ss_cold the floor stands at its limit and at ff_hot nw stays at vdd, so the kick leaves no
+overshoot there.
+
 ## Power-down and start-up
 
 With en low the macro is off. The footer under MN1 is off, lna_bias cuts its reference diode from
 iref and holds every mirror at its off rail, lna_gm2 turns its follower's pull-up off and holds M2's
-gate at vss, and fbb_amp's start-up hold clamps the p-well to vss.
+gate at vss, lna_in pulls ib to vdd so that MP1's n-well returns to vdd, and fbb_amp's start-up
+hold clamps the p-well to vss.
 The current from vdd and into iref together, with the 10 uA reference still driven through a source
 that saturates at vdd, is:
 
 | corner | code 0 | code 15 |
 |---|---|---|
-| tt | 0.66 nA | 0.95 nA |
-| ss_cold | 0.23 nA | 0.23 nA |
-| ff_hot | 22.1 nA | 49.9 nA |
+| tt | 1.02 nA | 1.32 nA |
+| ss_cold | 0.23 nA | 0.24 nA |
+| ff_hot | 86.1 nA | 113.9 nA |
 
-At ff_hot and code 15 most of it is the leakage of the four code inverters of fbb_dac with their
-pins high (design notes, section Power-down). The code pins may stay at the trimmed code in
+At ff_hot most of it is the off-state leakage of the current floor's 20 um follower, whose gate and
+source sit at vdd with en low (63 nA in an operating-point run of lna_in's schematic alone), and at code 15 the four code inverters of fbb_dac with their pins
+high add about 28 nA (design notes, section Power-down). The code pins may stay at the trimmed code in
 power-down.
 
 Power-up sequence:
@@ -293,13 +313,13 @@ Power-up sequence:
 1. Hold en low from the start of the supply ramp until vdd is within 1.14 to 1.26 V.
 2. Set b3..b0 to the trimmed code, and drive 10 uA into iref.
 3. Raise en. The supply current and the p-well are within 1% of their final values after at most
-   10.16 us at tt, 11.35 us at ss_cold and 9.15 us at ff_hot (slowest of codes 0, 8 and 15, with
+   10.23 us at tt, 11.30 us at ss_cold and 9.22 us at ff_hot (slowest of codes 0, 8 and 15, with
    the supply steady and with en raised 1 us after a 100 us supply ramp), and the p-well rises to
-   its tap from 0 V with at most 0.007 mV of overshoot.
+   its tap from 0 V with at most 0.003 mV of overshoot.
 
 If iref drops out while en is high, a weak pull-up sets the start-up hold again, so the p-well is
 clamped while the bias is missing and rises to its tap without overshoot when the reference returns
-(at most 0.007 mV above its final value after a 100 us dropout, the chain's run named above). A shorter dropout re-arms the
+(at most 0.003 mV above its final value after a 100 us dropout, the chain's run named above). A shorter dropout re-arms the
 hold only in part. Hand runs with 10 to 50 us dropouts (lna_in and lna_gm2 extracted, on the wake decks of the CI
 run of commit 3c725d5, whose circuit is the same) gave at most 16.4 mV (10 us, tt, code 0),
 inside the 25 mV of the wake_pw_overshoot row (design notes, section Power-down).
@@ -307,38 +327,46 @@ inside the 25 mV of the wake_pw_overshoot row (design notes, section Power-down)
 With en tied to vdd, a supply ramp of 1 us or faster lifts the start-up hold through a MIM capacitor:
 it pre-charges the gate of the follower's output nfet, so that it conducts before the pull-up does,
 and clamps the p-well and the filtered tap to 0 V until the loop has closed. The supply current and
-the p-well then settle within 12.08 us at codes 0, 8 and 15 at every corner, and the p-well never
-rises above its final value by more than 0.0004 mV (the chain's run). Tying en to vdd on a slower ramp is not
+the p-well then settle within 12.00 us at codes 0, 8 and 15 at every corner, and the p-well never
+rises above its final value by more than 0.0006 mV (the chain's run). Tying en to vdd on a slower ramp is not
 supported. With a 100 us ramp the p-well overshoots by 19.6 to 64.7 mV at code 0 (peak at most
 0.089 V, below the body junction's turn-on) over the three corners (startup_slow on commit ff5a588)
-and by 18.4 to 59.5 mV over the five crossings of the ranges (`make crossings` on commit 619d846),
+and by 8.9 to 46.9 mV over the five crossings of the ranges (`make crossings` on commit ece38ea),
 listed as crossing_slow_ramp.
 
-When en falls with the macro running, the supply current is under 1 uA after 1.03 us at tt,
-1.29 us at ss_cold and 0.82 us at ff_hot (slower of codes 0 and 15, the project's row sleep_us,
-at most 20 us), and the p-well falls to vss without going more than 0.96 mV below it. The wake
+When en falls with the macro running, the supply current is under 1 uA after 1.04 us at tt,
+1.26 us at ss_cold and 0.87 us at ff_hot (slower of codes 0 and 15, the project's row sleep_us,
+at most 20 us), and the p-well falls to vss without going more than 0.94 mV below it. The wake
 bench runs this case in Gear integration, because the trapezoidal rule rings by about 1 uA in the
 supply current after the edge, the very level that the case times.
 
 ## Crossings of the ranges
 
 Each block's shortest bench ran once outside CI at five crossings of the specification's ranges
-(`make crossings` on commit 619d846, the RF leaves extracted, rf without its mismatch samples and
+(`make crossings` on commit ece38ea, the RF leaves extracted, rf without its mismatch samples and
 trim with its 20). in_op ran there too and has no row.
 
 | crossing | missed | held |
 |---|---|---|
-| ss, 1.26 V, 0 C, res and cap high | NF 5.48 dB | S11 -10.46 dB, noise after the pair 0.95 of the pair's own, IDD after trim 1.328 mA and 1.306 to 1.346 mA over 20 samples, phase margin 75.7 deg, start-up 12.3 us |
-| ff, 1.14 V, 70 C, res and cap low | | NF 4.29 dB, S11 -11.09 dB, IDD after trim 1.482 mA and 1.462 to 1.505 mA over 20 samples, follower error 1.21 mV, phase margin 70.8 deg, start-up 9.1 us |
-| ss, 1.14 V, 0 C, res and cap low | NF 6.79 dB, S11 -7.15 dB, noise after the pair 4.17 | IDD after trim 1.301 mA and 1.279 to 1.323 mA over 20 samples, DAC step 20.4 mV, start-up 9.6 us |
-| ff, 1.26 V, 70 C, res and cap high | | NF 3.46 dB, S11 -8.93 dB, IDD after trim 1.492 mA and 1.473 to 1.511 mA over 20 samples, follower error 0.88 mV, phase margin 74.4 deg, start-up 12.7 us |
-| ss, 1.14 V, 70 C, res high | NF 5.77 dB | S11 -11.15 dB, noise after the pair 0.80, follower error 0.66 mV, phase margin 73.6 deg, start-up 12.2 us |
-| 100 us supply ramp with en tied high (not supported), the five crossings | pw overshoots its final value by 18.4 to 59.5 mV at code 0 (peak at most 0.083 V) | codes 8 and 15 (below 0.2 mV) |
+| ss, 1.26 V, 0 C, res and cap high | | NF 4.59 dB, S11 -13.36 dB, noise after the pair 0.66 of the pair's own, IDD after trim 1.368 mA and 1.348 to 1.386 mA over 20 samples, phase margin 75.7 deg, start-up 12.4 us |
+| ff, 1.14 V, 70 C, res and cap low | | NF 4.19 dB, S11 -13.95 dB, IDD after trim 1.500 mA and 1.475 to 1.520 mA over 20 samples, follower error 1.21 mV, phase margin 70.8 deg, start-up 9.1 us |
+| ss, 1.14 V, 0 C, res and cap low | NF 5.68 dB, noise after the pair 1.44 | S11 -9.70 dB, IDD after trim 1.353 mA and 1.330 to 1.373 mA over 20 samples, DAC step 20.4 mV, start-up 9.8 us |
+| ff, 1.26 V, 70 C, res and cap high | | NF 3.43 dB, S11 -9.19 dB, IDD after trim 1.511 mA and 1.489 to 1.529 mA over 20 samples, follower error 0.88 mV, phase margin 74.4 deg, start-up 12.8 us |
+| ss, 1.14 V, 70 C, res high | NF 5.54 dB | S11 -14.05 dB, noise after the pair 0.86, follower error 0.66 mV, phase margin 73.6 deg, start-up 12.2 us |
+| 100 us supply ramp with en tied high (not supported), the five crossings | pw overshoots its final value by 8.9 to 46.9 mV at code 0 (peak at most 0.071 V) | codes 8 and 15 (below 0.6 mV) |
 
-The trim window now holds in every sample at every crossing, where 3 of 20 samples were above
-1.54 mA and 5 of 20 below 1.26 mA on commit d7b9ace, because the fixed branches spread about a third
-as much with M2's mirror degenerated. S11 at the ss crossing with res and cap low got worse, from
--7.79 to -7.15 dB, since Lg moved to 10.6 nH, and the ff crossing with res and cap high now holds.
+The rf bench also ran with typical and fast transistors at every end of supply and temperature.
+Before the current floor it gave 6.14 dB (tt) and 5.62 dB (ff) at 1.14 V and 0 C, with the pair at
+37 and 57 uA. The own row nf_cold_lo now holds both:
+
+| process | 1.14 V, 0 C | 1.26 V, 0 C | 1.14 V, 70 C | 1.26 V, 70 C |
+|---|---|---|---|---|
+| tt, res and cap nominal | NF 4.87 dB, S11 -12.03 dB, pair 97 uA | NF 4.24 dB, S11 -12.70 dB | NF 4.82 dB, S11 -13.81 dB | NF 3.79 dB, S11 -11.45 dB |
+| ff, res and cap low | NF 4.48 dB, S11 -12.21 dB, pair 127 uA | NF 3.72 dB, S11 -13.33 dB | NF 4.19 dB, S11 -13.95 dB | NF 3.46 dB (ff_hot) |
+
+The trim window holds in every sample at every crossing, and S11 now holds -8 dB at every crossing,
+with its least margin at the ff crossing with res and cap high (-9.19 dB). K is at least 27.2 at
+every crossing.
 
 ## Rows not met
 
@@ -347,14 +375,12 @@ named under Electrical characteristics unless the row names another run.
 
 | row | figure | limit | reason |
 |---|---|---|---|
-| nf | 6.72 dB at ss_cold (4.78 dB at tt, 3.48 dB at ff_hot), in the chain and on the extracted core alike | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. There the pair carries about 20 uA at code 15, and Q = 8 inductors cannot give the stage-1 transimpedance that 5 dB needs without a resonant drain, which turns the input conductance negative at ff_hot. |
-| nf_typ (stretch) | 4.78 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
-| noise_after_pair (own row) | 3.39 at ss_cold | at most 1 | Out of reach with the same three records as nf, where stage 1 loses about 2 dB at 20 uA of pair current. |
-| trim_reach_mismatch (own row) | 2 of 20 samples at tt end at code 15 with trim_reached = 0, drawing 1.402 and 1.404 mA there | trim_reached = 1 in every sample | Missed after three recorded attempts. The trim extrapolates log(IDD) above code 12 and overestimates the code, and a wider pair that lowers the nominal code costs more noise figure over the samples than the reach it gives. |
-| iip3 (stretch) | -35.8 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
-| crossing_s11 | -7.15 dB at ss, 1.14 V, 0 C with res and cap low (`make crossings` on commit 619d846); -8.93 dB at ff, 1.26 V, 70 C with res and cap high | at most -8 dB | Where res and cap sit opposite to the process the match moves beyond what one Lg covers, and Lg at 10.6 nH favours the ff end and the noise figure over mismatch. Not mended yet. |
-| crossing_slow_ramp | with en tied high on a 100 us supply ramp, pw overshoots by 18.4 to 59.5 mV at code 0 (peak 0.083 V) at the crossings (`make crossings` on commit 619d846), and by 19.6 to 64.7 mV at the corners (startup_slow on commit ff5a588) | at most 25 mV | Not supported: en is the power-up hold and must stay low until vdd is in range, and en raised after a 100 us ramp meets the row at every corner (wake). With en tied high the hold is lifted only by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. |
+| nf | 5.49 dB at ss_cold (4.71 dB at tt, 3.46 dB at ff_hot), in the chain and on the extracted core alike; 5.68 and 5.54 dB at the ss crossings at 1.14 V (`make crossings` on commit ece38ea) | at most 5.0 dB at every corner | Out of reach at ss_cold after three recorded attempts. The current floor stands at its limit of about 0.4 V of forward bias on MP1's n-well there, and the pair carries 62 uA at code 15 where 5 dB takes about 150 uA. Typical and fast transistors meet it at every end of supply and temperature. |
+| nf_typ (stretch) | 4.71 dB at tt | at most 4.0 dB at tt | Missed. A stretch row gates nothing. |
+| noise_after_pair (own row) | 1.19 at ss_cold | at most 1 | Out of reach with the same three records as nf, where stage 1 still loses gain at 62 uA of pair current. |
+| iip3 (stretch) | -36.2 dBm at tt | at least -15 dBm at tt | Missed. A stretch row gates nothing. |
+| crossing_slow_ramp | with en tied high on a 100 us supply ramp, pw overshoots by 8.9 to 46.9 mV at code 0 (peak 0.071 V) at the crossings (`make crossings` on commit ece38ea), and by 19.6 to 64.7 mV at the corners (startup_slow on commit ff5a588) | at most 25 mV | Not supported: en is the power-up hold and must stay low until vdd is in range, and en raised after a 100 us ramp meets the row at every corner (wake). With en tied high the hold is lifted only by the ramp's slope, which a 100 us ramp does not give. The peak stays far below the body junction's turn-on. |
 
 The plots were made by doc/plot_datasheet.py from the rf, trim and model run folders of the chain's
-run on commit 619d846, and `make datasheet` makes them again from a whole `signoff run
+run on commit ece38ea, and `make datasheet` makes them again from a whole `signoff run
 signoff/eisvogel.toml`.

@@ -5,6 +5,112 @@ at a row that is still missed. Every figure names the run that gave it and says 
 from the schematic or from extracted leaves. Runs named `signoff sim` were made on the working tree
 while designing, one bench at a time.
 
+## The pair's current floor
+
+The self-biased pair's current follows vdd - V_Tn - abs(V_Tp) in weak inversion, while the code
+stays at its trim from 1.2 V and 27 C. The rf bench at 1.14 V and 0 C with typical and with fast
+transistors (the corners tt_cold_lo and ff_cold_lo of signoff/crossings/eisvogel.toml, `signoff sim
+signoff/crossings/eisvogel.toml rf --corner CORNER --samples 0` on commit 0309430, RF leaves
+extracted) gave these figures, against 152 uA and 4.79 dB at tt:
+
+| crossing | code | pair current | NF | noise after the pair over the pair's own |
+|---|---|---|---|---|
+| tt, 1.14 V, 0 C | 12 | 36.8 uA | 6.135 dB | 1.59 |
+| ff, 1.14 V, 0 C, res and cap low | 0, trim_reached = 0 | 57.4 uA | 5.618 dB | 0.95 |
+
+Stage 1's gain fell by 7.2 dB at tt, so L3 and lna_gm2 gave most of F there (F = 4.11, of which
+lna_gm2 1.12, L3 0.41 and the pair 1.02). The own row nf_cold_lo in the crossings' configuration now
+judges both crossings, apart from the locked row's records at ss_cold.
+
+### What the p-well could do
+
+Hand runs of the rf bench's deck at tt, 1.14 V and 0 C, with the p-well held by an ideal source in
+place of the follower and the code at 12, gave 46 uA and 6.01 dB at 0.40 V, 62 uA and 5.75 dB at
+0.50 V, and 84 uA and 5.40 dB at 0.60 V. Even 0.6 V on MN1's body, beyond the specification's range,
+leaves the row missed, because a quarter of a volt of body bias moves V_Tn by only about 60 mV. The
+same runs with every pfet body of lna_in held below vdd gave 115 uA and 5.02 dB at 0.40 V of
+forward bias on MP1's n-well. A fixed n-well bias would only move the trimmed code, so the bias has to
+grow as the pair weakens.
+
+### The floor
+
+lna_in now holds MP1 in its own n-well nw. A slice of MP1 (7 of its 5 um fingers) sees the pair's
+gate voltage through Rg and carries its current through a pfet cascode, whose gate on vss holds the
+slice's drain near the pair's output voltage, into ib, where lna_bias sinks 10 uA. When the slice
+carries less, ib falls and a pfet follower pulls nw down, forward biasing MP1 and the slice until the
+slice carries 10 uA again. When the pair is stronger the follower is off and Ru (200 kohm) holds nw at
+vdd. nw can fall no lower than one follower V_SG above ib's lowest level, which limits the forward
+bias to about 0.4 V at 1.14 V and 0 C, where the junction carries well under 1 nA. A pull-up holds ib
+at vdd with en low. lna_bias gained a fifth sink leg, drawn in its common-centroid row.
+
+Two earlier forms of the floor failed on hand runs of the rf bench's extracted deck, with an ideal
+10 uA sink:
+
+- With the slice's drain on nw itself and no follower (6 fingers), its V_SD was the forward bias, a
+  few tens of mV at 27 C. The slice ran in triode, so the floor stood at 155 uA at tt and 27 C, above
+  the trimmed current (the trim fell to code 0), and at 94 uA at 1.14 V and 0 C.
+- With the follower but the slice's drain on ib (4 fingers), its V_SD was about 1.0 V against MP1's
+  0.64 V at 1.14 V and 0 C. DIBL made the slice stronger than its share, and the pair got 62 uA
+  instead of about 120 uA. The cascode holds the slice's V_SD near MP1's, and with it the same slice
+  held 173 uA at tt and 152 uA at 1.14 V and 0 C.
+
+A follower of 2 um left nw 0.74 V above ib at 0 C, so the loop stood at its limit with 0.34 V of
+forward bias and 78 uA in the pair (schematic, 7 fingers). At 20 um it reaches about 0.40 V.
+
+The slice's size sets where the floor sits at 27 C. On the schematic at tt, 1.14 V and 0 C, 7 fingers
+gave 97 uA and 4.54 dB, 10 fingers 82 uA and 4.71 dB, and 14 fingers 66 uA and 4.90 dB, while the code
+trimmed at tt rose from 8 or 9 to 10 and 11. Seven fingers keep the most margin cold. The floor then
+carries part of the bias at 27 C, so the trim spans less current (1.374 to 1.438 mA over the codes
+at tt), which still reaches 1.40 mA in every sample.
+
+The floor is a feedback loop, so the own row floor_overshoot judges nw's return after a 4 uA kick out
+of ib, on lna_in with its chain loads (benches/floor_loop.sp). A capacitor on ib only slowed the loop
+and deepened its overshoot (1 pF: 113 mV of kick and 24 mV of overshoot at tt, against 18 mV and none
+without it, on the hand runs above with 2 uA for 0.1 us into nw), so ib carries only its route (68 fF).
+
+### Figures
+
+`signoff run signoff/eisvogel.toml` on commit ece38ea, RF leaves extracted with the drawn core's
+wire loads, and `signoff sim signoff/crossings/eisvogel.toml rf --corner CORNER --samples 0` on the
+same commit:
+
+| where | code | pair current | NF | S11 | gain |
+|---|---|---|---|---|---|
+| tt | 9 | 138.9 uA | 4.710 dB | -13.28 dB | 35.69 dB |
+| ss_cold | 15 | 61.7 uA | 5.487 dB | -11.81 dB | 28.61 dB |
+| ff_hot | 0 | 835.1 uA | 3.461 dB | -11.57 dB | 39.77 dB |
+| tt, 1.14 V, 0 C | 9 | 97.0 uA | 4.871 dB | -12.03 dB | 34.28 dB |
+| ff, 1.14 V, 0 C | 0 | 126.8 uA | 4.477 dB | -12.21 dB | 33.18 dB |
+| tt, 1.26 V, 0 C | 9 | 141.8 uA | 4.241 dB | -12.70 dB | 37.21 dB |
+| tt, 1.14 V, 70 C | 9 | 218.0 uA | 4.817 dB | -13.81 dB | 35.75 dB |
+| tt, 1.26 V, 70 C | 9 | 533.7 uA | 3.795 dB | -11.45 dB | 40.78 dB |
+| ff, 1.26 V, 0 C | 0 | 215.9 uA | 3.724 dB | -13.33 dB | 36.81 dB |
+| ff, 1.14 V, 70 C | 0 | 364.0 uA | 4.192 dB | -13.95 dB | 35.85 dB |
+
+Before the floor the same bench gave 4.51, 4.79, 3.74 and 3.88 dB at the four crossings after the
+first two. At tt, 1.14 V and 70 C the noise figure rose by 0.03 dB, because the trimmed code fell from
+12 to 9. Over the 20 samples at tt the noise figure is 4.47 to 4.84 dB (4.61 to 4.97 dB before), and
+every sample's trim now reaches 1.40 mA, so trim_reach_mismatch is met. At ss_cold the floor stands at
+its limit and the pair carries 62 uA instead of 20 uA, which moves nf there from 6.72 to 5.49 dB. It
+stays out of reach with its three records.
+
+`make crossings` on the same commit held every row that held before. S11 now holds at the two
+crossings where res and cap sit opposite to the process (-9.70 dB at ss with res and cap low, where
+it was -7.15 dB, and -9.19 dB at ff with res and cap high), because the pair's input resistance no
+longer climbs cold, so crossing_s11 left the pending list. The noise figure at ss and 1.26 V, 0 C
+went from 5.48 to 4.59 dB. The current with en low rose from 50 to 114 nA at ff_hot, 63 nA of it the
+floor's follower leaking with its gate and source at vdd (an operating-point run of lna_in's
+schematic alone). The model still follows the chain within 0.14 dB in gain and 0.03% in supply
+current, because it measures lna_in with its floor at each code.
+
+### Open points
+
+- tt at 1.14 V and 0 C meets 5.0 dB by 0.13 dB, at the floor's limit. A deeper limit (a wider
+  follower or less current in Ru) would add current there and at ss_cold, at the cost of more forward
+  bias on MP1's source junction wherever the loop stands at its limit.
+- The floor's level depends on the slice's matching to MP1. Its spread over mismatch was not
+  measured apart from the 20 samples of the chain at tt.
+
 ## The specification over mismatch
 
 Twenty fixed-seed mismatch samples of the landed chain at tt (commit f7d8932, `signoff sim
@@ -135,10 +241,10 @@ The 100 us supply ramp with en tied high overshoots by 18.4 to 59.5 mV at code 0
 
 ### Open points
 
-- The two samples that miss trim_reach_mismatch carry more than 1.40 mA at code 15. The remaining
-  spread is a third lna_bias's common reference error, which a larger large-mirror reference would
-  cut, at the cost of lna_bias's area and of headroom at ss_cold, where its own row has 0.15 percentage points left.
-- S11 at ss_cold has 0.39 dB of margin with Lg at 10.6 nH, against 0.92 dB at 10.8 nH.
+- trim_reach_mismatch is met since the current floor (section "The pair's current floor"). The fixed
+  branches' spread is unchanged, a third of it lna_bias's common reference error.
+- S11 at ss_cold had 0.39 dB of margin with Lg at 10.6 nH. With the current floor it has 3.8 dB, and
+  every crossing holds -8 dB (section "The pair's current floor").
 - M2's source bypass lowered K at ff_hot from about 34 to 28.7.
 - lna_gm2's follower wakes M2's gate from vss in about 7 us at ss_cold, inside the p-well's wake
   time. A standby that keeps the p-well must hold or restore that gate faster.
