@@ -172,11 +172,11 @@ extracted core itself, with the inductors in the bench, for gain, nf, s11, k_min
 Keeping those three as schematics holds the chain's run time. One trim run at tt took a median of
 30.3 s with lna_buf and rf_dcblock extracted against 26.0 s before them (commit b765595), and one
 iip3 run at tt 60.4 s against 62.7 s, over three paired whole-process runs of each `signoff sim
-signoff/eisvogel.toml BENCH --corner tt`. The whole of CI took 14.8 minutes in the CI run of commit
-daf4cf6 (`bash .ci/run` in a fresh clone with an empty HOME), with the rows over mismatch, against
-12.8 minutes in the CI run of commit e381a41, before them. In the first the chain's spec items took
-552 s, 20 rf runs and 40 more trim runs among them, and the core's three rf runs 111 s. Both are
-single runs on a shared machine, so their times are rough.
+signoff/eisvogel.toml BENCH --corner tt`. The whole of CI took 15.8 minutes in the CI run of commit
+ce5600d (`bash .ci/run` in a fresh clone with an empty HOME), with the current floor and its
+floor_loop bench, against 14.8 minutes in the CI run of commit daf4cf6, before them. In the first
+the chain's spec items took 612 s, 20 rf runs and 40 more trim runs among them, and the core's three
+rf runs 113 s. Both are single runs on a shared machine, so their times are rough.
 
 ## Results
 

@@ -110,6 +110,7 @@ samples, where they are over the 20 samples.
 | gain, lowest in band | 2.40 to 2.48 GHz, .ac | 27.25 (ss_cold) | 34.67 | 38.10 (ff_hot) | dB | chain |
 | gain of a -40 dBm tone | 2.44 GHz, transient | 27.64 (ss_cold) | 32.40 | 34.40 (ff_hot) | dB | chain |
 | noise figure | 2.44 GHz, source at 290 K | 3.46 (ff_hot) | 4.71 | 5.49 (ss_cold) | dB | extracted core |
+| noise figure, typical and fast transistors at every end of supply and temperature | 2.44 GHz, code trimmed at 1.2 V and 27 C, `make crossings` on commit ece38ea | 3.46 (ff, 1.26 V, 70 C) | | 4.87 (tt, 1.14 V, 0 C) | dB | chain |
 | noise figure over mismatch | 2.44 GHz, tt, 20 samples each trimmed on its own transistors | 4.47 | | 4.84 | dB | chain |
 | gain over mismatch | 2.44 GHz, tt, 20 samples | 35.21 | | 36.51 | dB | chain |
 | S11, worst in band | 2.40 to 2.48 GHz | -13.27 (tt) | -13.27 | -11.56 (ff_hot) | dB | extracted core |
