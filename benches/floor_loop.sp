@@ -17,10 +17,9 @@ Xin gate stage1 pw ib vdd vdd vss lna_in
 Vpw pwsrc 0 {(code+1)*25m}
 Rpw pwsrc pw 1k
 
-* lna_bias's 10 uA sink, as drawn there
-Iref vdd nref 10u
-XMNR nref nref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMNF ib nref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* lna_bias's 10 uA sink
+.include benches/floor_sink.inc
+Xsink ib vdd vss floor_sink
 * the chain's route from lna_bias, about 0.15 pF
 Cib ib 0 150f
 

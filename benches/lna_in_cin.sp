@@ -15,9 +15,8 @@ Vmeas gate gin dc 0
 Xin gin stage1 pw ib vdd vdd vss lna_in
 
 * lna_bias's 10 uA sink on ib
-Iref vdd ref 10u
-XMref ref ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMsink ib ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+.include benches/floor_sink.inc
+Xsink ib vdd vss floor_sink
 
 * p-well at code 8's DAC tap, 0.225 V
 Vpw pwsrc 0 0.225

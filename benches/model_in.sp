@@ -20,12 +20,9 @@ C2b outb p2b 1u
 V2b p2b 0 dc 0 ac 1
 
 * lna_bias's 10 uA sink, one for each copy's ib
-Irefa vdd refa 10u
-XMrefa refa refa 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMsinka iba refa 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-Irefb vdd refb 10u
-XMrefb refb refb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMsinkb ibb refb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+.include benches/floor_sink.inc
+Xsinka iba vdd 0 floor_sink
+Xsinkb ibb vdd 0 floor_sink
 
 * short-circuit noise currents of copy a, as voltages across 1 ohm without noise
 H1 n1 0 V1a 1

@@ -13,9 +13,8 @@ Vddi vdd vddi 0
 Vpwi pw pwi 0
 
 * lna_bias's 10 uA sink on ib, its reference leg on vdd so that vddi reads lna_in alone
-Iref vdd ref 10u
-XMref ref ref 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMsink ib ref 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+.include benches/floor_sink.inc
+Xsink ib vdd 0 floor_sink
 
 .save vddi#branch vpwi#branch
 .end
