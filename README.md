@@ -61,14 +61,15 @@ and ib sits at 0.79 to 0.83 V as before. In power-down an inverter on ib turns t
 pull-up off and holds M2's gate at vss.
 
 In weak inversion the pair's current follows vdd - V_Tn - abs(V_Tp) exponentially, and a code
-trimmed at 1.2 V and 27 C left typical parts with 37 uA at 1.14 V and 0 C (6.1 dB). The p-well's
+trimmed at 1.2 V and 27 C left typical parts with 37 uA at 1.14 V and 0 C (6.1 dB, rf bench with
+the RF leaves extracted, commit 0309430). The p-well's
 0.4 V range moves V_Tn too little to make up for that, so MP1 sits in its own n-well nw with a
 current floor. A slice of MP1 on the pair's gate voltage, behind a cascode that holds its V_SD near
 MP1's, is compared with 10 uA that lna_bias sinks from ib. When the slice carries less, ib falls and
 a pfet follower pulls nw down, forward biasing MP1 until the pair carries about 48 / 7 x 10 uA. When
 the pair is stronger, Ru holds nw at vdd. The follower's V_SG limits the forward bias to about 0.4 V
 at 1.14 V and 0 C. At 27 C the floor carries part of the bias, so the trim now spans 1.37 to
-1.44 mA at tt and picks code 9 there.
+1.44 mA at tt and picks code 9 there (the chain's signoff run on commit ece38ea).
 
 The pin en (static CMOS, high for on) powers the macro down. With en low the footer under MN1 is
 off, lna_bias cuts its reference from iref and holds every mirror at its off rail, and fbb_amp's
@@ -260,7 +261,8 @@ The project's own rows, from the same run:
 | p1db_corners (stretch), input 1 dB compression point at the trimmed code (dBm) | shown | -45.3 | -39.9 | -47.8 | shown |
 
 The crossings' own row nf_cold_lo, the noise figure at 1.14 V and 0 C for typical and fast
-transistors (`signoff sim signoff/crossings/eisvogel.toml rf --samples 0` on commit ece38ea), is met at
+transistors (`signoff sim signoff/crossings/eisvogel.toml rf --samples 0` on commit ece38ea, RF leaves
+extracted), is met at
 4.87 dB (tt) and 4.48 dB (ff), where the same bench gave 6.14 and 5.62 dB before the current floor.
 
 The wake bench prints the p-well's lowest value after en falls as pw_min_v: -0.81, -0.79 and

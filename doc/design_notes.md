@@ -24,8 +24,8 @@ judges both crossings, apart from the locked row's records at ss_cold.
 
 ### What the p-well could do
 
-Hand runs of the rf bench's deck at tt, 1.14 V and 0 C, with the p-well held by an ideal source in
-place of the follower and the code at 12, gave 46 uA and 6.01 dB at 0.40 V, 62 uA and 5.75 dB at
+Hand runs of the rf bench's deck at tt, 1.14 V and 0 C (RF leaves extracted, commit 0309430), with
+the p-well held by an ideal source in place of the follower and the code at 12, gave 46 uA and 6.01 dB at 0.40 V, 62 uA and 5.75 dB at
 0.50 V, and 84 uA and 5.40 dB at 0.60 V. Even 0.6 V on MN1's body, beyond the specification's range,
 leaves the row missed, because a quarter of a volt of body bias moves V_Tn by only about 60 mV. The
 same runs with every pfet body of lna_in held below vdd gave 115 uA and 5.02 dB at 0.40 V of
