@@ -286,8 +286,9 @@ notes or the CI run of commit 65f4d25.
        slightly negative (about -20 uS against the 2.4 mS that the source gives there through Lg).
      - moderate
      - Accepted. K stays above 1 from 0.1 to 10 GHz at every corner (35 at ff_hot, 306 at ss_cold) and
-       abs(Delta) below 0.69, so the chain is unconditionally stable with any passive source. L3 at
-       34 nH was refused because S11 at ff_hot fell to -6.0 dB (hand run of the design notes).
+       abs(Delta) below 0.69, so the chain is unconditionally stable with any passive source and ideal
+       rails. L3 at 34 nH was refused because S11 at ff_hot fell to -6.0 dB (hand run of the design
+       notes).
      - ``rf`` (k_min, delta_max, s11) and own row ``quiet`` at codes 0, 8 and 15.
    * - W5
      - M2 draws a little less, so the tt trim moves from code 9 to code 11, three codes above
@@ -308,7 +309,7 @@ notes or the CI run of commit 65f4d25.
      - ``iip3`` (stretch row).
 
 Findings on the second revision: power-down and the whole macro drawn
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 With nf at ss_cold the only locked row still missed, the second revision gives the macro a
 power-down pin ``en``, measures its compression, and plans every leaf and the core drawn. X1 comes
@@ -505,3 +506,8 @@ last column names the run that is planned.
      - A current floor forward biases MP1's own n-well.
      - Own rows nf_cold_lo (4.87 and 4.48 dB, ``make crossings`` on commit ece38ea) and
        floor_overshoot.
+   * - Y9
+     - The Stability figures hold with vdd and vss ideal; inductance in series with the rails lowers K.
+     - moderate
+     - The datasheet states that condition.
+     - None: no K was computed with rail inductance.

@@ -272,13 +272,15 @@ without the floor.
 
 The chain is unconditionally stable from 0.1 to 10 GHz at every corner, with K at least 24.2 and
 abs(Delta) at most 0.729, and the extracted core with K at least 24.0 and abs(Delta) at most 0.733.
-K fell from about 34 at ff_hot with M2's source bypass, whose capacitive source gives M2 a small
-negative input resistance. The S-parameters come from an .sp analysis in its own netlist with port 2
-DC-blocked on the bench side. L3 is kept below the series resonance of its branch, so the pair's
-drain stays at a low impedance at tt. At ss_cold the gate's own conductance is slightly negative
-(about -10 uS, against the 2.4 mS that the source gives there through Lg), which K covers. As a check
-in the time domain, a 50 ps kick with no input leaves at most 0.011 mV peak-to-peak at out from 15
-to 25 ns after it, at codes 0, 8 and 15 (the chain's run).
+These figures hold with vdd and vss ideal at the macro's pins. No K was computed with inductance in
+series with either rail, which lowers it. K fell from about 34 at ff_hot with M2's source bypass,
+whose capacitive source gives M2 a small negative input resistance. The S-parameters come from an
+.sp analysis in its own netlist with port 2 DC-blocked on the bench side. L3 is kept below the
+series resonance of its branch, so the pair's drain stays at a low impedance at tt. At ss_cold the
+gate's own conductance is slightly negative (about -10 uS, against the 2.4 mS that the source gives
+there through Lg), which K covers. As a check in the time domain, a 50 ps kick with no input leaves
+at most 0.011 mV peak-to-peak at out from 15 to 25 ns after it, at codes 0, 8 and 15 (the chain's
+run).
 
 The body-bias follower drives Cpw (about 4 pF) and the well's junction. Its phase margin is at least
 70.9 deg, and its unity-gain frequency at most 0.71 MHz, at codes 0, 8 and 15 at every corner.
